@@ -1,0 +1,3 @@
+"""howsize"""
+
+KIT = "ihp-sg13g2"

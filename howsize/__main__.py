@@ -1,0 +1,7 @@
+"""python -m howsize"""
+
+import sys
+
+from howsize.cli import main
+
+sys.exit(main())

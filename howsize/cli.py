@@ -1,0 +1,67 @@
+"""howsize command line"""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from howsize import KIT
+from howsize.cells import CELLS
+from howsize.sizes import SizesError, load
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_SIZES = "design/ota/sizes.toml"
+
+
+def layout(args):
+    load(args.sizes)
+    environment = dict(os.environ)
+    kit_root = Path(environment.get("PDK_ROOT", "/nonexistent")) / KIT / "libs.tech" / "klayout"
+    environment.setdefault("KLAYOUT_PATH", str(kit_root))
+    for name in args.cells or CELLS:
+        if name not in CELLS:
+            raise SizesError(args.sizes, name, "no such cell")
+        out = Path(args.out) / f"{name}.gds"
+        start = time.perf_counter()
+        command = ["klayout", "-zz", "-r", str(ROOT / "howsize" / "layout" / "build.py"),
+                   "-rd", f"root={ROOT}", "-rd", f"cell={name}", "-rd", f"sizes={args.sizes}",
+                   "-rd", f"out={out}", "-rd", f"kit={args.kit}"]
+        result = subprocess.run(command, env=environment)
+        if result.returncode:
+            return result.returncode
+        print(f"{name}: drawn in {time.perf_counter() - start:.1f} s")
+    return 0
+
+
+def netlist(args):
+    from howsize import netlist as writer
+
+    for path in writer.write(load(args.sizes), args.sizes, args.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="howsize")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    draw = commands.add_parser("layout", help="draw the cells' GDS")
+    draw.add_argument("cells", nargs="*")
+    draw.add_argument("--sizes", default=DEFAULT_SIZES)
+    draw.add_argument("--out", default="build/gds")
+    draw.add_argument("--kit", default=KIT)
+    draw.set_defaults(run=layout)
+
+    spice = commands.add_parser("netlist", help="write the cells' SPICE netlists")
+    spice.add_argument("--sizes", default=DEFAULT_SIZES)
+    spice.add_argument("--out", default="netlist")
+    spice.set_defaults(run=netlist)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except SizesError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,31 @@
+"""Cell layout entry for klayout -zz -r"""
+
+import importlib
+import os
+import sys
+
+# klayout passes -rd values as globals
+sys.path.insert(0, root)  # noqa: F821
+
+from howsize.layout.draw import KitError  # noqa: E402
+from howsize.layout.patterns import PatternError  # noqa: E402
+from howsize.layout.units import UnitError  # noqa: E402
+from howsize.sizes import SizesError, load  # noqa: E402
+
+
+def main(name, sizes_path, out_path, kit):
+    arrays = load(sizes_path)
+    module = importlib.import_module(f"howsize.layout.{name}")
+    layout, _, placed = module.draw(arrays, kit)
+    os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
+    layout.write(out_path)
+    units = sum(item.letter != "D" for item in placed)
+    dummies = len(placed) - units
+    print(f"{name}: {units} units and {dummies} dummies in {out_path}")
+
+
+try:
+    main(cell, sizes, out, globals().get("kit", "ihp-sg13g2"))  # noqa: F821
+except (SizesError, KitError, PatternError, UnitError, ModuleNotFoundError) as error:
+    print(f"error: {error}", file=sys.stderr)
+    sys.exit(1)

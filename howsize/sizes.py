@@ -1,0 +1,88 @@
+"""Sizes file"""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from howsize import KIT
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+class SizesError(Exception):
+    def __init__(self, path, key, problem):
+        super().__init__(f"{path}: {key}: {problem}")
+        self.path = str(path)
+        self.key = key
+
+
+@dataclass(frozen=True)
+class Array:
+    name: str
+    device: str
+    width_um: float
+    length_um: float
+    fingers: int
+    units: int
+    rows: int
+    pattern: str
+    dummies: str
+
+    @property
+    def finger_width_um(self):
+        return self.width_um / self.fingers
+
+
+FIELDS = {
+    "device": str,
+    "width_um": float,
+    "length_um": float,
+    "fingers": int,
+    "units": int,
+    "rows": int,
+    "pattern": str,
+    "dummies": str,
+}
+
+
+def _field(path, table, section, key, kind):
+    where = f"{section}.{key}"
+    if key not in table:
+        raise SizesError(path, where, "missing")
+    value = table[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise SizesError(path, where, f"expected {kind.__name__}, found {value!r}")
+    if kind in (int, float) and value <= 0:
+        raise SizesError(path, where, f"must be positive, found {value}")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(path, "-", "no such file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(path, "-", f"not TOML ({error})") from None
+
+    kit = data.get("kit")
+    if kit != KIT:
+        raise SizesError(path, "kit", f"{kit!r} is not a kit on this machine, expected {KIT!r}")
+
+    arrays = {}
+    for section, table in data.items():
+        if section == "kit":
+            continue
+        if not isinstance(table, dict):
+            raise SizesError(path, section, "expected a table")
+        values = {key: _field(path, table, section, key, kind) for key, kind in FIELDS.items()}
+        unknown = sorted(set(table) - set(FIELDS) - {"current_ua", "role"})
+        if unknown:
+            raise SizesError(path, f"{section}.{unknown[0]}", "unknown key")
+        if values["device"] not in DEVICES:
+            raise SizesError(path, f"{section}.device", f"{values['device']!r} is not one of {', '.join(DEVICES)}")
+        arrays[section] = Array(name=section, **values)
+    return arrays
