@@ -4,6 +4,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -17,22 +18,35 @@ DEFAULT_SIZES = "design/ota/sizes.toml"
 
 def layout(args):
     load(args.sizes)
+    names = args.cells or list(CELLS)
+    for name in names:
+        if name not in CELLS:
+            raise SizesError(args.sizes, name, "no such cell")
+
+    # draw every cell into a scratch folder first, so that a failing cell leaves no GDS behind
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=out) as scratch:
+        for name in names:
+            if _draw(name, args, Path(scratch) / f"{name}.gds"):
+                return 1
+        for name in names:
+            os.replace(Path(scratch) / f"{name}.gds", out / f"{name}.gds")
+    return 0
+
+
+def _draw(name, args, path):
     environment = dict(os.environ)
     kit_root = Path(environment.get("PDK_ROOT", "/nonexistent")) / KIT / "libs.tech" / "klayout"
     environment.setdefault("KLAYOUT_PATH", str(kit_root))
-    for name in args.cells or CELLS:
-        if name not in CELLS:
-            raise SizesError(args.sizes, name, "no such cell")
-        out = Path(args.out) / f"{name}.gds"
-        start = time.perf_counter()
-        command = ["klayout", "-zz", "-r", str(ROOT / "howsize" / "layout" / "build.py"),
-                   "-rd", f"root={ROOT}", "-rd", f"cell={name}", "-rd", f"sizes={args.sizes}",
-                   "-rd", f"out={out}", "-rd", f"kit={args.kit}"]
-        result = subprocess.run(command, env=environment)
-        if result.returncode:
-            return result.returncode
+    start = time.perf_counter()
+    command = ["klayout", "-zz", "-r", str(ROOT / "howsize" / "layout" / "build.py"),
+               "-rd", f"root={ROOT}", "-rd", f"cell={name}", "-rd", f"sizes={args.sizes}",
+               "-rd", f"out={path}", "-rd", f"kit={args.kit}"]
+    result = subprocess.run(command, env=environment)
+    if result.returncode == 0:
         print(f"{name}: drawn in {time.perf_counter() - start:.1f} s")
-    return 0
+    return result.returncode
 
 
 def netlist(args):

@@ -28,11 +28,12 @@ def cell_netlist(cell, arrays, source):
 
 
 def write(arrays, source, folder):
+    texts = {cell.name: cell_netlist(cell, arrays, source) for cell in CELLS.values()}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in CELLS.values():
-        path = folder / f"{cell.name}.spice"
-        path.write_text(cell_netlist(cell, arrays, source))
+    for name, text in texts.items():
+        path = folder / f"{name}.spice"
+        path.write_text(text)
         written.append(path)
     return written

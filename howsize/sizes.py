@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from howsize import KIT
+from howsize.layout.patterns import PatternError, rows_for
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -84,5 +85,9 @@ def load(path):
             raise SizesError(path, f"{section}.{unknown[0]}", "unknown key")
         if values["device"] not in DEVICES:
             raise SizesError(path, f"{section}.device", f"{values['device']!r} is not one of {', '.join(DEVICES)}")
+        try:
+            rows_for(values["pattern"], values["units"], values["rows"])
+        except PatternError as error:
+            raise SizesError(path, f"{section}.units", str(error)) from None
         arrays[section] = Array(name=section, **values)
     return arrays

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan of the OTA, the shelf filter and the constant-gm reference was reviewed against the requirements and the locked limits before any design work. Each failing case was worked with short ngspice probes on the kit's models, and the plan was fixed for each one. No requirement or limit was eased.
+
+The table gives every finding with its severity, the fix in the plan and the test or run that covers it. Only the two central cells of the OTA are built so far, so almost every test belongs to a later part of the project, and the table names that part.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its part
+   * - 1
+     - The DC gain at ss_hot came to 48 dB to 55 dB against the 60 dB limit. The NMOS mirror had only 0.15 V of VDS, where the low-voltage NMOS reaches an intrinsic gain of about 14 at ss and 125 C.
+     - serious, binding row
+     - The mirror stack gets 0.30 V per device, with lengths up to 8 um, a longer M1 and a lower current in the cascode branches. The sizer predicts the gain at every corner from the tables' gds at the real VDS and sizes for 64 dB at ss_hot. Gain boosting is added before layout if the tables show 64 dB out of reach.
+     - A sizer test that the predicted ss_hot gain is at least 64 dB, and the predicted against the simulated gain in the derivation log, in the OTA sizer (issue 4). ``spec:dc_gain`` at ss_hot in ``signoff run signoff/ota.toml``, on the schematic in the OTA schematic benches (issue 5) and after extraction in the OTA layout (issue 6). None of them is built yet.
+   * - 2
+     - The ``rppd`` strings carry about 185 fF per MOhm, 2.6 times C2 at 1.5 pF. With an ideal OTA no C2 from 1.5 pF to 3 pF met all three shelf rows.
+     - serious for the filter, stretch rows
+     - The passive sizer evaluates each candidate (pole, C2 up to 6 pF, unit sizes) with the real unit ladder, the switches and the OTA's gm1 at each corner, and ranks by the worst shelf error first and by area second.
+     - The passive sizer's prediction against the filter bench at one point, and the ``modes`` rows in ``signoff run signoff/shelf_filter.toml``, in the filter. Not built yet.
+   * - 3
+     - The loop-gain loss at f_high was budgeted with the follower's load, but in the filter the OTA also drives C2 in series with C1. The 12 dB mode read 11.59 dB at C2 = 3 pF and gm1 = 40 uS.
+     - serious for the filter, stretch rows
+     - gm1 is set at ss_hot from the filter's loop gain, gm1 / (2 pi f_high (5 C_L + 4 C2)). The sizer predicts each mode at each corner and may choose the unit counts to centre the windows.
+     - The derivation log's table of predicted mode gains per corner against the filter bench, in the filter. Not built yet.
+   * - 4
+     - The constant-gm loop without cascodes moved its current by 6.4 % to 10.3 % from 1.08 V to 1.32 V against +/-5 %, and its nearly PTAT current reached 5.76 uA at ss_hot against the 5.85 uA limit.
+     - serious, binding rows
+     - The loop and the output device are cascoded, the resistor combines ``rsil`` and ``rppd`` to flatten the temperature slope, and the sizer reports the line shift and the slope before the schematic. Misses at the crossings are kept as listed rows.
+     - The ``line`` and ``current`` rows in ``signoff run signoff/cgm_reference.toml``, in the reference, and the crossing study. Neither is built yet.
+   * - 5
+     - A ``samples`` row without ``corners`` runs its Monte Carlo at the typical corner only, so the offset row was judged at tt alone.
+     - serious, sign-off
+     - The locked offset row lists all three corners with 40 samples each. This is already in ``signoff/ota.limits.toml``.
+     - ``spec:offset`` at each corner in ``signoff run signoff/ota.toml``, in the OTA schematic benches (issue 5). Not built yet.
+   * - 6
+     - The model step read sign-off figures before ``signoff run`` had made them, and ``signoff run`` empties its folder first, so a clean CI run had nothing to read.
+     - serious, flow
+     - The model is built after the sign-off run from that run's ``report.json``, and it is not a ``[[rebuilt]]`` view.
+     - A CI run from a clean clone and the model comparison bench, in the Verilog-A model. Not built yet.
+   * - 7
+     - The tables held ss only at 125 C, so the slow-cold crossing had none, and their source-bulk grid stopped at 0.4 V, inside the range of the input pair's source.
+     - minor
+     - Every process corner is swept at -40 C, 27 C and 125 C, the source-bulk voltage runs to 0.6 V, and a lookup outside the grid is an error.
+     - A table test of a lookup outside the grid, which must fail, in the table builder (issue 3). Not built yet.
+   * - 8
+     - The switches were sized at ss_hot, but at ss and -40 C their on-resistance is 4.7 times higher, which would move the 12 dB mode about 0.8 dB low.
+     - minor
+     - The switches are sized at ss, -40 C and 1.08 V.
+     - A passive-sizer test at that corner, in the filter, and the crossing study. Neither is built yet.
+   * - 9
+     - The CI time table left out the reference's sign-off run, and its 2-core total was already 56 minutes.
+     - minor
+     - The run is added, and each step is measured on 2 cores as soon as it exists.
+     - The step times that ``.ci/run`` prints on a 2-core run. The reference's step comes with the reference, which is not built yet.
+   * - 10
+     - The plan cut a release while the reference's rows stood on the pending list for its later layout.
+     - minor
+     - No release is cut before the reference's layout, its trim and the finished tile are built.
+     - ``signoff run --release`` at the release, after the reference. Not built yet.
+
+Cases from the second review
+----------------------------
+
+A second review of the plan found three more cases. Each held for the plan as it stood, each now has a rule, and each is carried by a row of ``signoff/pending`` until its part is built. None of the three parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 16 14
+
+   * - Case
+     - Status
+     - Rule that covers it
+     - Pending row
+     - Part
+   * - A reference that never starts could pass the start-up row. The row divided the current 100 us after the ramp by a settled current read at the end of the same transient, so a dead loop gave leakage over leakage, a ratio near 1.
+     - held for the plan
+     - The settled current is the conducting DC solution at the same corner, and it must lie within 3.15 uA to 5.85 uA. The transient starts at VDD = 0 with every node discharged.
+     - ``cgm_reference:spec:*``
+     - the reference, not built yet
+   * - The filter could be released with its shelf gains wrong. Every filter row is a stretch row, and the plan's pending list held binding rows only.
+     - held for the plan
+     - Every missed stretch limit stands in ``signoff/pending`` as a ``howsize:stretch:`` row under the same release rule, and CI fails on a stretch limit that is missed and not listed.
+     - the ``howsize:stretch:*`` rows
+     - the filter, not built yet
+   * - The fallback gain boosting on M8 and M9 sat on the side that limits the gain least. The PMOS folding side (gds of M5 and M2 over the gain of M7) was taken to hold about three quarters of the output conductance, so perfect boosting of M8 and M9 would add at most 2.5 dB.
+     - held for the plan
+     - The sizer reports each output branch's conductance at ss_hot, with the cascodes' own gain. The fallback boosts the branch that the report shows larger first (M7 with M6 where the folding side leads), and the other one only if that is not enough.
+     - ``howsize:sizer:ota``
+     - the OTA sizer (issue 4), not built yet
+
+The spot check ``design/ota/checks/output_branch_gds.spice`` at ss_hot gives a first figure for case 3 with the hand sizes of the central cells. M11, M7 and M9 are not sized yet, so the deck uses stand-ins (M11 at 8 um by 8 um, both cascodes at 8 um by 2 um, each at 2.25 uA with the output at 0.6 V). The split is a first figure only, because the stand-ins are not the sized devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Figure at ss_hot
+     - Value
+   * - gds2 + gds5
+     - 2.49 uS
+   * - gds11
+     - 0.63 uS
+   * - folding side's share, with equal cascode gains
+     - 0.80
+   * - most that perfect boosting of M8 and M9 adds, with equal cascode gains
+     - 1.95 dB
+   * - cascode gain (gm + gmb) / gds of the stand-in M7
+     - 119
+   * - cascode gain (gm + gmb) / gds of the stand-in M9
+     - 25
+   * - folding side's share, with the stand-in cascodes
+     - 0.46
+
+The gds figures back case 3 when both cascodes have the same gain. Note that the stand-in PMOS cascode has almost five times the gain of the NMOS one at ss_hot, and with it the folding side holds less than half of the output conductance. The order of the fallback should therefore follow the sizer's branch report at ss_hot rather than a fixed order, and that report is the first half of the rule above.

@@ -1,0 +1,5 @@
+* a kit device at m=2 on a continuation line
+.subckt pair D G S B
+XM1 D G S B sg13_lv_nmos w=4u l=1u ng=2
++ M=2
+.ends pair

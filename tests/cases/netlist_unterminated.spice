@@ -1,0 +1,3 @@
+* a subcircuit without its .ends
+.subckt pair D G S B
+XM1 D G S B sg13_lv_nmos w=4u l=1u ng=2 m=1

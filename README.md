@@ -1,0 +1,58 @@
+# howsize
+
+howsize turns a specification into transistor, resistor and capacitor sizes on the IHP SG13G2 1.2 V CMOS process. From the sizes it writes the netlists and draws the layouts from the kit's own PCells. The machine's `signoff` command then signs each block off with DRC, LVS, extraction and the project's testbenches at three corners.
+
+The design that howsize proves itself on is a switchable-shelf active-RC filter. It is an inverting stage with R2 = 2 R1, which sets the low-frequency gain to 6 dB. Switched capacitor arrays set its high-frequency shelf to 0 dB, 6 dB or 12 dB. The stage is built around a folded-cascode OTA with an NMOS input pair, and a constant-gm reference sized by the same tool supplies the OTA's 4.5 uA bias.
+
+## Getting started
+
+On a fresh machine you need two commands:
+
+```sh
+make
+make test
+```
+
+`make` draws the two central cells of the OTA, the input pair (`ota_input_pair`) and the folding-source array (`ota_source_array`), into `build/gds`. It also writes their netlists into `netlist/`.
+
+`make test` runs the unit tests and then `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
+
+## Make targets
+
+`make gds` builds every layout. Each cell takes about 2 s to draw (`make -B gds` on an 8-core machine, one cell after the other).
+
+| Target | Action |
+|---|---|
+| `make gds` | draws every layout into `build/gds` |
+| `make netlist` | writes the cells' netlists into `netlist/` |
+| `make unit` | runs the unit tests with pytest |
+| `make signoff` | builds the layouts and a fresh set of netlists in `build/netlist`, then runs `signoff run signoff/ota.toml`, which also checks that the committed netlists equal the fresh ones |
+| `make lock` | refreshes the copies of the locked specification, the `signoff/*.limits.toml` files (a developer's target, never run by CI) |
+| `make clean` | removes `build/` |
+
+## Requirements
+
+The project uses these tools from the machine and does not install them:
+
+| Tool | Use |
+|---|---|
+| `signoff` | signs the blocks off |
+| KLayout | its binary runs the layout scripts, because the kit's SG13_dev PCells load there |
+| ngspice, Magic, Netgen | simulation, extraction and LVS, run by `signoff` |
+| IHP SG13G2 kit | read from `$PDK_ROOT/ihp-sg13g2` |
+
+Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The command line needs Python 3.11 or later and no other package. The tests also need pytest and the `klayout` module from PyPI, which only reads GDS there. `make` calls the `python3` found first on your PATH, so activate the environment that holds these packages before you run it. `.ci/run` installs everything into `.venv` and runs `make test` the same way CI does.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `howsize/` | the Python package and its command line (`python3 -m howsize`) |
+| `howsize/layout/` | the layout scripts that KLayout runs, with the array patterns and guard rings |
+| `design/` | sizes, derivation logs and agreement reports |
+| `netlist/` | SPICE netlists of the cells, generated from the sizes |
+| `signoff/` | `signoff` configurations, copies of the locked limits and the pending list |
+| `doc/` | user guide, datasheets and studies |
+| `tests/cases/` | the project's own test inputs |
+
+Generated files that are committed name their generator in their first line. Everything under `build/` is generated and is not committed.
