@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from howsize.layout import patterns
-from howsize.layout.draw import (VIA, VIA_END, WIRE, STRAP, label, layer, nm, rect, via, via_stack)
+from howsize.layout.draw import (VIA, VIA_END, WIRE, STRAP, label, new_layout, nm, rect, via, via_stack)
 from howsize.layout.rings import TAP_WIDTH, tap_ring
 from howsize.layout.units import Unit
 
@@ -50,6 +50,13 @@ def _hline(cell, name, x0, x1, y):
 
 def _vline(cell, name, x, y0, y1, width=WIRE):
     rect(cell, name, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))
+
+
+def draw_cell(cell, arrays, kit, **plan):
+    """A new layout whose top cell is `cell`'s matched array; returns the layout, its top cell and the units."""
+    layout, top = new_layout(kit, cell.name)
+    placed, _ = build(top, arrays[cell.section], Plan(nets=cell.nets, body=cell.body, **plan))
+    return layout, top, placed
 
 
 def build(top, array, plan):
