@@ -2,8 +2,10 @@ PYTHON ?= python3
 SIZES := design/ota/sizes.toml
 CELLS := ota_input_pair ota_source_array
 SOURCES := $(wildcard howsize/*.py howsize/layout/*.py)
+TABLE_SOURCES := howsize/spice.py $(wildcard howsize/tables/*.py)
+JOBS ?= $(shell nproc)
 
-.PHONY: all gds netlist unit test signoff lock clean
+.PHONY: all gds netlist tables design-tables unit test signoff lock clean
 
 all: gds netlist
 
@@ -19,13 +21,27 @@ build/netlist: $(SIZES) $(SOURCES)
 	$(PYTHON) -m howsize netlist --sizes $(SIZES) --out $@
 	touch $@
 
-unit:
+tables: build/tables/made
+
+# Build the tables on every core, then time a second build with -j 2 and remove it.
+build/tables/made: $(TABLE_SOURCES)
+	$(PYTHON) -m howsize tables -j $(JOBS) --out build/tables
+	if [ "$(JOBS)" != 2 ]; then \
+		$(PYTHON) -m howsize tables -j 2 --tables-only --out build/tables-j2 && rm -rf build/tables-j2; \
+	fi
+	touch $@
+
+# developer's target: commit the reports of the last table build
+design-tables: build/tables/made
+	cp build/tables/report/*.md build/tables/report/*.png design/tables/
+
+unit: tables
 	$(PYTHON) -m pytest -q
 
-signoff: gds build/netlist
+signoff: gds build/netlist tables
 	signoff run signoff/ota.toml
 
-test: unit signoff
+test: tables unit signoff
 
 # developer's target: refresh the copies of the locked specification
 lock:

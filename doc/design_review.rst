@@ -51,7 +51,7 @@ Findings
      - The tables held ss only at 125 C, so the slow-cold crossing had none, and their source-bulk grid stopped at 0.4 V, inside the range of the input pair's source.
      - minor
      - Every process corner is swept at -40 C, 27 C and 125 C, the source-bulk voltage runs to 0.6 V, and a lookup outside the grid is an error.
-     - A table test of a lookup outside the grid, which must fail, in the table builder (issue 3). Not built yet.
+     - ``test_input_pair_source_reaches_grid_at_slow_cold`` in ``tests/test_table_files.py`` reads the ss, -40 C table at VSB = 0.40 V and 0.56 V and must fail at 0.61 V. ``test_lookup_past_each_edge_fails`` in the same file fails a lookup just past each edge of every axis and passes one just inside.
    * - 8
      - The switches were sized at ss_hot, but at ss and -40 C their on-resistance is 4.7 times higher, which would move the 12 dB mode about 0.8 dB low.
      - minor

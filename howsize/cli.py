@@ -11,6 +11,9 @@ from pathlib import Path
 from howsize import KIT
 from howsize.cells import CELLS
 from howsize.sizes import SizesError, load
+from howsize.spice import KitError, SpiceError
+from howsize.tables.mismatch import MismatchError
+from howsize.tables.store import TablesError
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_SIZES = "design/ota/sizes.toml"
@@ -57,6 +60,27 @@ def netlist(args):
     return 0
 
 
+def tables(args):
+    from howsize.tables import build
+
+    jobs = args.jobs or os.cpu_count() or 1
+    elapsed, size = build.build(args.out, jobs, args.kit)
+    print(f"tables: built in {elapsed:.0f} s with -j {jobs}, {size / 1e6:.0f} MB on disk in {args.out}")
+    if args.tables_only:
+        return 0
+
+    from howsize.tables import mismatch, mismatch_report, summary
+
+    # fit the mismatch, then write both reports
+    out = Path(args.out)
+    report = Path(args.report) if args.report else out / "report"
+    fits = mismatch.build(out / "runs" / "mismatch", jobs, out / "mismatch.json", args.kit)
+    print(f"wrote {mismatch_report.write_report(fits, report / 'mismatch.md', args.kit)}")
+    for path in summary.write(out, report, args.kit):
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -73,9 +97,17 @@ def main(argv=None):
     spice.add_argument("--out", default="netlist")
     spice.set_defaults(run=netlist)
 
+    sweep = commands.add_parser("tables", help="build the gm/ID tables and the mismatch fit")
+    sweep.add_argument("-j", "--jobs", type=int, default=0, help="parallel ngspice runs (default: every core)")
+    sweep.add_argument("--out", default="build/tables")
+    sweep.add_argument("--report", help="folder of the summary and the fit report (default: OUT/report)")
+    sweep.add_argument("--kit", default=KIT)
+    sweep.add_argument("--tables-only", action="store_true", help="skip the mismatch fit and the summary")
+    sweep.set_defaults(run=tables)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except SizesError as error:
+    except (SizesError, KitError, SpiceError, TablesError, MismatchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

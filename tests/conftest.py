@@ -46,3 +46,12 @@ def gds(tmp_path_factory):
     paths = {path.stem: path for path in folder.glob("*.gds")}
     assert sorted(paths) == ["ota_input_pair", "ota_source_array"], f"layout wrote {sorted(paths)}"
     return paths
+
+
+@pytest.fixture(scope="session")
+def tables():
+    """The built gm/ID tables; a test that needs them fails when they are not built"""
+    folder = ROOT / "build" / "tables"
+    if not (folder / "complete.json").is_file():
+        pytest.fail(f"no complete set of tables in {folder}; run 'make tables' first")
+    return folder

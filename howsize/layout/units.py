@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from howsize.layout.draw import (CONT, STRAP, VIA, VIA_END, layer, nm, rect, via_column)
+from howsize.layout.draw import CONT, STRAP, VIA, VIA_END, layer, rect, via_column
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 

@@ -1,0 +1,123 @@
+"""Table lookup"""
+
+import math
+from functools import cached_property
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+
+from howsize import KIT
+from howsize.tables import grid, store
+from howsize.tables.store import TablesError
+
+DEFAULT_FOLDER = Path("build/tables")
+
+
+class Table:
+    """One device type at one process corner and temperature"""
+
+    def __init__(self, path, kit=KIT):
+        self.path = Path(path)
+        self.header, self._data = store.read(self.path, kit)
+        self.device = self.header["device"]
+        self.corner = self.header["corner"]
+        self.temperature = self.header["temperature"]
+        self.width = self.header["width_um"]
+        self._interpolators = {}
+        self._sweeps = {}
+
+    @cached_property
+    def _axes(self):
+        axes = grid.axes()
+        return (np.log(axes["length"]), axes["vgs"], axes["vds"], axes["vsb"])
+
+    def _interpolator(self, quantity):
+        if quantity not in self._data:
+            raise TablesError(f"{self.path}: no quantity {quantity}")
+        if quantity not in self._interpolators:
+            values = self._data[quantity].astype(np.float64)
+            self._interpolators[quantity] = RegularGridInterpolator(self._axes, values, method="pchip")
+        return self._interpolators[quantity]
+
+    def check(self, **point):
+        axes = grid.axes()
+        for axis, value in point.items():
+            values = np.atleast_1d(value)
+            low, high = axes[axis][0], axes[axis][-1]
+            outside = values[(values < low - 1e-9) | (values > high + 1e-9) | ~np.isfinite(values)]
+            if outside.size:
+                raise TablesError(f"{self.path.name}: {axis} = {outside[0]:g} lies outside the grid "
+                                  f"({low:g} to {high:g})")
+
+    def value(self, quantity, length, vgs, vds, vsb):
+        """Any stored quantity at (L in um, VGS, VDS, VSB in V) for the table's width"""
+        self.check(length=length, vgs=vgs, vds=vds, vsb=vsb)
+        scalar = all(np.ndim(value) == 0 for value in (length, vgs, vds, vsb))
+        length, vgs, vds, vsb = np.broadcast_arrays(length, vgs, vds, vsb)
+        points = np.stack([np.log(length), vgs, vds, vsb], axis=-1)
+        result = self._interpolator(quantity)(points)
+        return float(result.reshape(-1)[0]) if scalar else result
+
+    def at(self, length, vgs, vds, vsb):
+        """Every stored quantity at one bias point"""
+        return {quantity: self.value(quantity, length, vgs, vds, vsb) for quantity in grid.QUANTITIES}
+
+    def gate_sweep(self, quantity, length, vds, vsb):
+        """A quantity at every grid VGS, for one length and drain and bulk bias"""
+        self.check(length=length, vds=vds, vsb=vsb)
+        if quantity not in self._sweeps:
+            if quantity not in self._data:
+                raise TablesError(f"{self.path}: no quantity {quantity}")
+
+            # interpolate whole gate sweeps at once, with VGS as the value axis
+            axes = (self._axes[0], self._axes[2], self._axes[3])
+            values = np.moveaxis(self._data[quantity].astype(np.float64), 1, -1)
+            self._sweeps[quantity] = RegularGridInterpolator(axes, values, method="pchip")
+        return self._sweeps[quantity]([math.log(length), vds, vsb])[0]
+
+    def vgs_for(self, gm_over_id, length, vds, vsb):
+        """The gate-source voltage where gm/ID has the given value"""
+        self.check(length=length, vds=vds, vsb=vsb)
+        current = self.gate_sweep("id", length, vds, vsb)
+        ratio = self.gate_sweep("gm", length, vds, vsb) / np.maximum(current, 1e-30)
+
+        # use the falling part of the curve, from weak into strong inversion
+        start = int(np.argmax(np.where(current > 1e-15, ratio, -np.inf)))
+        falling = ratio[start:]
+        if not np.all(np.diff(falling) < 0):
+            stop = start + int(np.argmax(np.diff(falling) >= 0))
+            falling = ratio[start:stop + 1]
+        else:
+            stop = len(ratio) - 1
+        if not falling[-1] <= gm_over_id <= falling[0]:
+            raise TablesError(f"{self.path.name}: gm/ID = {gm_over_id:g} lies outside "
+                              f"{falling[-1]:.2f} to {falling[0]:.2f} at L = {length:g} um, "
+                              f"VDS = {vds:g} V, VSB = {vsb:g} V")
+        inverse = PchipInterpolator(falling[::-1], grid.VGS[start:stop + 1][::-1])
+        return float(inverse(gm_over_id))
+
+    def design_point(self, gm_over_id, length, vds, vsb):
+        """What sizing needs at a given gm/ID, per um of width where it scales with width"""
+        vgs = self.vgs_for(gm_over_id, length, vds, vsb)
+        point = self.at(length, vgs, vds, vsb)
+        return {
+            "vgs": vgs,
+            "id_per_width": point["id"] / self.width,
+            "vdsat": point["vdsat"],
+            "vth": point["vth"],
+            "gm_over_id": point["gm"] / point["id"],
+            "intrinsic_gain": point["gm"] / point["gds"],
+            "ft": point["gm"] / (2 * math.pi * point["cgg"]),
+            "point": point,
+        }
+
+
+def open_table(device, corner, temperature, folder=DEFAULT_FOLDER, kit=KIT):
+    if device not in grid.DEVICES:
+        raise TablesError(f"no table for device {device}")
+    if corner not in grid.CORNERS:
+        raise TablesError(f"no table for process corner {corner}")
+    if temperature not in grid.TEMPERATURES:
+        raise TablesError(f"no table at {temperature} C; tables hold {grid.TEMPERATURES}")
+    return Table(Path(folder) / f"{grid.table_name(device, corner, temperature)}.npz", kit)

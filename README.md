@@ -15,7 +15,9 @@ make test
 
 `make` draws the two central cells of the OTA, the input pair (`ota_input_pair`) and the folding-source array (`ota_source_array`), into `build/gds`. It also writes their netlists into `netlist/`.
 
-`make test` runs the unit tests and then `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
+`make test` first builds the gm/ID tables (`make tables`, below), because the unit tests read them.
+
+It then runs the unit tests and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
 
 ## Make targets
 
@@ -25,10 +27,20 @@ make test
 |---|---|
 | `make gds` | draws every layout into `build/gds` |
 | `make netlist` | writes the cells' netlists into `netlist/` |
-| `make unit` | runs the unit tests with pytest |
-| `make signoff` | builds the layouts and a fresh set of netlists in `build/netlist`, then runs `signoff run signoff/ota.toml`, which also checks that the committed netlists equal the fresh ones |
+| `make tables` | builds the gm/ID tables and the mismatch fit into `build/tables`, with their reports in `build/tables/report` |
+| `make design-tables` | copies those reports into `design/tables/` to be committed (a developer's target) |
+| `make unit` | runs the unit tests with pytest, after `make tables` |
+| `make signoff` | builds the layouts, the tables and a fresh set of netlists in `build/netlist`, then runs `signoff run signoff/ota.toml`, which also checks that the committed netlists and table reports equal the fresh ones |
 | `make lock` | refreshes the copies of the locked specification, the `signoff/*.limits.toml` files (a developer's target, never run by CI) |
 | `make clean` | removes `build/` |
+
+## gm/ID tables
+
+The sizer reads each device's operating point from gm/ID tables that `howsize tables` builds from ngspice sweeps of `sg13_lv_nmos` and `sg13_lv_pmos` with the kit's models. There is one table for each device type, process corner (tt, ss, ff, sf, fs) and temperature (-40 C, 27 C, 125 C), 30 in all. Each holds ID, gm, gds, gmb, VTH, VDSAT, cgg, cgs, cgd, cdd and the drain noise density over gate length, VGS, VDS and VSB, in a compressed NumPy file with a header that names the kit version, the corner and the grid. The tables are built, never committed. `howsize tables` also fits the Pelgrom coefficients from Monte Carlo runs of device pairs.
+
+`design/tables/summary.md` gives gm/ID, ID/W, intrinsic gain and fT at a few points with plots, and `design/tables/mismatch.md` gives the mismatch fit. Both are generated, and `signoff run` holds them equal to the ones of the last build.
+
+`make tables` builds the tables on every core and then times a second build with `-j 2`, which it removes. On an 8-core machine (`make tables` on the commit that added `howsize/tables`) the sweeps took 42 s with `-j 8` and 159 s with `-j 2`, and the 30 tables take 709 MB on disk. The mismatch fit and the summary add about 3 s. The PSP model's operating-point capacitances leave out the overlap and junction parts, so the tables store cgg, cgs, cgd and cdd with those parts added, which matches an AC simulation of the device.
 
 ## Requirements
 
@@ -41,7 +53,7 @@ The project uses these tools from the machine and does not install them:
 | ngspice, Magic, Netgen | simulation, extraction and LVS, run by `signoff` |
 | IHP SG13G2 kit | read from `$PDK_ROOT/ihp-sg13g2` |
 
-Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The command line needs Python 3.11 or later and no other package. The tests also need pytest and the `klayout` module from PyPI, which only reads GDS there. `make` calls the `python3` found first on your PATH, so activate the environment that holds these packages before you run it. `.ci/run` installs everything into `.venv` and runs `make test` the same way CI does.
+Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The command line needs Python 3.11 or later with NumPy, SciPy (the tables' interpolation) and Matplotlib (the summary's plots). The tests also need pytest and the `klayout` module from PyPI, which only reads GDS there. `make` calls the `python3` found first on your PATH, so activate the environment that holds these packages before you run it. `.ci/run` installs everything into `.venv` and runs `make test` the same way CI does.
 
 ## Repository
 
@@ -49,6 +61,7 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 |---|---|
 | `howsize/` | the Python package and its command line (`python3 -m howsize`) |
 | `howsize/layout/` | the layout scripts that KLayout runs, with the array patterns and guard rings |
+| `howsize/tables/` | the gm/ID table builder, its lookup, the mismatch fit and their reports |
 | `design/` | sizes, derivation logs and agreement reports |
 | `netlist/` | SPICE netlists of the cells, generated from the sizes |
 | `signoff/` | `signoff` configurations, copies of the locked limits and the pending list |
