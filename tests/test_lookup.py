@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 import synthetic_table as device
@@ -68,3 +69,16 @@ def test_gm_over_id_beyond_weak_inversion_fails(table):
     # the analytic curve never exceeds 1 / (n UT), about 29.8
     with pytest.raises(TablesError, match="gm/ID = 35 lies outside"):
         table.vgs_for(35.0, **POINT)
+
+
+@pytest.mark.parametrize("point", [
+    (1.2, 0.555, 0.325, 0.25),
+    (0.14, 0.005, 0.02, 0.01),
+    (7.5, 1.315, 1.31, 0.59),
+    (2.0, 0.6, 0.3, 0.2),
+])
+def test_window_equals_whole_grid(table, point):
+    # the local window must give exactly what PCHIP over the whole grid gives
+    whole = RegularGridInterpolator(table._axes, table._values("id"), method="pchip")
+    expected = whole([(math.log(point[0]), *point[1:])])[0]
+    assert table.value("id", *point) == pytest.approx(expected, rel=1e-12)

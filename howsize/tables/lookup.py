@@ -13,6 +13,19 @@ from howsize.tables.store import TablesError
 
 DEFAULT_FOLDER = Path("build/tables")
 
+# grid lines per axis in a local interpolation window
+WINDOW = 4
+
+
+def window(axes, point):
+    """Four grid lines around the point on each axis, shifted inward at an edge"""
+    slices = []
+    for values, coordinate in zip(axes, point):
+        index = int(np.searchsorted(values, coordinate, side="right")) - 1
+        start = min(max(index - 1, 0), len(values) - WINDOW)
+        slices.append(slice(start, start + WINDOW))
+    return tuple(slices)
+
 
 class Table:
     """One device type at one process corner and temperature"""
@@ -32,13 +45,20 @@ class Table:
         axes = grid.axes()
         return (np.log(axes["length"]), axes["vgs"], axes["vds"], axes["vsb"])
 
-    def _interpolator(self, quantity):
+    def _values(self, quantity):
         if quantity not in self._data:
             raise TablesError(f"{self.path}: no quantity {quantity}")
         if quantity not in self._interpolators:
-            values = self._data[quantity].astype(np.float64)
-            self._interpolators[quantity] = RegularGridInterpolator(self._axes, values, method="pchip")
+            self._interpolators[quantity] = self._data[quantity].astype(np.float64)
         return self._interpolators[quantity]
+
+    def _interpolate(self, values, axes, point):
+        # The PCHIP slopes on an interval depend only on the grid lines either side of
+        # it, so a window of four lines per axis gives the whole grid's result quickly.
+        part = window(axes, point)
+        local = RegularGridInterpolator([line[cut] for line, cut in zip(axes, part)], values[part],
+                                        method="pchip")
+        return local([point])[0]
 
     def check(self, **point):
         axes = grid.axes()
@@ -54,10 +74,11 @@ class Table:
         """Any stored quantity at (L in um, VGS, VDS, VSB in V) for the table's width"""
         self.check(length=length, vgs=vgs, vds=vds, vsb=vsb)
         scalar = all(np.ndim(value) == 0 for value in (length, vgs, vds, vsb))
+        values = self._values(quantity)
         length, vgs, vds, vsb = np.broadcast_arrays(length, vgs, vds, vsb)
-        points = np.stack([np.log(length), vgs, vds, vsb], axis=-1)
-        result = self._interpolator(quantity)(points)
-        return float(result.reshape(-1)[0]) if scalar else result
+        result = np.array([self._interpolate(values, self._axes, point)
+                           for point in zip(np.log(length).flat, vgs.flat, vds.flat, vsb.flat)])
+        return float(result[0]) if scalar else result.reshape(length.shape)
 
     def at(self, length, vgs, vds, vsb):
         """Every stored quantity at one bias point"""
@@ -66,15 +87,12 @@ class Table:
     def gate_sweep(self, quantity, length, vds, vsb):
         """A quantity at every grid VGS, for one length and drain and bulk bias"""
         self.check(length=length, vds=vds, vsb=vsb)
-        if quantity not in self._sweeps:
-            if quantity not in self._data:
-                raise TablesError(f"{self.path}: no quantity {quantity}")
 
-            # interpolate whole gate sweeps at once, with VGS as the value axis
-            axes = (self._axes[0], self._axes[2], self._axes[3])
-            values = np.moveaxis(self._data[quantity].astype(np.float64), 1, -1)
-            self._sweeps[quantity] = RegularGridInterpolator(axes, values, method="pchip")
-        return self._sweeps[quantity]([math.log(length), vds, vsb])[0]
+        # interpolate whole gate sweeps at once, with VGS as the value axis
+        if quantity not in self._sweeps:
+            self._sweeps[quantity] = np.moveaxis(self._values(quantity), 1, -1)
+        axes = (self._axes[0], self._axes[2], self._axes[3])
+        return self._interpolate(self._sweeps[quantity], axes, (math.log(length), vds, vsb))
 
     def vgs_for(self, gm_over_id, length, vds, vsb):
         """The gate-source voltage where gm/ID has the given value"""
