@@ -3,9 +3,11 @@ SIZES := design/ota/sizes.toml
 CELLS := ota_input_pair ota_source_array
 SOURCES := $(wildcard howsize/*.py howsize/layout/*.py)
 TABLE_SOURCES := howsize/spice.py $(wildcard howsize/tables/*.py)
+OTA_SOURCES := $(wildcard howsize/ota/*.py)
+SPEC := specs/ota.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all gds netlist tables design-tables unit test signoff lock clean
+.PHONY: all gds netlist tables design-tables size agree resized-agreement unit test signoff lock clean
 
 all: gds netlist
 
@@ -35,13 +37,35 @@ build/tables/made: $(TABLE_SOURCES)
 design-tables: build/tables/made
 	cp build/tables/report/*.md build/tables/report/*.png design/tables/
 
+# developer's target: size the OTA and write its committed sizes, netlists and agreement report
+size: tables
+	$(PYTHON) -m howsize size $(SPEC) --out design/ota
+	$(PYTHON) -m howsize netlist --sizes $(SIZES) --out netlist
+	$(PYTHON) -m howsize agree $(SPEC) --report design/ota/agreement.md
+
+# size again from scratch, for the committed views to be compared with
+build/ota/sizes.toml: build/tables/made $(SPEC) $(OTA_SOURCES)
+	$(PYTHON) -m howsize size $(SPEC) --out build/ota
+
+# hold the committed predictions to ngspice
+agree: tables
+	$(PYTHON) -m howsize agree $(SPEC) --report build/ota/agreement.md --folder build/ota/agree
+
+# Size again into build/resized and hold those sizes to ngspice. A planted fault runs this
+# in a copy of the project, so it names no prerequisite that could rebuild the tables there.
+resized-agreement:
+	$(PYTHON) -m howsize size $(SPEC) --out build/resized
+	$(PYTHON) -m howsize netlist --sizes build/resized/sizes.toml --out build/resized/netlist
+	$(PYTHON) -m howsize agree $(SPEC) --sizes build/resized/sizes.toml --netlist build/resized/netlist/ota.spice \
+		--report build/resized/agreement.md --folder build/resized/agree
+
 unit: tables
 	$(PYTHON) -m pytest -q
 
-signoff: gds build/netlist tables
+signoff: gds build/netlist tables build/ota/sizes.toml agree
 	signoff run signoff/ota.toml
 
-test: tables unit signoff
+test: tables unit agree signoff
 
 # developer's target: refresh the copies of the locked specification
 lock:

@@ -3,7 +3,7 @@ Design review
 
 The plan of the OTA, the shelf filter and the constant-gm reference was reviewed against the requirements and the locked limits before any design work. Each failing case was worked with short ngspice probes on the kit's models, and the plan was fixed for each one. No requirement or limit was eased.
 
-The table gives every finding with its severity, the fix in the plan and the test or run that covers it. Only the two central cells of the OTA are built so far, so almost every test belongs to a later part of the project, and the table names that part.
+The table gives every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer and its agreement check are built, with the two central cells of the OTA, so many tests still belong to a later part of the project, and the table names that part.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - The DC gain at ss_hot came to 48 dB to 55 dB against the 60 dB limit. The NMOS mirror had only 0.15 V of VDS, where the low-voltage NMOS reaches an intrinsic gain of about 14 at ss and 125 C.
      - serious, binding row
      - The mirror stack gets 0.30 V per device, with lengths up to 8 um, a longer M1 and a lower current in the cascode branches. The sizer predicts the gain at every corner from the tables' gds at the real VDS and sizes for 64 dB at ss_hot. Gain boosting is added before layout if the tables show 64 dB out of reach.
-     - A sizer test that the predicted ss_hot gain is at least 64 dB, and the predicted against the simulated gain in the derivation log, in the OTA sizer (issue 4). ``spec:dc_gain`` at ss_hot in ``signoff run signoff/ota.toml``, on the schematic in the OTA schematic benches (issue 5) and after extraction in the OTA layout (issue 6). None of them is built yet.
+     - ``test_gain_at_ss_hot_meets_64_db`` in ``tests/test_size.py`` holds the predicted ss_hot gain at 64 dB or more, and ``design/ota/agreement.md`` (``howsize agree specs/ota.toml``) lists the predicted against the simulated gain at each corner. ``spec:dc_gain`` at ss_hot in ``signoff run signoff/ota.toml`` comes with the OTA schematic benches (issue 5) and after extraction with the OTA layout (issue 6), and neither is built yet.
    * - 2
      - The ``rppd`` strings carry about 185 fF per MOhm, 2.6 times C2 at 1.5 pF. With an ideal OTA no C2 from 1.5 pF to 3 pF met all three shelf rows.
      - serious for the filter, stretch rows
@@ -31,7 +31,7 @@ Findings
      - The loop-gain loss at f_high was budgeted with the follower's load, but in the filter the OTA also drives C2 in series with C1. The 12 dB mode read 11.59 dB at C2 = 3 pF and gm1 = 40 uS.
      - serious for the filter, stretch rows
      - gm1 is set at ss_hot from the filter's loop gain, gm1 / (2 pi f_high (5 C_L + 4 C2)). The sizer predicts each mode at each corner and may choose the unit counts to centre the windows.
-     - The derivation log's table of predicted mode gains per corner against the filter bench, in the filter. Not built yet.
+     - The OTA sizer sets gm1 from this loop gain (``design/ota/derivation.md``, input transconductance), and ``test_gm1_from_load_and_filter`` in ``tests/test_ota_spec.py`` holds it to a hand calculation. The derivation log's table of predicted mode gains per corner against the filter bench belongs to the filter, which is not built yet.
    * - 4
      - The constant-gm loop without cascodes moved its current by 6.4 % to 10.3 % from 1.08 V to 1.32 V against +/-5 %, and its nearly PTAT current reached 5.76 uA at ss_hot against the 5.85 uA limit.
      - serious, binding rows
@@ -95,8 +95,8 @@ A second review of the plan found three more cases. Each held for the plan as it
    * - The fallback gain boosting on M8 and M9 sat on the side that limits the gain least. The PMOS folding side (gds of M5 and M2 over the gain of M7) was taken to hold about three quarters of the output conductance, so perfect boosting of M8 and M9 would add at most 2.5 dB.
      - held for the plan
      - The sizer reports each output branch's conductance at ss_hot, with the cascodes' own gain. The fallback boosts the branch that the report shows larger first (M7 with M6 where the folding side leads), and the other one only if that is not enough.
-     - ``howsize:sizer:ota``
-     - the OTA sizer (issue 4), not built yet
+     - ``design/ota/derivation.md`` reports both branches at ss_hot. ``test_boost_picks_the_branch_with_the_larger_conductance`` in ``tests/test_size.py`` holds the order in both directions, and ``test_out_of_reach_gain_names_the_larger_branch`` names the branch when 90 dB is asked for
+     - the OTA sizer (issue 4)
 
 The spot check ``design/ota/checks/output_branch_gds.spice`` at ss_hot gives a first figure for case 3 with the hand sizes of the central cells. M11, M7 and M9 are not sized yet, so the deck uses stand-ins (M11 at 8 um by 8 um, both cascodes at 8 um by 2 um, each at 2.25 uA with the output at 0.6 V). The split is a first figure only, because the stand-ins are not the sized devices.
 
@@ -122,3 +122,7 @@ The spot check ``design/ota/checks/output_branch_gds.spice`` at ss_hot gives a f
      - 0.46
 
 The gds figures back case 3 when both cascodes have the same gain. Note that the stand-in PMOS cascode has almost five times the gain of the NMOS one at ss_hot, and with it the folding side holds less than half of the output conductance. The order of the fallback should therefore follow the sizer's branch report at ss_hot rather than a fixed order, and that report is the first half of the rule above.
+
+With the sizer's devices the mirror branch holds 71 % of the output conductance at ss_hot (``design/ota/derivation.md``, output branches, from ``make size``), so a gain boost would start on M9 with M8. The gain target is met without one.
+
+The agreement check (``design/ota/agreement.md``) puts every predicted ID and gm within 3 % of ngspice at the three corners, and the unity-gain frequency within 1 %. The DC gain agrees within 0.2 dB at tt and ff_cold, but the prediction is 1.6 dB above the simulated 63.2 dB at ss_hot. The linearised circuit built from ngspice's own operating-point values gives the same high figure, so the gap lies outside the devices' gm, gmb and gds and is not found yet. The simulated gain keeps 3.2 dB above the 60 dB limit.

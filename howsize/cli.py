@@ -10,8 +10,13 @@ from pathlib import Path
 
 from howsize import KIT
 from howsize.cells import CELLS
-from howsize.sizes import SizesError, load
+from howsize.sizes import SizesError, load, load_devices
 from howsize.spice import KitError, SpiceError
+from howsize.ota.agree import AgreementError
+from howsize.ota.design import DesignError
+from howsize.ota.operating_point import OperatingPointError
+from howsize.ota.size import MismatchFitError
+from howsize.ota.spec import SpecError
 from howsize.tables.mismatch import MismatchError
 from howsize.tables.store import TablesError
 
@@ -55,7 +60,9 @@ def _draw(name, args, path):
 def netlist(args):
     from howsize import netlist as writer
 
-    for path in writer.write(load(args.sizes), args.sizes, args.out):
+    arrays = load(args.sizes)
+    devices = None if args.cells_only else load_devices(args.sizes)
+    for path in writer.write(arrays, args.sizes, args.out, devices):
         print(f"wrote {path}")
     return 0
 
@@ -81,6 +88,31 @@ def tables(args):
     return 0
 
 
+def size(args):
+    from howsize.ota import derivation, sizes_file, spec
+    from howsize.ota import size as sizer
+
+    start = time.perf_counter()
+    result = sizer.run(spec.load(args.spec, ROOT), args.tables, args.kit, args.jobs or os.cpu_count() or 1)
+    out = Path(args.out)
+    for path in (sizes_file.write(result, out / "sizes.toml", args.spec),
+                 derivation.write(result, out / "derivation.md", args.spec, args.kit)):
+        print(f"wrote {path}")
+    for miss in result.misses:
+        print(f"size: target missed: {miss}")
+    print(f"size: sized in {time.perf_counter() - start:.1f} s")
+    return 0
+
+
+def agree(args):
+    from howsize.ota import agree as agreement
+    from howsize.ota import spec
+
+    limits = spec.load(args.spec, ROOT).limits_path
+    return agreement.check(args.sizes, args.netlist, limits, args.pending, args.report, args.folder,
+                           args.kit, args.jobs)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -95,6 +127,7 @@ def main(argv=None):
     spice = commands.add_parser("netlist", help="write the cells' SPICE netlists")
     spice.add_argument("--sizes", default=DEFAULT_SIZES)
     spice.add_argument("--out", default="netlist")
+    spice.add_argument("--cells-only", action="store_true", help="write only the central cells")
     spice.set_defaults(run=netlist)
 
     sweep = commands.add_parser("tables", help="build the gm/ID tables and the mismatch fit")
@@ -105,9 +138,29 @@ def main(argv=None):
     sweep.add_argument("--tables-only", action="store_true", help="skip the mismatch fit and the summary")
     sweep.set_defaults(run=tables)
 
+    sizing = commands.add_parser("size", help="size the OTA from its specification file and the tables")
+    sizing.add_argument("spec")
+    sizing.add_argument("--tables", default="build/tables")
+    sizing.add_argument("--out", default="design/ota", help="folder of sizes.toml and derivation.md")
+    sizing.add_argument("-j", "--jobs", type=int, default=0, help="corners predicted in parallel")
+    sizing.add_argument("--kit", default=KIT)
+    sizing.set_defaults(run=size)
+
+    check = commands.add_parser("agree", help="hold the sizer's predictions to ngspice")
+    check.add_argument("spec")
+    check.add_argument("--sizes", default=DEFAULT_SIZES)
+    check.add_argument("--netlist", default="netlist/ota.spice")
+    check.add_argument("--pending", default="signoff/pending")
+    check.add_argument("--report", default="design/ota/agreement.md")
+    check.add_argument("--folder", default="build/agree", help="ngspice run folders, one per corner")
+    check.add_argument("-j", "--jobs", type=int, default=3)
+    check.add_argument("--kit", default=KIT)
+    check.set_defaults(run=agree)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (SizesError, KitError, SpiceError, TablesError, MismatchError) as error:
+    except (SizesError, KitError, SpiceError, TablesError, MismatchError, SpecError, DesignError,
+            OperatingPointError, MismatchFitError, AgreementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -60,7 +60,14 @@ def _field(path, table, section, key, kind):
     return value
 
 
-def load(path):
+# sections that are not arrays: every OTA device, and the sizer's predictions
+OTHER_SECTIONS = ("kit", "devices", "prediction")
+
+DEVICE_FIELDS = {"role": str, "device": str, "width_um": float, "length_um": float, "fingers": int, "units": int,
+                 "drain": str, "gate": str, "source": str, "bulk": str}
+
+
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise SizesError(path, "-", "no such file")
@@ -72,10 +79,43 @@ def load(path):
     kit = data.get("kit")
     if kit != KIT:
         raise SizesError(path, "kit", f"{kit!r} is not a kit on this machine, expected {KIT!r}")
+    return data
 
+
+def load_devices(path):
+    """Every OTA device of the sizes file, checked against the topology"""
+    from howsize.ota.circuit import TOPOLOGY, Device
+
+    data = _read(path)
+    table = data.get("devices")
+    if not isinstance(table, dict):
+        raise SizesError(path, "devices", "missing")
+    if sorted(table) != sorted(TOPOLOGY):
+        missing = sorted(set(TOPOLOGY) - set(table)) or sorted(set(table) - set(TOPOLOGY))
+        raise SizesError(path, f"devices.{missing[0]}", "missing" if missing[0] in TOPOLOGY else "unknown device")
+    devices = {}
+    for name in TOPOLOGY:
+        entry = table[name]
+        if not isinstance(entry, dict):
+            raise SizesError(path, f"devices.{name}", "expected a table")
+        values = {key: _field(path, entry, f"devices.{name}", key, kind) for key, kind in DEVICE_FIELDS.items()}
+        unknown = sorted(set(entry) - set(DEVICE_FIELDS))
+        if unknown:
+            raise SizesError(path, f"devices.{name}.{unknown[0]}", "unknown key")
+        device = Device(name, values["length_um"], values["width_um"], values["fingers"], values["units"])
+        expected = (device.role, device.model, *device.nets)
+        found = tuple(values[key] for key in ("role", "device", "drain", "gate", "source", "bulk"))
+        if found != expected:
+            raise SizesError(path, f"devices.{name}", f"role, device or nets {found} differ from {expected}")
+        devices[name] = device
+    return devices
+
+
+def load(path):
+    data = _read(path)
     arrays = {}
     for section, table in data.items():
-        if section == "kit":
+        if section in OTHER_SECTIONS:
             continue
         if not isinstance(table, dict):
             raise SizesError(path, section, "expected a table")

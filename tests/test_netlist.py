@@ -98,7 +98,7 @@ def test_committed_netlists_are_fresh(howsize, tmp_path):
     result = howsize("netlist", "--sizes", "design/ota/sizes.toml", "--out", tmp_path)
     assert result.returncode == 0, result.stderr
     written = sorted(tmp_path.glob("*.spice"))
-    assert [path.stem for path in written] == sorted(CELLS)
+    assert [path.stem for path in written] == sorted(["ota", *CELLS])
     for path in written:
         committed = ROOT / "netlist" / path.name
         assert committed.read_text() == path.read_text(), f"{committed} differs from a fresh write"

@@ -1,0 +1,574 @@
+"""OTA agreement with ngspice"""
+
+import fnmatch
+import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from howsize import KIT, spice
+
+COMMAND = "howsize agree"
+PREFIX = "howsize:agreement:"
+LIMIT = 0.15
+BIAS_UA = 4.5
+LOAD_PF = 5
+INPUT_V = 0.6
+TOP = "ota"
+INSTANCE = "xota"
+
+# bench net of every OTA port
+PORTS = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "inn", "OUT": "out", "IBIAS": "ibias"}
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVES = ("cap_cmim", "cap_rfcmim", "rhigh", "rppd", "rsil", "ntap1", "ptap1", "dantenna", "dpantenna")
+QUANTITIES = ("ids", "gm")
+MEASURES = ("dc_gain_db", "ugf_hz")
+
+PRINTED = re.compile(r"^(@n\.[\w.]+\[\w+\])\s*=\s*(\S+)\s*$")
+MEASURED = re.compile(rf"^({'|'.join(MEASURES)})\s*=\s*(\S+)\s*$")
+UNIT = re.compile(r"^x(\w+)_(\d+)$", re.IGNORECASE)
+NAME = re.compile(r"^\w+$")
+
+
+class AgreementError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Unit:
+    device: str
+    index: int
+    model: str
+    path: str
+
+    def vector(self, quantity):
+        return f"@n.{self.path}.n{self.model}[{quantity}]"
+
+
+@dataclass(frozen=True)
+class Netlist:
+    path: str
+    ports: tuple
+    units: tuple
+
+    @property
+    def devices(self):
+        names = {unit.device for unit in self.units}
+        return sorted(names, key=natural)
+
+
+@dataclass(frozen=True)
+class Device:
+    id_ua: float
+    gm_us: float
+
+
+@dataclass(frozen=True)
+class Figures:
+    ugf_mhz: float
+    dc_gain_db: float
+    devices: dict
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    reason: str
+
+
+@dataclass(frozen=True)
+class Item:
+    corner: str
+    device: str
+    quantity: str
+    predicted: float
+    simulated: float
+
+    @property
+    def key(self):
+        if self.quantity == "ugf":
+            return f"{PREFIX}{self.corner}:ugf"
+        return f"{PREFIX}{self.corner}:{self.device}:{self.quantity}"
+
+    @property
+    def difference(self):
+        return difference(self.predicted, self.simulated)
+
+    @property
+    def miss(self):
+        return not abs(self.difference) <= LIMIT
+
+
+@dataclass(frozen=True)
+class Result:
+    predicted: dict
+    simulated: dict
+    items: tuple
+    listed: dict
+    stale: tuple
+
+    @property
+    def misses(self):
+        return [item for item in self.items if item.miss and item.key not in self.listed]
+
+    @property
+    def listed_misses(self):
+        return [item for item in self.items if item.miss and item.key in self.listed]
+
+    @property
+    def passed(self):
+        return not self.misses and not self.stale
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def difference(predicted, simulated):
+    """(predicted - simulated) / |simulated|, infinite when nothing was simulated"""
+    if simulated == 0:
+        return math.inf if predicted != 0 else 0.0
+    return (predicted - simulated) / abs(simulated)
+
+
+def _read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise AgreementError(f"{path}: not TOML ({error})") from None
+
+
+def _number(path, table, key, where, positive=True):
+    if not isinstance(table, dict) or key not in table:
+        raise AgreementError(f"{path}: {where}.{key}: missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise AgreementError(f"{path}: {where}.{key}: expected a number, found {value!r}")
+    if positive and value <= 0:
+        raise AgreementError(f"{path}: {where}.{key}: must be positive, found {value}")
+    return float(value)
+
+
+def _text(path, table, key, where):
+    value = table.get(key)
+    if not isinstance(value, str) or not NAME.match(value):
+        raise AgreementError(f"{path}: {where}.{key}: expected a plain name, found {value!r}")
+    return value
+
+
+def read_corners(path, kit=KIT):
+    """The [[corner]] tables of a limits file"""
+    data = _read_toml(path)
+    if "kit" in data and data["kit"] != kit:
+        raise AgreementError(f"{path}: kit: {data['kit']!r} is not {kit!r}")
+    tables = data.get("corner")
+    if not isinstance(tables, list) or not tables:
+        raise AgreementError(f"{path}: corner: missing")
+
+    corners = []
+    for number, table in enumerate(tables, start=1):
+        where = f"corner[{number}]"
+        if not isinstance(table, dict):
+            raise AgreementError(f"{path}: {where}: not a table")
+        corner = Corner(_text(path, table, "name", where), _text(path, table, "process", where),
+                        _number(path, table, "vdd", where), _number(path, table, "temp", where, positive=False))
+        if corner.name in [known.name for known in corners]:
+            raise AgreementError(f"{path}: {where}.name: {corner.name!r} repeats an earlier corner")
+        corners.append(corner)
+    return corners
+
+
+def check_process(corner, kit=KIT):
+    """Demand the kit's MOS corner library section for the corner's process"""
+    library = spice.kit_root(kit) / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    section = re.compile(rf"^\s*\.lib\s+mos_{corner.process}\s*$", re.IGNORECASE | re.MULTILINE)
+    if not section.search(library.read_text()):
+        raise AgreementError(f"corner {corner.name}: {library} has no section mos_{corner.process}")
+
+
+def _statements(path):
+    """Netlist lines with comments dropped and continuations joined"""
+    statements = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        line = re.sub(r"(\s\$|;).*$", "", line).strip()
+        line = re.sub(r"\s*=\s*", "=", line)
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise AgreementError(f"{path}:{number}: continuation without a statement")
+            statements[-1] = (statements[-1][0], f"{statements[-1][1]} {line[1:].strip()}")
+            continue
+        statements.append((number, line))
+    return statements
+
+
+def _subcircuits(path):
+    subcircuits = {}
+    current = None
+    for number, line in _statements(path):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise AgreementError(f"{path}:{number}: .subckt inside .subckt {current}")
+            if len(tokens) < 2:
+                raise AgreementError(f"{path}:{number}: .subckt without a name")
+            current = tokens[1].lower()
+            if current in subcircuits:
+                raise AgreementError(f"{path}:{number}: subcircuit {tokens[1]} is defined twice")
+            ports = []
+            for token in tokens[2:]:
+                if "=" in token or token.lower() == "params:":
+                    break
+                ports.append(token)
+            subcircuits[current] = (tuple(ports), [])
+        elif keyword == ".ends":
+            if current is None:
+                raise AgreementError(f"{path}:{number}: .ends without .subckt")
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append((number, tokens))
+    if current is not None:
+        raise AgreementError(f"{path}: subcircuit {current} has no .ends")
+    return subcircuits
+
+
+def _instance(path, number, tokens):
+    """Nets, model and parameters of an X line"""
+    split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    if split < 2:
+        raise AgreementError(f"{path}:{number}: instance {tokens[0]} names no model")
+    parameters = {}
+    for token in tokens[split:]:
+        key, _, value = token.partition("=")
+        parameters[key.lower()] = value
+    return tokens[1:split - 1], tokens[split - 1].lower(), parameters
+
+
+def read_netlist(path):
+    """The OTA's ports and every transistor unit, flattened from the top subcircuit"""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"{path}: no such file")
+    subcircuits = _subcircuits(path)
+    if TOP not in subcircuits:
+        raise AgreementError(f"{path}: no .subckt {TOP}")
+    ports = subcircuits[TOP][0]
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise AgreementError(f"{path}: .subckt {TOP} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+
+    units = []
+
+    # walk down from the top, one instance path at a time
+    def flatten(name, prefix, parents):
+        for number, tokens in subcircuits[name][1]:
+            element = tokens[0].lower()
+            if element.startswith("m"):
+                raise AgreementError(f"{path}:{number}: {tokens[0]} is a bare MOSFET, not a kit device")
+            if not element.startswith("x"):
+                continue
+            nets, model, parameters = _instance(path, number, tokens)
+            where = f"{path}:{number}: {tokens[0]}"
+            if model in TRANSISTORS:
+                if len(nets) != 4:
+                    raise AgreementError(f"{where}: {len(nets)} nets on a {model}, expected 4")
+                if parameters.get("m", "1") != "1":
+                    raise AgreementError(f"{where}: m={parameters['m']}, expected one instance per unit")
+                match = UNIT.match(tokens[0])
+                if not match:
+                    raise AgreementError(f"{where}: not named X<device>_<unit>")
+                units.append(Unit(match.group(1), int(match.group(2)), model, f"{prefix}.{element}"))
+            elif model in subcircuits:
+                if model in parents:
+                    raise AgreementError(f"{where}: subcircuit {model} instantiates itself")
+                if "m" in parameters:
+                    raise AgreementError(f"{where}: m= on a subcircuit, expected repeated instances")
+                child_ports = subcircuits[model][0]
+                if len(nets) != len(child_ports):
+                    raise AgreementError(f"{where}: {len(nets)} nets, {model} has {len(child_ports)} ports")
+                flatten(model, f"{prefix}.{element}", parents + (model,))
+            elif model not in PASSIVES:
+                raise AgreementError(f"{where}: model {model} is neither a subcircuit of the file "
+                                     f"nor one of {', '.join(TRANSISTORS + PASSIVES)}")
+
+    flatten(TOP, INSTANCE, (TOP,))
+
+    # demand units 1..n of one model for every device
+    if not units:
+        raise AgreementError(f"{path}: .subckt {TOP} holds no {' or '.join(TRANSISTORS)}")
+    for device in {unit.device for unit in units}:
+        own = [unit for unit in units if unit.device == device]
+        indices = sorted(unit.index for unit in own)
+        if indices != list(range(1, len(own) + 1)):
+            raise AgreementError(f"{path}: device {device} has units {indices}, expected 1 to {len(own)}")
+        models = sorted({unit.model for unit in own})
+        if len(models) != 1:
+            raise AgreementError(f"{path}: device {device} mixes {' and '.join(models)}")
+    units.sort(key=lambda unit: (natural(unit.device), unit.index))
+    return Netlist(str(path), ports, tuple(units))
+
+
+def read_predictions(path, corners, netlist, kit=KIT):
+    """The sizer's figures for every corner, {corner name: Figures}"""
+    data = _read_toml(path)
+    if data.get("kit") != kit:
+        raise AgreementError(f"{path}: kit: {data.get('kit')!r} is not {kit!r}")
+    tables = data.get("prediction")
+    if not isinstance(tables, dict):
+        raise AgreementError(f"{path}: prediction: missing")
+
+    predicted = {}
+    for corner in corners:
+        where = f"prediction.{corner.name}"
+        table = tables.get(corner.name)
+        if not isinstance(table, dict):
+            raise AgreementError(f"{path}: {where}: missing")
+        devices = table.get("devices")
+        if not isinstance(devices, dict):
+            raise AgreementError(f"{path}: {where}.devices: missing")
+        for name in devices:
+            if name not in netlist.devices:
+                raise AgreementError(f"{path}: {where}.devices.{name}: not a device of {netlist.path}")
+        figures = {}
+        for name in netlist.devices:
+            if name not in devices:
+                raise AgreementError(f"{path}: {where}.devices.{name}: missing")
+            figures[name] = Device(_number(path, devices[name], "id_ua", f"{where}.devices.{name}"),
+                                   _number(path, devices[name], "gm_us", f"{where}.devices.{name}"))
+        predicted[corner.name] = Figures(_number(path, table, "ugf_mhz", where),
+                                         _number(path, table, "dc_gain_db", where, positive=False), figures)
+    return predicted
+
+
+def read_pending(path):
+    """The agreement rows of the pending list"""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split(None, 1)
+        if not fields or fields[0].startswith("#") or not fields[0].startswith(PREFIX):
+            continue
+        if len(fields) < 2 or not fields[1].strip():
+            raise AgreementError(f"{path}:{number}: row {fields[0]} gives no reason")
+        rows.append(Row(fields[0], fields[1].strip()))
+    return rows
+
+
+def bench(corner, netlist):
+    """ngspice deck of the follower bench at one corner"""
+    nets = " ".join(PORTS[port.upper()] for port in netlist.ports)
+    lines = [
+        f"* ota agreement bench, {corner.name}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".include {Path(netlist.path).resolve()}",
+        f"vdd vdd 0 {corner.vdd:g}",
+        f"vinp inp 0 dc {INPUT_V:g} ac 1",
+        f"ib vdd ibias {BIAS_UA:g}u",
+        f"{INSTANCE} {nets} {TOP}",
+        f"cl out 0 {LOAD_PF:g}p",
+        "* DC feedback closes the follower, and the capacitor opens the loop for AC",
+        "rfb out inn 1g",
+        "cfb inn 0 1",
+        ".control",
+        "op",
+        "* print every unit's operating point",
+    ]
+    for unit in netlist.units:
+        for quantity in QUANTITIES:
+            lines.append(f"print {unit.vector(quantity)}")
+    lines += [
+        "* measure the open loop",
+        "ac dec 20 1 1g",
+        "meas ac dc_gain_db find vdb(out) at=1",
+        "meas ac ugf_hz when vdb(out)=0",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _value(number, line, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise AgreementError(f"line {number} of the ngspice output holds no number: {line!r}") from None
+    if not math.isfinite(value):
+        raise AgreementError(f"line {number} of the ngspice output is not finite: {line!r}")
+    return value
+
+
+def read_output(output, netlist):
+    """Simulated figures from the printed unit values and the two measurements"""
+    vectors = {unit.vector(quantity) for unit in netlist.units for quantity in QUANTITIES}
+    values = {}
+    measured = {}
+    for number, line in enumerate(output.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.lower().startswith("meas") and "failed" in stripped.lower():
+            raise AgreementError(f"line {number} of the ngspice output: {stripped}")
+        if line.startswith("@n."):
+            match = PRINTED.match(line)
+            if not match or match.group(1) not in vectors:
+                raise AgreementError(f"line {number} of the ngspice output is not a unit's value: {line!r}")
+            if match.group(1) in values:
+                raise AgreementError(f"line {number} of the ngspice output repeats {match.group(1)}")
+            values[match.group(1)] = _value(number, line, match.group(2))
+            continue
+        match = MEASURED.match(stripped)
+        if match:
+            if match.group(1) in measured:
+                raise AgreementError(f"line {number} of the ngspice output repeats {match.group(1)}")
+            measured[match.group(1)] = _value(number, line, match.group(2))
+
+    # demand every value exactly once
+    for name in sorted(vectors):
+        if name not in values:
+            raise AgreementError(f"ngspice output lacks {name}")
+    for name in MEASURES:
+        if name not in measured:
+            raise AgreementError(f"ngspice output lacks the measurement {name}")
+    if measured["ugf_hz"] <= 0:
+        raise AgreementError(f"ngspice measured a unity-gain frequency of {measured['ugf_hz']} Hz")
+
+    # sum the units of every device
+    devices = {}
+    for device in netlist.devices:
+        own = [unit for unit in netlist.units if unit.device == device]
+        current = abs(sum(values[unit.vector("ids")] for unit in own))
+        gm = abs(sum(values[unit.vector("gm")] for unit in own))
+        devices[device] = Device(1e6 * current, 1e6 * gm)
+    return Figures(measured["ugf_hz"] / 1e6, measured["dc_gain_db"], devices)
+
+
+def simulate(corner, netlist, folder, kit=KIT):
+    """Run the bench at one corner in its own folder"""
+    output = spice.run(folder, bench(corner, netlist), kit=kit, name="agree.cir")
+    return read_output(output, netlist)
+
+
+def compare(predicted, simulated, rows):
+    """Hold predicted against simulated figures and match the misses to pending rows"""
+    if list(predicted) != list(simulated):
+        raise AgreementError(f"predicted corners {list(predicted)} differ from simulated {list(simulated)}")
+    items = []
+    for corner, figures in predicted.items():
+        devices = simulated[corner].devices
+        if sorted(figures.devices) != sorted(devices):
+            raise AgreementError(f"{corner}: predicted devices {sorted(figures.devices)} "
+                                 f"differ from simulated {sorted(devices)}")
+        for name in sorted(figures.devices, key=natural):
+            items.append(Item(corner, name, "id", figures.devices[name].id_ua, devices[name].id_ua))
+            items.append(Item(corner, name, "gm", figures.devices[name].gm_us, devices[name].gm_us))
+        items.append(Item(corner, "", "ugf", figures.ugf_mhz, simulated[corner].ugf_mhz))
+
+    # match every miss to its first row
+    listed = {}
+    used = set()
+    for item in items:
+        if not item.miss:
+            continue
+        for row in rows:
+            if row.key.startswith(PREFIX) and fnmatch.fnmatchcase(item.key, row.key):
+                listed.setdefault(item.key, row.key)
+                used.add(row.key)
+    stale = tuple(row.key for row in rows if row.key.startswith(PREFIX) and row.key not in used)
+    return Result(dict(predicted), dict(simulated), tuple(items), listed, stale)
+
+
+def figure(value):
+    """A value to three significant digits without an exponent"""
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    return f"{value:.{max(0, 2 - math.floor(math.log10(abs(value))))}f}"
+
+
+def percent(value):
+    return f"{100 * value:+.1f}"
+
+
+def plural(count, word, words):
+    return f"{count} {word if count == 1 else words}"
+
+
+def describe(item):
+    """One item's comparison, as in 'ss_hot M6 id: predicted 2.10 uA, simulated 2.61 uA (-19.5 %)'"""
+    unit = {"id": "uA", "gm": "uS", "ugf": "MHz"}[item.quantity]
+    name = f"{item.corner} {item.device} {item.quantity}" if item.device else f"{item.corner} {item.quantity}"
+    return (f"{name}: predicted {figure(item.predicted)} {unit}, simulated {figure(item.simulated)} {unit} "
+            f"({percent(item.difference)} %)")
+
+
+def result_lines(result, pending):
+    """The printed lines of the result, the verdict last"""
+    lines = [f"agreement: miss {describe(item)}" for item in result.misses]
+    lines += [f"agreement: listed miss {describe(item)}" for item in result.listed_misses]
+    lines += [f"agreement: stale row {key}" for key in result.stale]
+    if result.passed:
+        within = sum(not item.miss for item in result.items)
+        lines.append(f"agreement: PASS, {within} of {len(result.items)} within {100 * LIMIT:g} % "
+                     f"at {plural(len(result.predicted), 'corner', 'corners')}, "
+                     f"{plural(len(result.listed_misses), 'listed miss', 'listed misses')}")
+    else:
+        lines.append(f"agreement: FAIL, {plural(len(result.misses), 'miss', 'misses')} not in {pending}, "
+                     f"{plural(len(result.stale), 'stale row', 'stale rows')}")
+    return lines
+
+
+def check(sizes_path, netlist_path, limits_path, pending_path, report_path, folder, kit=KIT, jobs=3):
+    """Simulate the OTA at every corner, hold the sizer's predictions to it and write the report"""
+    from howsize.ota import agree_report
+
+    if jobs < 1:
+        raise ValueError(f"jobs must be at least 1, found {jobs}")
+    folder = Path(folder)
+
+    # read every input before the first run
+    spice.kit_root(kit)
+    netlist = read_netlist(netlist_path)
+    corners = read_corners(limits_path, kit)
+    for corner in corners:
+        check_process(corner, kit)
+    predicted = read_predictions(sizes_path, corners, netlist, kit)
+    rows = read_pending(pending_path)
+    print(f"agreement: {len(netlist.devices)} devices in {len(netlist.units)} units, "
+          f"{plural(len(corners), 'corner', 'corners')}", flush=True)
+
+    # one run folder and one worker per corner
+    def run(corner):
+        print(f"agreement: {corner.name}, running ngspice in {folder / corner.name}", flush=True)
+        figures = simulate(corner, netlist, folder / corner.name, kit)
+        print(f"agreement: {corner.name}, unity-gain frequency {figure(figures.ugf_mhz)} MHz, "
+              f"DC gain {figures.dc_gain_db:.1f} dB", flush=True)
+        return figures
+
+    with ThreadPoolExecutor(max_workers=min(jobs, len(corners))) as pool:
+        simulated = dict(zip([corner.name for corner in corners], pool.map(run, corners)))
+
+    # judge, report, then give the verdict last
+    result = compare(predicted, simulated, rows)
+    sources = {"sizes": sizes_path, "netlist": netlist_path, "limits": limits_path, "pending": pending_path}
+    path = agree_report.write_report(result, corners, sources, spice.kit_version(kit), report_path)
+    lines = result_lines(result, pending_path)
+    for line in lines[:-1]:
+        print(line, flush=True)
+    print(f"agreement: wrote {path}", flush=True)
+    print(lines[-1], flush=True)
+    return 0 if result.passed else 1

@@ -1,0 +1,293 @@
+"""Agreement of the sizer's predictions with ngspice"""
+
+import contextlib
+import dataclasses
+import io
+from pathlib import Path
+
+import pytest
+
+from howsize.ota import agree
+from howsize.ota.agree import AgreementError, Device, Figures, Row
+from howsize.spice import KitError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PENDING = "signoff/pending"
+SIMULATED = {
+    "tt": Figures(1.40, 58.0, {"M1": Device(2.00, 40.0), "M4": Device(4.50, 60.0)}),
+    "ss_hot": Figures(1.10, 61.0, {"M1": Device(2.10, 36.0), "M4": Device(4.60, 52.0)}),
+}
+
+
+def predicted(changes=()):
+    """The simulated figures with some of them scaled: (corner, device or None, quantity, factor)"""
+    result = {}
+    for corner, figures in SIMULATED.items():
+        devices = dict(figures.devices)
+        ugf = figures.ugf_mhz
+        for name, device, quantity, factor in changes:
+            if name != corner:
+                continue
+            if quantity == "ugf":
+                ugf *= factor
+            elif quantity == "id":
+                devices[device] = dataclasses.replace(devices[device], id_ua=devices[device].id_ua * factor)
+            else:
+                devices[device] = dataclasses.replace(devices[device], gm_us=devices[device].gm_us * factor)
+        result[corner] = Figures(ugf, figures.dc_gain_db, devices)
+    return result
+
+
+def run_check(cases, folder, sizes="agree_sizes.toml", pending="agree_pending", report="agreement.md"):
+    """Run the whole check on the test cases; returns the exit code and the printed lines"""
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        code = agree.check(cases / sizes, cases / "agree_ota.spice", cases / "agree_limits.toml",
+                           cases / pending, folder / report, folder / "runs")
+    return code, printed.getvalue().splitlines()
+
+
+@pytest.fixture(scope="module")
+def passing(tmp_path_factory):
+    """One real run of the hand-sized five-transistor OTA at tt"""
+    folder = tmp_path_factory.mktemp("agree")
+    code, lines = run_check(CASES, folder)
+    return code, lines, folder
+
+
+# comparison around the 15 % limit
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "ugf"])
+@pytest.mark.parametrize("factor", [1.14, 0.86])
+def test_within_limit_passes(quantity, factor):
+    result = agree.compare(predicted([("ss_hot", "M4", quantity, factor)]), SIMULATED, [])
+    changed = [item for item in result.items if item.corner == "ss_hot" and item.quantity == quantity
+               and item.device in ("M4", "")]
+    assert changed[0].difference == pytest.approx(factor - 1)
+    assert not result.misses and result.passed
+    assert agree.result_lines(result, PENDING) == [f"agreement: PASS, 10 of 10 within 15 % at 2 corners, "
+                                                   "0 listed misses"]
+
+
+@pytest.mark.parametrize("quantity, unit, predicted_text, simulated_text", [
+    ("id", "uA", "5.31", "4.60"), ("gm", "uS", "60.1", "52.0"), ("ugf", "MHz", "1.27", "1.10")])
+@pytest.mark.parametrize("factor, sign", [(1.155, "+"), (0.845, "-")])
+def test_past_limit_misses(quantity, unit, predicted_text, simulated_text, factor, sign):
+    result = agree.compare(predicted([("ss_hot", "M4", quantity, factor)]), SIMULATED, [])
+    assert [item.key for item in result.misses] == [
+        "howsize:agreement:ss_hot:ugf" if quantity == "ugf" else f"howsize:agreement:ss_hot:M4:{quantity}"]
+    assert not result.passed
+
+    # the printed miss and the verdict
+    lines = agree.result_lines(result, PENDING)
+    name = "ss_hot ugf" if quantity == "ugf" else f"ss_hot M4 {quantity}"
+    if factor > 1:
+        assert lines[0] == (f"agreement: miss {name}: predicted {predicted_text} {unit}, "
+                            f"simulated {simulated_text} {unit} (+15.5 %)")
+    assert lines[0].endswith(f"({sign}15.5 %)")
+    assert lines[-1] == "agreement: FAIL, 1 miss not in signoff/pending, 0 stale rows"
+
+
+def test_difference_is_relative_to_simulated():
+    assert agree.difference(2.10, 2.61) == pytest.approx((2.10 - 2.61) / 2.61)
+    assert agree.difference(2.61, 2.10) == pytest.approx((2.61 - 2.10) / 2.10)
+    assert agree.difference(1.0, -2.0) == pytest.approx(1.5)
+
+
+def test_nothing_simulated_is_a_miss():
+    simulated = {"tt": Figures(1.40, 58.0, {"M1": Device(0.0, 40.0), "M4": Device(4.50, 60.0)})}
+    result = agree.compare({"tt": SIMULATED["tt"]}, simulated, [])
+    assert [item.key for item in result.misses] == ["howsize:agreement:tt:M1:id"]
+
+
+# pending rows
+
+def test_listed_miss_passes():
+    rows = [Row("howsize:agreement:ss_hot:M1:gm", "the sizer leaves out the body effect")]
+    result = agree.compare(predicted([("ss_hot", "M1", "gm", 1.3)]), SIMULATED, rows)
+    assert result.passed
+    assert not result.misses and [item.key for item in result.listed_misses] == [rows[0].key]
+    lines = agree.result_lines(result, PENDING)
+    assert lines[0] == "agreement: listed miss ss_hot M1 gm: predicted 46.8 uS, simulated 36.0 uS (+30.0 %)"
+    assert lines[-1] == "agreement: PASS, 9 of 10 within 15 % at 2 corners, 1 listed miss"
+
+
+def test_stale_row_fails():
+    rows = [Row("howsize:agreement:tt:M4:gm", "no longer misses")]
+    result = agree.compare(predicted(), SIMULATED, rows)
+    assert not result.passed and result.stale == (rows[0].key,)
+    assert agree.result_lines(result, PENDING) == [
+        "agreement: stale row howsize:agreement:tt:M4:gm",
+        "agreement: FAIL, 0 misses not in signoff/pending, 1 stale row",
+    ]
+
+
+def test_wildcard_rows_list_misses():
+    changes = [("tt", "M1", "id", 1.5), ("ss_hot", "M1", "gm", 0.5), ("tt", None, "ugf", 2.0),
+               ("ss_hot", None, "ugf", 2.0)]
+    rows = [Row("howsize:agreement:*:M1:*", "M1 is sized by hand"), Row("howsize:agreement:*:ugf", "wiring")]
+    result = agree.compare(predicted(changes), SIMULATED, rows)
+    assert result.passed and len(result.listed_misses) == 4
+    assert result.listed["howsize:agreement:ss_hot:ugf"] == "howsize:agreement:*:ugf"
+
+    # a wildcard that matches no miss is stale too
+    result = agree.compare(predicted(changes), SIMULATED, rows + [Row("howsize:agreement:*:M4:*", "none")])
+    assert result.stale == ("howsize:agreement:*:M4:*",) and not result.passed
+
+
+def test_rows_of_other_checks_are_ignored(cases):
+    rows = [Row("howsize:sizer:ota", "not built"), Row("ota:spec:dc_gain", "not built")]
+    assert agree.compare(predicted(), SIMULATED, rows).passed
+    assert agree.read_pending(cases / "agree_pending") == []
+    assert agree.read_pending(cases / "agree_pending_listed") == [
+        Row("howsize:agreement:*:M5:id",
+            "the tail prediction of agree_sizes_tail_doubled.toml is twice the mirror current")]
+
+
+def test_row_without_reason_fails(cases):
+    with pytest.raises(AgreementError, match="gives no reason"):
+        agree.read_pending(cases / "agree_pending_no_reason")
+
+
+def test_mismatched_devices_fail():
+    simulated = {"tt": Figures(1.40, 58.0, {"M1": Device(2.00, 40.0)})}
+    with pytest.raises(AgreementError, match="differ from simulated"):
+        agree.compare({"tt": SIMULATED["tt"]}, simulated, [])
+
+
+# netlist and bench
+
+def test_netlist_is_flattened(cases):
+    netlist = agree.read_netlist(cases / "agree_ota.spice")
+    assert netlist.ports == ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+    assert netlist.devices == ["M1", "M2", "M3", "M4", "M5", "MB1"]
+    paths = {unit.path: unit.model for unit in netlist.units}
+    assert paths["xota.xpair.xm2_2"] == "sg13_lv_nmos"
+    assert paths["xota.xm4_2"] == "sg13_lv_pmos"
+    assert len(paths) == 11
+
+
+def test_bench_follows_port_order(cases):
+    netlist = agree.read_netlist(cases / "agree_ota.spice")
+    shuffled = dataclasses.replace(netlist, ports=("OUT", "IBIAS", "VSS", "VDD", "INN", "INP"))
+    corner = agree.Corner("ss_hot", "ss", 1.08, 125)
+    deck = agree.bench(corner, shuffled).splitlines()
+    assert "xota out ibias 0 vdd inn inp ota" in deck
+    assert ".lib cornerMOSlv.lib mos_ss" in deck and ".temp 125" in deck and "vdd vdd 0 1.08" in deck
+    assert "print @n.xota.xpair.xm1_2.nsg13_lv_nmos[gm]" in deck
+
+
+# unreadable inputs
+
+@pytest.mark.parametrize("sizes, message", [
+    ("agree_sizes_absent.toml", "no such file"),
+    ("agree_sizes_missing_corner.toml", r"prediction\.tt: missing"),
+    ("agree_sizes_missing_device.toml", r"prediction\.tt\.devices\.M4: missing"),
+    ("agree_sizes_extra_device.toml", r"prediction\.tt\.devices\.M6: not a device of"),
+    ("agree_sizes_wrong_type.toml", r"prediction\.tt\.devices\.M1\.gm_us: expected a number"),
+])
+def test_unreadable_sizes_fail_before_any_run(cases, tmp_path, sizes, message):
+    with pytest.raises(AgreementError, match=message):
+        run_check(cases, tmp_path, sizes=sizes)
+    assert not (tmp_path / "runs").exists()
+    assert not (tmp_path / "agreement.md").exists()
+
+
+def test_unknown_kit_fails(cases, tmp_path):
+    with pytest.raises(KitError, match="nokit"):
+        agree.check(cases / "agree_sizes.toml", cases / "agree_ota.spice", cases / "agree_limits.toml",
+                    cases / "agree_pending", tmp_path / "agreement.md", tmp_path / "runs", kit="nokit")
+
+
+def test_missing_netlist_fails(cases, tmp_path):
+    with pytest.raises(AgreementError, match="no such file"):
+        agree.read_netlist(cases / "agree_absent.spice")
+
+
+# ngspice output
+
+def output_of(passing):
+    return (passing[2] / "runs" / "tt" / "ngspice.out").read_text()
+
+
+def test_output_sums_units(passing, cases):
+    netlist = agree.read_netlist(cases / "agree_ota.spice")
+    figures = agree.read_output(output_of(passing), netlist)
+
+    # sum M4's two units again without the module's parser
+    printed = {}
+    for line in output_of(passing).splitlines():
+        if line.startswith("@n."):
+            name, value = line.split("=")
+            printed[name.strip()] = float(value)
+    units = [f"@n.xota.xm4_{index}.nsg13_lv_pmos" for index in (1, 2)]
+    current = sum(printed[f"{unit}[ids]"] for unit in units)
+    assert figures.devices["M4"].id_ua == pytest.approx(abs(1e6 * current))
+    assert figures.devices["M4"].gm_us == pytest.approx(1e6 * sum(printed[f"{unit}[gm]"] for unit in units))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "\n".join(line for line in text.splitlines()
+                            if not line.startswith("@n.xota.xm4_2.nsg13_lv_pmos[gm]")),
+     r"lacks @n\.xota\.xm4_2\.nsg13_lv_pmos\[gm\]"),
+    (lambda text: "\n".join(" meas ac ugf_hz when vdb(out)=0 failed!" if line.startswith("ugf_hz")
+                            else line for line in text.splitlines()),
+     "failed"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ugf_hz")),
+     "lacks the measurement ugf_hz"),
+    (lambda text: text.replace("nsg13_lv_nmos[ids] = ", "nsg13_lv_nmos[ids] = 3.1x", 1),
+     "holds no number"),
+    (lambda text: text.replace("@n.xota.xmb1_1.nsg13_lv_nmos[ids]", "@n.xota.xmb1_1.nsg13_lv_nmos[gm]", 1),
+     "repeats"),
+])
+def test_broken_output_fails(passing, cases, change, message):
+    netlist = agree.read_netlist(cases / "agree_ota.spice")
+    with pytest.raises(AgreementError, match=message):
+        agree.read_output(change(output_of(passing)), netlist)
+
+
+# real runs
+
+def test_hand_sized_ota_agrees(passing, cases):
+    code, lines, folder = passing
+    assert code == 0
+    assert lines[-1] == "agreement: PASS, 13 of 13 within 15 % at 1 corner, 0 listed misses"
+    assert "agreement: tt, running ngspice in" in lines[1]
+
+    # the simulated currents are the ideal mirror currents within 15 %
+    netlist = agree.read_netlist(cases / "agree_ota.spice")
+    figures = agree.read_output(output_of(passing), netlist)
+    ideal = {"MB1": 4.5, "M5": 4.5, "M1": 2.25, "M2": 2.25, "M3": 2.25, "M4": 2.25}
+    for device, current in ideal.items():
+        assert abs(agree.difference(current, figures.devices[device].id_ua)) < 0.15, device
+
+    # the report
+    report = (folder / "agreement.md").read_text()
+    assert report.splitlines()[0] == "<!-- generated by `howsize agree` (howsize.ota.agree), do not edit -->"
+    assert "| M5 | 4.50 | 4.46 |" in report
+    assert "| tt | 2.13 | 2.11 | +0.8 | agrees | 28.6 | 26.4 |" in report
+
+
+def test_report_is_repeatable(passing, cases, tmp_path):
+    code, _ = run_check(cases, tmp_path)
+    assert code == 0
+    assert (tmp_path / "agreement.md").read_bytes() == (passing[2] / "agreement.md").read_bytes()
+
+
+def test_doubled_tail_prediction_is_caught(cases, tmp_path):
+    code, lines = run_check(cases, tmp_path, sizes="agree_sizes_tail_doubled.toml")
+    assert code == 1
+    misses = [line for line in lines if line.startswith("agreement: miss")]
+    assert misses == ["agreement: miss tt M5 id: predicted 9.00 uA, simulated 4.46 uA (+101.8 %)"]
+    assert lines[-1] == f"agreement: FAIL, 1 miss not in {cases / 'agree_pending'}, 0 stale rows"
+    report = (tmp_path / "agreement.md").read_text()
+    assert "| M5 | 9.00 | 4.46 | +101.8 | 39.1 | 36.4 | +7.3 | miss (ID) |" in report
+
+
+def test_listed_doubled_tail_passes(cases, tmp_path):
+    code, lines = run_check(cases, tmp_path, sizes="agree_sizes_tail_doubled.toml",
+                            pending="agree_pending_listed")
+    assert code == 0
+    assert lines[-2:] == [f"agreement: wrote {tmp_path / 'agreement.md'}",
+                          "agreement: PASS, 12 of 13 within 15 % at 1 corner, 1 listed miss"]
+    assert "agreement: listed miss tt M5 id: predicted 9.00 uA, simulated 4.46 uA (+101.8 %)" in lines

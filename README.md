@@ -13,11 +13,11 @@ make
 make test
 ```
 
-`make` draws the two central cells of the OTA, the input pair (`ota_input_pair`) and the folding-source array (`ota_source_array`), into `build/gds`. It also writes their netlists into `netlist/`.
+`make` draws the two central cells of the OTA, the input pair (`ota_input_pair`) and the folding-source array (`ota_source_array`), into `build/gds`. It also writes their netlists and the whole OTA's netlist into `netlist/`, from the sizes in `design/ota/sizes.toml`.
 
-`make test` first builds the gm/ID tables (`make tables`, below), because the unit tests read them.
+`make test` first builds the gm/ID tables (`make tables`, below), because the unit tests and the sizer read them.
 
-It then runs the unit tests and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
+It then runs the unit tests, the agreement check of the OTA sizer and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
 
 ## Make targets
 
@@ -29,8 +29,11 @@ It then runs the unit tests and `signoff run signoff/ota.toml`. Only a run whose
 | `make netlist` | writes the cells' netlists into `netlist/` |
 | `make tables` | builds the gm/ID tables and the mismatch fit into `build/tables`, with their reports in `build/tables/report` |
 | `make design-tables` | copies those reports into `design/tables/` to be committed (a developer's target) |
+| `make size` | sizes the OTA and writes `design/ota/`, `netlist/` and the agreement report (a developer's target) |
+| `make agree` | holds the committed predictions to ngspice and writes `build/ota/agreement.md` |
+| `make resized-agreement` | sizes the OTA again into `build/resized` and holds those sizes to ngspice, as the planted fault `nmos_table_for_pmos` does |
 | `make unit` | runs the unit tests with pytest, after `make tables` |
-| `make signoff` | builds the layouts, the tables and a fresh set of netlists in `build/netlist`, then runs `signoff run signoff/ota.toml`, which also checks that the committed netlists and table reports equal the fresh ones |
+| `make signoff` | builds the layouts, the tables, a fresh set of netlists in `build/netlist` and fresh sizes in `build/ota`, runs the agreement check, then runs `signoff run signoff/ota.toml`, which also checks that the committed views equal the fresh ones and that the planted fault is caught |
 | `make lock` | refreshes the copies of the locked specification, the `signoff/*.limits.toml` files (a developer's target, never run by CI) |
 | `make clean` | removes `build/` |
 
@@ -41,6 +44,14 @@ The sizer reads each device's operating point from gm/ID tables that `howsize ta
 `design/tables/summary.md` gives gm/ID, ID/W, intrinsic gain and fT at a few points with plots, and `design/tables/mismatch.md` gives the mismatch fit. Both are generated, and `signoff run` holds them equal to the ones of the last build.
 
 `make tables` builds the tables on every core and then times a second build with `-j 2`, which it removes. On an 8-core machine (`make tables` on the commit that added `howsize/tables`) the sweeps took 42 s with `-j 8` and 159 s with `-j 2`, and the 30 tables take 709 MB on disk. The mismatch fit and the summary add about 3 s. The PSP model's operating-point capacitances leave out the overlap and junction parts, so the tables store cgg, cgs, cgd and cdd with those parts added, which matches an AC simulation of the device.
+
+## OTA sizing
+
+`howsize size specs/ota.toml` sizes the folded-cascode OTA from its design inputs in `specs/ota.toml` and the gm/ID tables. It reads every limit from `signoff/ota.limits.toml`, so a limit is written only once. It writes `design/ota/sizes.toml` and the derivation log `design/ota/derivation.md`, which gives every choice with its equation, its numbers and the table point it read, and the predicted figures of every device at the three corners. `howsize netlist` then writes `netlist/ota.spice` and the central cells from the same sizes.
+
+`howsize agree specs/ota.toml` holds the predictions to ngspice. It runs the OTA as a follower at each corner with an ideal 4.5 uA bias and a 5 pF load, and a predicted ID, gm or unity-gain frequency that differs from the simulated one by more than 15 % is a miss. A miss fails the check unless `signoff/pending` lists it as a `howsize:agreement:` row, and a listed row that no longer misses fails it too. The report is `design/ota/agreement.md`.
+
+`make size` sizes the OTA, writes the netlists and runs the agreement check into the committed files. On an 8-core machine it sized the OTA in 4.5 s, predictions at three corners included (`make size` on the commit that added `howsize/ota`).
 
 ## Requirements
 
@@ -62,6 +73,9 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 | `howsize/` | the Python package and its command line (`python3 -m howsize`) |
 | `howsize/layout/` | the layout scripts that KLayout runs, with the array patterns and guard rings |
 | `howsize/tables/` | the gm/ID table builder, its lookup, the mismatch fit and their reports |
+| `howsize/ota/` | the OTA sizer, its operating-point solver, its reports and the agreement check |
+| `specs/` | the design inputs of each block |
+| `tests/faults/` | the planted faults, each a patch that a test applies to a copy |
 | `design/` | sizes, derivation logs and agreement reports |
 | `netlist/` | SPICE netlists of the cells, generated from the sizes |
 | `signoff/` | `signoff` configurations, copies of the locked limits and the pending list |
