@@ -4,10 +4,11 @@ CELLS := ota_input_pair ota_source_array
 SOURCES := $(wildcard howsize/*.py howsize/layout/*.py)
 TABLE_SOURCES := howsize/spice.py $(wildcard howsize/tables/*.py)
 OTA_SOURCES := $(wildcard howsize/ota/*.py)
+SCHEMATIC_SOURCES := $(wildcard howsize/schematic/*.py)
 SPEC := specs/ota.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all gds netlist tables design-tables size agree resized-agreement unit test signoff lock clean
+.PHONY: all gds netlist tables design-tables size agree resized-agreement schematic figures cace cace-typical unit test signoff lock clean
 
 all: gds netlist
 
@@ -59,13 +60,36 @@ resized-agreement:
 	$(PYTHON) -m howsize agree $(SPEC) --sizes build/resized/sizes.toml --netlist build/resized/netlist/ota.spice \
 		--report build/resized/agreement.md --folder build/resized/agree
 
+# developer's target: write the committed schematics, symbol and testbenches
+schematic:
+	$(PYTHON) -m howsize schematic
+
+# developer's target: run every bench on the schematic and write the committed figures
+figures:
+	$(PYTHON) -m howsize datasheet
+
+# the same into build/, for the committed views to be compared with
+build/xschem: $(SIZES) $(SCHEMATIC_SOURCES)
+	$(PYTHON) -m howsize schematic --out build/xschem --benches build/benches --check-folder build/xschem-netlist
+	touch $@
+
+build/ota/schematic-figures.md: $(wildcard benches/*.spice) netlist/ota.spice signoff/ota.toml
+	$(PYTHON) -m howsize datasheet --out $@
+
+# run the OTA's CACE datasheet at the three corners, or only at tt as CI does
+cace:
+	$(PYTHON) -m howsize cace cace/ota.yaml --out build/cace -j $(JOBS)
+
+cace-typical:
+	$(PYTHON) -m howsize cace cace/ota.yaml --corner tt --out build/cace-tt -j $(JOBS)
+
 unit: tables
 	$(PYTHON) -m pytest -q
 
-signoff: gds build/netlist tables build/ota/sizes.toml agree
+signoff: gds build/netlist tables build/ota/sizes.toml agree build/xschem build/ota/schematic-figures.md
 	signoff run signoff/ota.toml
 
-test: tables unit agree signoff
+test: tables unit agree cace-typical signoff
 
 # developer's target: refresh the copies of the locked specification
 lock:

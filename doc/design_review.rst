@@ -21,7 +21,7 @@ Findings
      - The DC gain at ss_hot came to 48 dB to 55 dB against the 60 dB limit. The NMOS mirror had only 0.15 V of VDS, where the low-voltage NMOS reaches an intrinsic gain of about 14 at ss and 125 C.
      - serious, binding row
      - The mirror stack gets 0.30 V per device, with lengths up to 8 um, a longer M1 and a lower current in the cascode branches. The sizer predicts the gain at every corner from the tables' gds at the real VDS and sizes for 64 dB at ss_hot. Gain boosting is added before layout if the tables show 64 dB out of reach.
-     - ``test_gain_at_ss_hot_meets_64_db`` in ``tests/test_size.py`` holds the predicted ss_hot gain at 64 dB or more, and ``design/ota/agreement.md`` (``howsize agree specs/ota.toml``) lists the predicted against the simulated gain at each corner. ``spec:dc_gain`` at ss_hot in ``signoff run signoff/ota.toml`` comes with the OTA schematic benches (issue 5) and after extraction with the OTA layout (issue 6), and neither is built yet.
+     - ``test_gain_at_ss_hot_meets_64_db`` in ``tests/test_size.py`` holds the predicted ss_hot gain at 64 dB or more, and ``design/ota/agreement.md`` (``howsize agree specs/ota.toml``) lists the predicted against the simulated gain at each corner. ``spec:dc_gain`` in ``signoff run signoff/ota.toml`` passes on the schematic at ss_hot with 63.7 dB (``design/ota/schematic-figures.md``), and after extraction it comes with the OTA layout (issue 6).
    * - 2
      - The ``rppd`` strings carry about 185 fF per MOhm, 2.6 times C2 at 1.5 pF. With an ideal OTA no C2 from 1.5 pF to 3 pF met all three shelf rows.
      - serious for the filter, stretch rows
@@ -41,7 +41,7 @@ Findings
      - A ``samples`` row without ``corners`` runs its Monte Carlo at the typical corner only, so the offset row was judged at tt alone.
      - serious, sign-off
      - The locked offset row lists all three corners with 40 samples each. This is already in ``signoff/ota.limits.toml``.
-     - ``spec:offset`` at each corner in ``signoff run signoff/ota.toml``, in the OTA schematic benches (issue 5). Not built yet.
+     - ``spec:offset`` in ``signoff run signoff/ota.toml`` runs 40 samples at each of the three corners. On the schematic its ``offset/schematic`` items pass (3 sigma band -3.93 mV to 2.88 mV at ss_hot, ``design/ota/schematic-figures.md`` from ``howsize datasheet``). After extraction it comes with the OTA layout (issue 6).
    * - 6
      - The model step read sign-off figures before ``signoff run`` had made them, and ``signoff run`` empties its folder first, so a clean CI run had nothing to read.
      - serious, flow

@@ -12,11 +12,14 @@ from howsize import KIT
 from howsize.cells import CELLS
 from howsize.sizes import SizesError, load, load_devices
 from howsize.spice import KitError, SpiceError
+from howsize.datasheet import DatasheetError
 from howsize.ota.agree import AgreementError
 from howsize.ota.design import DesignError
 from howsize.ota.operating_point import OperatingPointError
 from howsize.ota.size import MismatchFitError
 from howsize.ota.spec import SpecError
+from howsize.schematic.compare import NetlistDifference, NetlistError
+from howsize.schematic.xschem import SchematicError
 from howsize.tables.mismatch import MismatchError
 from howsize.tables.store import TablesError
 
@@ -113,6 +116,40 @@ def agree(args):
                            args.kit, args.jobs)
 
 
+def schematic(args):
+    from howsize.schematic import bench, benches, compare, ota, xschem
+
+    # draw the OTA and its cells, then check xschem's netlist against the committed one
+    out = Path(args.out)
+    for path in ota.write_all(args.sizes, out):
+        print(f"wrote {path}")
+    netlisted = xschem.netlist(out / "ota.sch", Path(args.check_folder), "ota", libraries=(out,))
+    compare.require_equal(netlisted, args.netlist)
+    print(f"schematic: xschem's netlist of {out / 'ota.sch'} equals {args.netlist}")
+
+    # draw and netlist every testbench
+    for definition in benches.BENCHES:
+        for path in bench.write_bench(definition, out / "benches", args.benches, out):
+            print(f"wrote {path}")
+    return 0
+
+
+def datasheet(args):
+    from howsize import datasheet as sheet
+
+    path, misses = sheet.write(args.out)
+    print(f"wrote {path}")
+    for miss in misses:
+        print(f"datasheet: row {miss} is missed on the schematic")
+    return 0
+
+
+def cace(args):
+    from howsize import cace_runner
+
+    return cace_runner.run(args.datasheet, args.corners, args.out, args.jobs or None, args.parameters, args.thin)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -157,10 +194,32 @@ def main(argv=None):
     check.add_argument("--kit", default=KIT)
     check.set_defaults(run=agree)
 
+    drawing = commands.add_parser("schematic", help="write the xschem schematics, the symbol and the testbenches")
+    drawing.add_argument("--sizes", default=DEFAULT_SIZES)
+    drawing.add_argument("--out", default="xschem")
+    drawing.add_argument("--benches", default="benches", help="folder of the netlisted testbenches")
+    drawing.add_argument("--netlist", default="netlist/ota.spice", help="the netlist that xschem's must equal")
+    drawing.add_argument("--check-folder", default="build/xschem-netlist")
+    drawing.set_defaults(run=schematic)
+
+    sheet = commands.add_parser("datasheet", help="collect the schematic figures from signoff sim")
+    sheet.add_argument("--out", default="design/ota/schematic-figures.md")
+    sheet.set_defaults(run=datasheet)
+
+    characterise = commands.add_parser("cace", help="run the OTA's CACE datasheet at its corners")
+    characterise.add_argument("datasheet", nargs="?", default="cace/ota.yaml")
+    characterise.add_argument("--corner", action="append", dest="corners")
+    characterise.add_argument("--parameter", action="append", dest="parameters")
+    characterise.add_argument("--out", default="build/cace")
+    characterise.add_argument("-j", "--jobs", type=int, default=0)
+    characterise.add_argument("--thin", action="store_true", help="skip CACE and run the thin runner")
+    characterise.set_defaults(run=cace)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (SizesError, KitError, SpiceError, TablesError, MismatchError, SpecError, DesignError,
-            OperatingPointError, MismatchFitError, AgreementError) as error:
+            OperatingPointError, MismatchFitError, AgreementError, SchematicError, NetlistError,
+            NetlistDifference, DatasheetError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

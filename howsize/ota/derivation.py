@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from howsize import spice
-from howsize.ota import design
+from howsize.ota import design, small_signal
 from howsize.ota.circuit import TOPOLOGY
 from howsize.tables import grid
 
@@ -209,7 +209,8 @@ def predictions(result):
         "",
         "The offset sigma is the root sum of squares of the input pair, the folding sources scaled by "
         "gm4/gm1 and the mirror scaled by gm10/gm1, each with its threshold and current-factor terms from the "
-        "Pelgrom fit in `build/tables/mismatch.json`. The output range is the output voltage at which M9 or M7 "
+        "Pelgrom fit in `build/tables/mismatch.json`, each coefficient taken at its fit plus "
+        f"{small_signal.UNCERTAINTIES} of the fit's standard uncertainties. The output range is the output voltage at which M9 or M7 "
         "reaches its VDSAT. With the tail halved, each input device carries half the current at its own bias, "
         "and the unity-gain frequency scales with its gm.",
         "",

@@ -44,7 +44,7 @@ def read_mismatch(tables):
     try:
         devices = json.loads(path.read_text())["devices"]
         for fit in devices.values():
-            float(fit["avt_mv_um"]), float(fit["abeta_percent_um"])
+            float(fit["avt_mv_um"]), float(fit["abeta_percent_um"]), float(fit["uncertainty_percent"])
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise MismatchFitError(f"{path} is unreadable ({error})") from None
     return devices

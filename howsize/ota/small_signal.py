@@ -124,6 +124,15 @@ def decibels(ratio):
     return 20 * math.log10(ratio)
 
 
+# Each Pelgrom coefficient is budgeted at its fit plus this many of the fit's standard uncertainties,
+# because 40 pairs per size leave about 9 % of uncertainty in the fit.
+UNCERTAINTIES = 2
+
+
+def budgeted(fit, key):
+    return fit[key] * (1 + UNCERTAINTIES * fit.get("uncertainty_percent", 0.0) / 100)
+
+
 def offset_sigma(points, devices, mismatch):
     """Input-referred offset sigma in V from the Pelgrom fit: pair, folding sources and mirror"""
     gm1 = 0.5 * (points["M1"]["gm"] + points["M2"]["gm"])
@@ -133,8 +142,8 @@ def offset_sigma(points, devices, mismatch):
         device = devices[name]
         fit = mismatch[device.model]
         area = device.width_um * device.length_um
-        threshold = 1e-3 * fit["avt_mv_um"] / math.sqrt(area) * scale
-        factor = 1e-2 * fit["abeta_percent_um"] / math.sqrt(area) * points[name]["id"] / gm1
+        threshold = 1e-3 * budgeted(fit, "avt_mv_um") / math.sqrt(area) * scale
+        factor = 1e-2 * budgeted(fit, "abeta_percent_um") / math.sqrt(area) * points[name]["id"] / gm1
         terms[name] = math.hypot(threshold, factor)
         total += threshold**2 + factor**2
     return math.sqrt(total), terms

@@ -17,7 +17,7 @@ make test
 
 `make test` first builds the gm/ID tables (`make tables`, below), because the unit tests and the sizer read them.
 
-It then runs the unit tests, the agreement check of the OTA sizer and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
+It then runs the unit tests, the agreement check of the OTA sizer, the CACE datasheet at tt and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
 
 ## Make targets
 
@@ -32,6 +32,10 @@ It then runs the unit tests, the agreement check of the OTA sizer and `signoff r
 | `make size` | sizes the OTA and writes `design/ota/`, `netlist/` and the agreement report (a developer's target) |
 | `make agree` | holds the committed predictions to ngspice and writes `build/ota/agreement.md` |
 | `make resized-agreement` | sizes the OTA again into `build/resized` and holds those sizes to ngspice, as the planted fault `nmos_table_for_pmos` does |
+| `make schematic` | writes the committed schematics, symbols and testbenches (a developer's target) |
+| `make figures` | runs every bench on the schematic at the three corners and writes `design/ota/schematic-figures.md` (a developer's target) |
+| `make cace` | runs the CACE datasheet at the three corners into `build/cace` |
+| `make cace-typical` | runs it at tt only, as CI does |
 | `make unit` | runs the unit tests with pytest, after `make tables` |
 | `make signoff` | builds the layouts, the tables, a fresh set of netlists in `build/netlist` and fresh sizes in `build/ota`, runs the agreement check, then runs `signoff run signoff/ota.toml`, which also checks that the committed views equal the fresh ones and that the planted fault is caught |
 | `make lock` | refreshes the copies of the locked specification, the `signoff/*.limits.toml` files (a developer's target, never run by CI) |
@@ -53,6 +57,26 @@ The sizer reads each device's operating point from gm/ID tables that `howsize ta
 
 `make size` sizes the OTA, writes the netlists and runs the agreement check into the committed files. On an 8-core machine it sized the OTA in 4.5 s, predictions at three corners included (`make size` on the commit that added `howsize/ota`).
 
+## Schematics and testbenches
+
+`howsize schematic` draws the OTA as xschem schematics from the sizes, with the kit's `sg13g2_pr` symbols: `xschem/ota.sch` and its symbol `xschem/ota.sym`, and the two central cells as their own schematics. It netlists `xschem/ota.sch` with xschem and the kit's xschemrc and checks that the netlist holds exactly the devices and connections of `netlist/ota.spice`. It also draws the seven testbenches in `xschem/benches/` and netlists each into `benches/NAME.spice`, a plain ngspice deck that feeds the OTA from `{vdd}` and prints its figures as `name = number`.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| loop | unity-gain follower into 5 pF, loop broken at INN by Tian's probe | `dc_gain_db`, `ugf_mhz`, `pm_deg` |
+| psrr | unity-gain follower with AC on VDD | `psrr_1k_db`, `psrr_1m_db` |
+| op | unity-gain follower at its operating point | `idd_ua`, with the bias source |
+| offset | unity-gain follower, one mismatch sample per run | `vos_mv` |
+| cmrr | open loop held at its operating point by a 1 GOhm, 1 F feedback | `cmrr_db` at 100 Hz |
+| noise | unity-gain follower | `out_noise_1k_nv` |
+| ripple | unity-gain follower under a 50 mV, 1 MHz square wave with 1 ns edges on VDD | `out_ripple_mv` |
+
+Each bench holds the ideal 4.5 uA bias source, drawn from VDD, and the 5 pF load. `signoff run signoff/ota.toml` runs the benches on the schematic until the OTA's layout exists. `howsize datasheet` runs each bench at each corner with `signoff sim signoff/ota.toml BENCH --schematic --corner CORNER`, and the offset with 40 samples, and writes the figures into `design/ota/schematic-figures.md`.
+
+`cace/ota.yaml` is the OTA's CACE datasheet, and `howsize cace` runs it through CACE over the same benches and corners (`cace/README.md`). CI runs it at tt only.
+
+To open the schematics in xschem, start it in `xschem/` with the kit's xschemrc and `XSCHEM_USER_LIBRARY_PATH=$PWD`, so that it finds the project's symbols.
+
 ## Requirements
 
 The project uses these tools from the machine and does not install them:
@@ -62,9 +86,10 @@ The project uses these tools from the machine and does not install them:
 | `signoff` | signs the blocks off |
 | KLayout | its binary runs the layout scripts, because the kit's SG13_dev PCells load there |
 | ngspice, Magic, Netgen | simulation, extraction and LVS, run by `signoff` |
+| xschem | netlists the generated schematics and testbenches with the kit's xschemrc |
 | IHP SG13G2 kit | read from `$PDK_ROOT/ihp-sg13g2` |
 
-Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The command line needs Python 3.11 or later with NumPy, SciPy (the tables' interpolation) and Matplotlib (the summary's plots). The tests also need pytest and the `klayout` module from PyPI, which only reads GDS there. `make` calls the `python3` found first on your PATH, so activate the environment that holds these packages before you run it. `.ci/run` installs everything into `.venv` and runs `make test` the same way CI does.
+Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The command line needs Python 3.11 or later with NumPy, SciPy (the tables' interpolation), Matplotlib (the summary's plots), PyYAML and CACE 2.13 (the datasheet runs). The tests also need pytest and the `klayout` module from PyPI, which only reads GDS there. `make` calls the `python3` found first on your PATH, so activate the environment that holds these packages before you run it. `.ci/run` installs everything into `.venv` and runs `make test` the same way CI does.
 
 ## Repository
 
@@ -78,6 +103,8 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 | `tests/faults/` | the planted faults, each a patch that a test applies to a copy |
 | `design/` | sizes, derivation logs and agreement reports |
 | `netlist/` | SPICE netlists of the cells, generated from the sizes |
+| `xschem/` | the generated xschem schematics and symbols, and the testbench schematics in `xschem/benches/` |
+| `benches/` | the testbench decks, netlisted by xschem |
 | `signoff/` | `signoff` configurations, copies of the locked limits and the pending list |
 | `doc/` | user guide, datasheets and studies |
 | `tests/cases/` | the project's own test inputs |

@@ -21,7 +21,7 @@ The output sits at 0.6 V in every bench, so the room below it goes to the mirror
 
 | Stack | Allocation at the lowest supply |
 |---|---|
-| input side | VGS(M1) = 0.228 V at VSB = 0.372 V, so the tail has VDS(M3) = 0.6 - 0.228 = 0.372 V |
+| input side | VGS(M1) = 0.221 V at VSB = 0.379 V, so the tail has VDS(M3) = 0.6 - 0.221 = 0.379 V |
 | folding side | VSD(M5) = 0.2 V, VSD(M7) = 1.08 - 0.2 - 0.6 = 0.280 V |
 | mirror side | VDS(M11) = VDS(M9) = 0.3 V |
 
@@ -31,8 +31,8 @@ Each width is the branch current over ID/W, read from the ss, 125 C table at the
 
 | Devices | gm/ID (1/V) | L (um) | Table point VDS, VSB (V) | ID/W (uA/um) | VGS (V) | Units x width (um) | Fingers |
 |---|---|---|---|---|---|---|---|
-| M1, M2 | 18.1 | 2.8 | 0.508, 0.372 | 0.12 | 0.228 | 8 x 2.3 | 2 |
-| M3 | 8 | 4 | 0.372, 0.000 | 1.13 | 0.387 | 4 x 1 | 1 |
+| M1, M2 | 18.1 | 4 | 0.501, 0.379 | 0.0847 | 0.221 | 8 x 3.3 | 2 |
+| M3 | 8 | 4 | 0.379, 0.000 | 1.13 | 0.387 | 4 x 1 | 1 |
 | M4, M5 | 14 | 2 | 0.200, 0.000 | 0.153 | 0.390 | 4 x 7.3 | 2 |
 | M6, M7 | 18 | 2.8 | 0.280, 0.200 | 0.0425 | 0.368 | 2 x 26.4 | 6 |
 | M8, M9 | 18 | 8 | 0.300, 0.300 | 0.0435 | 0.203 | 2 x 25.8 | 6 |
@@ -44,32 +44,33 @@ The sizer estimates the gain at the lowest supply as gm1 times the parallel outp
 
 | Step | Lever | VSD(M5) (V) | L of M1, M4, M6, M8, M10 (um) | Branch current share | Estimated gain (dB) | Estimated 3 sigma offset (mV) |
 |---|---|---|---|---|---|---|
-| 1 | headroom | 0.2 | 1, 2, 0.5, 0.5, 2 | 1 | 55.04 | 7.40 |
-| 2 | lengths: ncascode | 0.2 | 1, 2, 0.5, 0.7, 2 | 1 | 55.68 | 7.40 |
-| 3 | lengths: pcascode | 0.2 | 1, 2, 0.7, 0.7, 2 | 1 | 56.36 | 7.40 |
-| 4 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1, 2 | 1 | 57.04 | 7.40 |
-| 5 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1.4, 2 | 1 | 57.65 | 7.40 |
-| 6 | lengths: pcascode | 0.2 | 1, 2, 1, 1.4, 2 | 1 | 58.30 | 7.40 |
-| 7 | lengths: ncascode | 0.2 | 1, 2, 1, 2, 2 | 1 | 58.96 | 7.40 |
-| 8 | lengths: mirror | 0.2 | 1, 2, 1, 2, 2.8 | 1 | 59.56 | 6.66 |
-| 9 | lengths: mirror | 0.2 | 1, 2, 1, 2, 4 | 1 | 60.16 | 6.23 |
-| 10 | lengths: pcascode | 0.2 | 1, 2, 1.4, 2, 4 | 1 | 60.77 | 6.23 |
-| 11 | lengths: ncascode | 0.2 | 1, 2, 1.4, 2.8, 4 | 1 | 61.37 | 6.23 |
-| 12 | lengths: ncascode | 0.2 | 1, 2, 1.4, 4, 4 | 1 | 61.97 | 6.23 |
-| 13 | lengths: pcascode | 0.2 | 1, 2, 2, 4, 4 | 1 | 62.58 | 6.23 |
-| 14 | lengths: ncascode | 0.2 | 1, 2, 2, 5.6, 4 | 1 | 63.17 | 6.23 |
-| 15 | lengths: ncascode | 0.2 | 1, 2, 2, 8, 4 | 1 | 63.76 | 6.23 |
-| 16 | lengths: pcascode | 0.2 | 1, 2, 2.8, 8, 4 | 1 | 64.30 | 6.23 |
-| 17 | offset: input | 0.2 | 1.4, 2, 2.8, 8, 4 | 1 | 64.46 | 4.90 |
-| 18 | offset: input | 0.2 | 2, 2, 2.8, 8, 4 | 1 | 64.61 | 4.02 |
-| 19 | offset: input | 0.2 | 2.8, 2, 2.8, 8, 4 | 1 | 64.75 | 3.52 |
-| 20 | offset: mirror | 0.2 | 2.8, 2, 2.8, 8, 5.6 | 1 | 65.34 | 3.13 |
+| 1 | headroom | 0.2 | 1, 2, 0.5, 0.5, 2 | 1 | 55.04 | 8.69 |
+| 2 | lengths: ncascode | 0.2 | 1, 2, 0.5, 0.7, 2 | 1 | 55.68 | 8.69 |
+| 3 | lengths: pcascode | 0.2 | 1, 2, 0.7, 0.7, 2 | 1 | 56.36 | 8.69 |
+| 4 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1, 2 | 1 | 57.04 | 8.69 |
+| 5 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1.4, 2 | 1 | 57.65 | 8.69 |
+| 6 | lengths: pcascode | 0.2 | 1, 2, 1, 1.4, 2 | 1 | 58.30 | 8.69 |
+| 7 | lengths: ncascode | 0.2 | 1, 2, 1, 2, 2 | 1 | 58.96 | 8.69 |
+| 8 | lengths: mirror | 0.2 | 1, 2, 1, 2, 2.8 | 1 | 59.56 | 7.82 |
+| 9 | lengths: mirror | 0.2 | 1, 2, 1, 2, 4 | 1 | 60.16 | 7.31 |
+| 10 | lengths: pcascode | 0.2 | 1, 2, 1.4, 2, 4 | 1 | 60.77 | 7.31 |
+| 11 | lengths: ncascode | 0.2 | 1, 2, 1.4, 2.8, 4 | 1 | 61.37 | 7.31 |
+| 12 | lengths: ncascode | 0.2 | 1, 2, 1.4, 4, 4 | 1 | 61.97 | 7.31 |
+| 13 | lengths: pcascode | 0.2 | 1, 2, 2, 4, 4 | 1 | 62.58 | 7.31 |
+| 14 | lengths: ncascode | 0.2 | 1, 2, 2, 5.6, 4 | 1 | 63.17 | 7.31 |
+| 15 | lengths: ncascode | 0.2 | 1, 2, 2, 8, 4 | 1 | 63.76 | 7.31 |
+| 16 | lengths: pcascode | 0.2 | 1, 2, 2.8, 8, 4 | 1 | 64.30 | 7.31 |
+| 17 | offset: input | 0.2 | 1.4, 2, 2.8, 8, 4 | 1 | 64.46 | 5.76 |
+| 18 | offset: input | 0.2 | 2, 2, 2.8, 8, 4 | 1 | 64.61 | 4.72 |
+| 19 | offset: input | 0.2 | 2.8, 2, 2.8, 8, 4 | 1 | 64.75 | 4.14 |
+| 20 | offset: mirror | 0.2 | 2.8, 2, 2.8, 8, 5.6 | 1 | 65.34 | 3.67 |
+| 21 | offset: input | 0.2 | 4, 2, 2.8, 8, 5.6 | 1 | 65.49 | 3.28 |
 
 The estimate assumes ideal mirror currents. The sizer then predicts every corner with its own bias network and raises its targets by any shortfall for another round.
 
 | Round | Gain target (dB) | Offset target (mV) | Predicted gain at the lowest supply (dB) | Largest predicted 3 sigma offset (mV) |
 |---|---|---|---|---|
-| 1 | 64.00 | 3.50 | 64.79 | 3.22 |
+| 1 | 64.00 | 3.50 | 64.97 | 3.38 |
 
 ## Bias network
 
@@ -94,24 +95,24 @@ Each corner is predicted from an operating point of the whole OTA as a unity-gai
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DC gain (dB) | 68.3 | 64.8 | 70.5 |
-| unity-gain frequency, 5 pF (MHz) | 1.633 | 1.179 | 2.120 |
-| unity-gain frequency with wiring (MHz) | 1.542 | 1.116 | 2.002 |
-| phase margin (degrees) | 81.6 | 78.5 | 80.7 |
-| lowest folding or mirror pole / unity-gain frequency | 8.4 (MIR) | 5.7 (MIR) | 8.3 (MIR) |
+| DC gain (dB) | 68.4 | 65.0 | 70.6 |
+| unity-gain frequency, 5 pF (MHz) | 1.640 | 1.185 | 2.126 |
+| unity-gain frequency with wiring (MHz) | 1.549 | 1.121 | 2.008 |
+| phase margin (degrees) | 81.4 | 78.3 | 80.6 |
+| lowest folding or mirror pole / unity-gain frequency | 8.4 (MIR) | 5.6 (MIR) | 8.2 (MIR) |
 | supply current (uA) | 21.50 | 21.00 | 22.25 |
-| 3 sigma offset (mV) | 3.17 | 3.22 | 3.13 |
+| 3 sigma offset (mV) | 3.32 | 3.38 | 3.26 |
 | output range (V) | 0.35 to 0.92 | 0.46 to 0.73 | 0.29 to 1.08 |
-| unity-gain frequency with the tail halved (MHz) | 0.873 | 0.635 | 1.132 |
+| unity-gain frequency with the tail halved (MHz) | 0.876 | 0.637 | 1.135 |
 
-The offset sigma is the root sum of squares of the input pair, the folding sources scaled by gm4/gm1 and the mirror scaled by gm10/gm1, each with its threshold and current-factor terms from the Pelgrom fit in `build/tables/mismatch.json`. The output range is the output voltage at which M9 or M7 reaches its VDSAT. With the tail halved, each input device carries half the current at its own bias, and the unity-gain frequency scales with its gm.
+The offset sigma is the root sum of squares of the input pair, the folding sources scaled by gm4/gm1 and the mirror scaled by gm10/gm1, each with its threshold and current-factor terms from the Pelgrom fit in `build/tables/mismatch.json`, each coefficient taken at its fit plus 2 of the fit's standard uncertainties. The output range is the output voltage at which M9 or M7 reaches its VDSAT. With the tail halved, each input device carries half the current at its own bias, and the unity-gain frequency scales with its gm.
 
 ### Output branches at ss_hot
 
 | Branch | Devices | Resistance (MOhm) | Conductance (nS) | Share of the output conductance |
 |---|---|---|---|---|
-| folding | M7 over M5 and M2 | 155.3 | 6.44 | 29 % |
-| mirror | M9 over M11 | 63.4 | 15.78 | 71 % |
+| folding | M7 over M5 and M2 | 163.1 | 6.13 | 28 % |
+| mirror | M9 over M11 | 63.5 | 15.75 | 72 % |
 
 If the gain target is ever out of reach, the branch with the larger share is the one to boost first.
 
@@ -119,17 +120,17 @@ If the gain target is ever out of reach, the branch with the larger share is the
 
 | Device | Role | ID (uA) | gm (uS) | VGS (V) | VDS (V) | VDS - VDSAT (mV) |
 |---|---|---|---|---|---|---|
-| M1 | input pair | 2.236 | 54.34 | 0.255 | 0.689 | 575 |
-| M2 | input pair | 2.231 | 54.25 | 0.255 | 0.689 | 575 |
-| M3 | tail current source | 4.466 | 48.60 | 0.371 | 0.345 | 167 |
-| M4 | folding current source | 4.799 | 81.90 | 0.408 | 0.166 | 36 |
+| M1 | input pair | 2.239 | 54.52 | 0.249 | 0.683 | 569 |
+| M2 | input pair | 2.235 | 54.43 | 0.249 | 0.683 | 570 |
+| M3 | tail current source | 4.474 | 48.65 | 0.371 | 0.351 | 172 |
+| M4 | folding current source | 4.800 | 81.91 | 0.408 | 0.166 | 36 |
 | M5 | folding current source | 4.799 | 81.89 | 0.408 | 0.166 | 35 |
-| M6 | folding cascode | 2.564 | 57.43 | 0.389 | 0.653 | 538 |
-| M7 | folding cascode | 2.568 | 57.27 | 0.389 | 0.434 | 319 |
-| M8 | mirror cascode | 2.564 | 59.92 | 0.242 | 0.150 | 32 |
-| M9 | mirror cascode | 2.568 | 60.15 | 0.238 | 0.365 | 249 |
-| M10 | mirror | 2.564 | 26.35 | 0.380 | 0.230 | 43 |
-| M11 | mirror | 2.568 | 26.39 | 0.380 | 0.235 | 47 |
+| M6 | folding cascode | 2.560 | 57.36 | 0.389 | 0.654 | 538 |
+| M7 | folding cascode | 2.564 | 57.20 | 0.389 | 0.434 | 319 |
+| M8 | mirror cascode | 2.560 | 59.86 | 0.242 | 0.150 | 32 |
+| M9 | mirror cascode | 2.564 | 60.08 | 0.238 | 0.365 | 248 |
+| M10 | mirror | 2.560 | 26.32 | 0.380 | 0.230 | 43 |
+| M11 | mirror | 2.564 | 26.36 | 0.380 | 0.235 | 47 |
 | MB1 | IBIAS diode | 4.500 | 48.84 | 0.371 | 0.371 | 192 |
 | MB2 | PMOS bias sink | 4.943 | 51.85 | 0.371 | 0.792 | 614 |
 | MB3 | PMOS bias diode | 4.943 | 84.93 | 0.408 | 0.408 | 277 |
@@ -142,17 +143,17 @@ If the gain target is ever out of reach, the branch with the larger share is the
 
 | Device | Role | ID (uA) | gm (uS) | VGS (V) | VDS (V) | VDS - VDSAT (mV) |
 |---|---|---|---|---|---|---|
-| M1 | input pair | 2.246 | 40.48 | 0.229 | 0.509 | 360 |
-| M2 | input pair | 2.239 | 40.38 | 0.229 | 0.510 | 360 |
-| M3 | tail current source | 4.484 | 36.01 | 0.386 | 0.371 | 136 |
+| M1 | input pair | 2.250 | 40.63 | 0.221 | 0.501 | 352 |
+| M2 | input pair | 2.243 | 40.53 | 0.221 | 0.502 | 352 |
+| M3 | tail current source | 4.492 | 36.05 | 0.386 | 0.379 | 143 |
 | M4 | folding current source | 4.684 | 64.70 | 0.393 | 0.200 | 35 |
 | M5 | folding current source | 4.683 | 64.69 | 0.393 | 0.199 | 34 |
-| M6 | folding cascode | 2.438 | 43.31 | 0.372 | 0.490 | 341 |
-| M7 | folding cascode | 2.444 | 43.21 | 0.373 | 0.281 | 132 |
-| M8 | mirror cascode | 2.438 | 40.80 | 0.219 | 0.093 | -63 |
-| M9 | mirror cascode | 2.444 | 43.22 | 0.209 | 0.292 | 140 |
-| M10 | mirror | 2.438 | 18.89 | 0.390 | 0.298 | 55 |
-| M11 | mirror | 2.444 | 18.94 | 0.390 | 0.308 | 65 |
+| M6 | folding cascode | 2.434 | 43.25 | 0.372 | 0.490 | 342 |
+| M7 | folding cascode | 2.440 | 43.15 | 0.372 | 0.281 | 132 |
+| M8 | mirror cascode | 2.434 | 40.73 | 0.219 | 0.092 | -63 |
+| M9 | mirror cascode | 2.440 | 43.17 | 0.209 | 0.292 | 140 |
+| M10 | mirror | 2.434 | 18.87 | 0.390 | 0.298 | 55 |
+| M11 | mirror | 2.440 | 18.92 | 0.390 | 0.308 | 65 |
 | MB1 | IBIAS diode | 4.500 | 36.09 | 0.386 | 0.386 | 150 |
 | MB2 | PMOS bias sink | 4.772 | 37.46 | 0.386 | 0.687 | 451 |
 | MB3 | PMOS bias diode | 4.772 | 66.35 | 0.393 | 0.393 | 228 |
@@ -165,17 +166,17 @@ If the gain target is ever out of reach, the branch with the larger share is the
 
 | Device | Role | ID (uA) | gm (uS) | VGS (V) | VDS (V) | VDS - VDSAT (mV) |
 |---|---|---|---|---|---|---|
-| M1 | input pair | 2.248 | 70.16 | 0.259 | 0.834 | 744 |
-| M2 | input pair | 2.243 | 70.04 | 0.259 | 0.835 | 745 |
-| M3 | tail current source | 4.490 | 61.36 | 0.348 | 0.341 | 198 |
+| M1 | input pair | 2.251 | 70.34 | 0.254 | 0.830 | 740 |
+| M2 | input pair | 2.246 | 70.22 | 0.254 | 0.830 | 740 |
+| M3 | tail current source | 4.496 | 61.42 | 0.348 | 0.346 | 202 |
 | M4 | folding current source | 4.981 | 100.12 | 0.389 | 0.144 | 37 |
 | M5 | folding current source | 4.981 | 100.10 | 0.389 | 0.144 | 37 |
-| M6 | folding cascode | 2.733 | 73.67 | 0.372 | 0.814 | 721 |
-| M7 | folding cascode | 2.738 | 73.46 | 0.372 | 0.576 | 483 |
-| M8 | mirror cascode | 2.734 | 79.66 | 0.248 | 0.174 | 80 |
-| M9 | mirror cascode | 2.738 | 80.39 | 0.243 | 0.408 | 315 |
-| M10 | mirror | 2.734 | 34.45 | 0.362 | 0.188 | 34 |
-| M11 | mirror | 2.738 | 34.51 | 0.362 | 0.192 | 38 |
+| M6 | folding cascode | 2.730 | 73.61 | 0.372 | 0.814 | 721 |
+| M7 | folding cascode | 2.735 | 73.40 | 0.372 | 0.576 | 483 |
+| M8 | mirror cascode | 2.730 | 79.59 | 0.248 | 0.174 | 80 |
+| M9 | mirror cascode | 2.735 | 80.32 | 0.243 | 0.408 | 315 |
+| M10 | mirror | 2.731 | 34.43 | 0.362 | 0.188 | 34 |
+| M11 | mirror | 2.735 | 34.49 | 0.362 | 0.192 | 38 |
 | MB1 | IBIAS diode | 4.500 | 61.45 | 0.348 | 0.348 | 204 |
 | MB2 | PMOS bias sink | 5.184 | 67.40 | 0.348 | 0.931 | 788 |
 | MB3 | PMOS bias diode | 5.184 | 104.81 | 0.389 | 0.389 | 281 |
