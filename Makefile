@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIZES := design/ota/sizes.toml
-CELLS := ota_input_pair ota_source_array
+CELLS := ota_input_pair ota_source_array ota
 SOURCES := $(wildcard howsize/*.py howsize/layout/*.py)
 TABLE_SOURCES := howsize/spice.py $(wildcard howsize/tables/*.py)
 OTA_SOURCES := $(wildcard howsize/ota/*.py)
@@ -8,7 +8,7 @@ SCHEMATIC_SOURCES := $(wildcard howsize/schematic/*.py)
 SPEC := specs/ota.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all gds netlist tables design-tables size agree resized-agreement schematic figures cace cace-typical unit test signoff lock clean
+.PHONY: all gds netlist tables design-tables size agree resized-agreement schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
 
 all: gds netlist
 
@@ -83,13 +83,22 @@ cace:
 cace-typical:
 	$(PYTHON) -m howsize cace cace/ota.yaml --corner tt --out build/cace-tt -j $(JOBS)
 
+# developer's target: write the OTA datasheet from the last sign-off run
+datasheet:
+	$(PYTHON) -m howsize datasheet --ota doc/datasheets/ota.md
+
+# the same into build/, after CI's sign-off run, and the stretch rows held to the pending list
+build-datasheet: signoff
+	$(PYTHON) -m howsize stretch ota
+	$(PYTHON) -m howsize datasheet --ota build/datasheets/ota.md
+
 unit: tables
 	$(PYTHON) -m pytest -q
 
 signoff: gds build/netlist tables build/ota/sizes.toml agree build/xschem build/ota/schematic-figures.md
 	signoff run signoff/ota.toml
 
-test: tables unit agree cace-typical signoff
+test: tables unit agree cace-typical signoff build-datasheet
 
 # developer's target: refresh the copies of the locked specification
 lock:

@@ -3,7 +3,7 @@ Design review
 
 The plan of the OTA, the shelf filter and the constant-gm reference was reviewed against the requirements and the locked limits before any design work. Each failing case was worked with short ngspice probes on the kit's models, and the plan was fixed for each one. No requirement or limit was eased.
 
-The table gives every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer and its agreement check are built, with the two central cells of the OTA, so many tests still belong to a later part of the project, and the table names that part.
+The table gives every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer, its agreement check and the whole OTA layout are built and the OTA is signed off after extraction. The filter and the reference are not built yet, so many tests still belong to a later part of the project, and the table names that part.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - The DC gain at ss_hot came to 48 dB to 55 dB against the 60 dB limit. The NMOS mirror had only 0.15 V of VDS, where the low-voltage NMOS reaches an intrinsic gain of about 14 at ss and 125 C.
      - serious, binding row
      - The mirror stack gets 0.30 V per device, with lengths up to 8 um, a longer M1 and a lower current in the cascode branches. The sizer predicts the gain at every corner from the tables' gds at the real VDS and sizes for 64 dB at ss_hot. Gain boosting is added before layout if the tables show 64 dB out of reach.
-     - ``test_gain_at_ss_hot_meets_64_db`` in ``tests/test_size.py`` holds the predicted ss_hot gain at 64 dB or more, and ``design/ota/agreement.md`` (``howsize agree specs/ota.toml``) lists the predicted against the simulated gain at each corner. ``spec:dc_gain`` in ``signoff run signoff/ota.toml`` passes on the schematic at ss_hot with 63.7 dB (``design/ota/schematic-figures.md``), and after extraction it comes with the OTA layout (issue 6).
+     - ``test_gain_at_ss_hot_meets_64_db`` in ``tests/test_size.py`` holds the predicted ss_hot gain at 64 dB or more, and ``design/ota/agreement.md`` (``howsize agree specs/ota.toml``) lists the predicted against the simulated gain at each corner. ``spec:dc_gain`` in ``signoff run signoff/ota.toml`` passes on the extracted netlist with wire resistance at every corner, with 63.65 dB at ss_hot, the same as on the schematic (``doc/datasheets/ota.md``, from the ``make build-datasheet`` run that ended in SIGNOFF PASS).
    * - 2
      - The ``rppd`` strings carry about 185 fF per MOhm, 2.6 times C2 at 1.5 pF. With an ideal OTA no C2 from 1.5 pF to 3 pF met all three shelf rows.
      - serious for the filter, stretch rows
@@ -41,7 +41,7 @@ Findings
      - A ``samples`` row without ``corners`` runs its Monte Carlo at the typical corner only, so the offset row was judged at tt alone.
      - serious, sign-off
      - The locked offset row lists all three corners with 40 samples each. This is already in ``signoff/ota.limits.toml``.
-     - ``spec:offset`` in ``signoff run signoff/ota.toml`` runs 40 samples at each of the three corners. On the schematic its ``offset/schematic`` items pass (3 sigma band -3.93 mV to 2.88 mV at ss_hot, ``design/ota/schematic-figures.md`` from ``howsize datasheet``). After extraction it comes with the OTA layout (issue 6).
+     - ``spec:offset`` in ``signoff run signoff/ota.toml`` runs 40 samples at each of the three corners. On the schematic its ``offset/schematic`` items pass (3 sigma band -3.93 mV to 2.88 mV at ss_hot, ``design/ota/schematic-figures.md`` from ``howsize datasheet``). On the extracted netlist the widest band is -3.79 mV to 3.56 mV, at ss_hot (``doc/datasheets/ota.md``, from the ``make build-datasheet`` run that ended in SIGNOFF PASS).
    * - 6
      - The model step read sign-off figures before ``signoff run`` had made them, and ``signoff run`` empties its folder first, so a clean CI run had nothing to read.
      - serious, flow
@@ -71,7 +71,7 @@ Findings
 Cases from the second review
 ----------------------------
 
-A second review of the plan found three more cases. Each held for the plan as it stood, each now has a rule, and each is carried by a row of ``signoff/pending`` until its part is built. None of the three parts is built yet.
+A second review of the plan found three more cases. Each held for the plan as it stood, and each now has a rule. A case whose part is not built yet is carried by a row of ``signoff/pending`` until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -83,17 +83,17 @@ A second review of the plan found three more cases. Each held for the plan as it
      - Pending row
      - Part
    * - A reference that never starts could pass the start-up row. The row divided the current 100 us after the ramp by a settled current read at the end of the same transient, so a dead loop gave leakage over leakage, a ratio near 1.
-     - held for the plan
+     - held for the plan; not built yet
      - The settled current is the conducting DC solution at the same corner, and it must lie within 3.15 uA to 5.85 uA. The transient starts at VDD = 0 with every node discharged.
      - ``cgm_reference:spec:*``
      - the reference, not built yet
    * - The filter could be released with its shelf gains wrong. Every filter row is a stretch row, and the plan's pending list held binding rows only.
-     - held for the plan
+     - held for the plan; fixed for the OTA, not built yet for the filter
      - Every missed stretch limit stands in ``signoff/pending`` as a ``howsize:stretch:`` row under the same release rule, and CI fails on a stretch limit that is missed and not listed.
-     - the ``howsize:stretch:*`` rows
-     - the filter, not built yet
+     - the ``howsize:stretch:*`` rows. For the OTA, ``howsize stretch ota`` runs in CI after the sign-off run and fails when a stretch row is missed or not measured after extraction and not listed, or met and still listed (``tests/test_stretch.py``, both orders of the worst corner and a garbled or missing input)
+     - the OTA (issue 6); the filter, not built yet
    * - The fallback gain boosting on M8 and M9 sat on the side that limits the gain least. The PMOS folding side (gds of M5 and M2 over the gain of M7) was taken to hold about three quarters of the output conductance, so perfect boosting of M8 and M9 would add at most 2.5 dB.
-     - held for the plan
+     - held for the plan; fixed
      - The sizer reports each output branch's conductance at ss_hot, with the cascodes' own gain. The fallback boosts the branch that the report shows larger first (M7 with M6 where the folding side leads), and the other one only if that is not enough.
      - ``design/ota/derivation.md`` reports both branches at ss_hot. ``test_boost_picks_the_branch_with_the_larger_conductance`` in ``tests/test_size.py`` holds the order in both directions, and ``test_out_of_reach_gain_names_the_larger_branch`` names the branch when 90 dB is asked for
      - the OTA sizer (issue 4)
@@ -125,4 +125,11 @@ The gds figures back case 3 when both cascodes have the same gain. Note that the
 
 With the sizer's devices the mirror branch holds 71 % of the output conductance at ss_hot (``design/ota/derivation.md``, output branches, from ``make size``), so a gain boost would start on M9 with M8. The gain target is met without one.
 
-The agreement check (``design/ota/agreement.md``) puts every predicted ID and gm within 3 % of ngspice at the three corners, and the unity-gain frequency within 1 %. The DC gain agrees within 0.2 dB at tt and ff_cold, but the prediction is 1.6 dB above the simulated 63.2 dB at ss_hot. The linearised circuit built from ngspice's own operating-point values gives the same high figure, so the gap lies outside the devices' gm, gmb and gds and is not found yet. The simulated gain keeps 3.2 dB above the 60 dB limit.
+The agreement check (``design/ota/agreement.md``) puts every predicted ID and gm within 3 % of ngspice at the three corners, and the unity-gain frequency within 1 %. The DC gain agrees within 0.3 dB at tt and ff_cold, but at ss_hot the prediction of 65.0 dB is 1.7 dB above the simulated 63.3 dB. The linearised circuit built from ngspice's own operating-point values gives the same high figure, so the gap lies outside the devices' gm, gmb and gds and is not found yet. The gain keeps 3.3 dB above the 60 dB limit on that bench and 3.65 dB on the extracted netlist (63.65 dB at ss_hot, ``doc/datasheets/ota.md``).
+
+Sign-off after extraction
+-------------------------
+
+The OTA layout (issue 6) is signed off: ``make build-datasheet`` ran ``signoff run signoff/ota.toml``, which ended in SIGNOFF PASS with DRC, LVS, extraction with wire resistance and every binding row at the three corners on the extracted netlist, and caught its five faults. ``doc/datasheets/ota.md`` gives the schematic and extracted figures side by side from that run. The tail fault (``tail_mirror_halved``, M3 at half its units) still crosses the limit on the extracted netlist: its unity-gain frequency falls to 0.648 MHz at ss_hot against 0.8 MHz, so ``spec:unity_gain_frequency`` catches it and the agreement check is not needed as a stand-in.
+
+In the same run the two inputs each couple about 31.6 fF to the tail in the extracted netlist without wire resistance. The gate tracks of the input pair trade places from row to row, and the tail's track runs between the inputs' tracks in the channel under the pair. ``test_gates_run_beside_the_tail_for_equal_lengths`` in ``tests/test_routes.py`` and ``test_inputs_run_beside_the_tail_for_equal_lengths`` in ``tests/test_layout_ota.py`` hold the two lengths equal.

@@ -27,12 +27,18 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_SIZES = "design/ota/sizes.toml"
 
 
+# the whole OTA, drawn around the two central cells
+TOP_CELLS = ("ota",)
+
+
 def layout(args):
     load(args.sizes)
     names = args.cells or list(CELLS)
     for name in names:
-        if name not in CELLS:
+        if name not in CELLS and name not in TOP_CELLS:
             raise SizesError(args.sizes, name, "no such cell")
+        if name in TOP_CELLS:
+            load_devices(args.sizes)
 
     # draw every cell into a scratch folder first, so that a failing cell leaves no GDS behind
     out = Path(args.out)
@@ -137,6 +143,11 @@ def schematic(args):
 def datasheet(args):
     from howsize import datasheet as sheet
 
+    if args.ota:
+        from howsize import ota_datasheet
+
+        print(f"wrote {ota_datasheet.write(args.ota)}")
+        return 0
     path, misses = sheet.write(args.out)
     print(f"wrote {path}")
     for miss in misses:
@@ -148,6 +159,12 @@ def cace(args):
     from howsize import cace_runner
 
     return cace_runner.run(args.datasheet, args.corners, args.out, args.jobs or None, args.parameters, args.thin)
+
+
+def stretch(args):
+    from howsize import stretch as rows
+
+    return rows.check(args.block, args.limits, args.values, args.pending)
 
 
 def main(argv=None):
@@ -204,6 +221,7 @@ def main(argv=None):
 
     sheet = commands.add_parser("datasheet", help="collect the schematic figures from signoff sim")
     sheet.add_argument("--out", default="design/ota/schematic-figures.md")
+    sheet.add_argument("--ota", metavar="PATH", help="write the OTA datasheet from the last sign-off run instead")
     sheet.set_defaults(run=datasheet)
 
     characterise = commands.add_parser("cace", help="run the OTA's CACE datasheet at its corners")
@@ -214,6 +232,13 @@ def main(argv=None):
     characterise.add_argument("-j", "--jobs", type=int, default=0)
     characterise.add_argument("--thin", action="store_true", help="skip CACE and run the thin runner")
     characterise.set_defaults(run=cace)
+
+    stretched = commands.add_parser("stretch", help="hold the stretch rows of a sign-off run to the pending list")
+    stretched.add_argument("block", nargs="?", default="ota")
+    stretched.add_argument("--limits", default="signoff/ota.limits.toml")
+    stretched.add_argument("--values", default="build/signoff/ota/spec/values.csv")
+    stretched.add_argument("--pending", default="signoff/pending")
+    stretched.set_defaults(run=stretch)
 
     args = parser.parse_args(argv)
     try:

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from howsize.layout import routes
+from howsize.layout.array import TRACK_PITCH
 from howsize.layout.draw import LAYERS, METALS, TEXT_TYPE, VIAS
 from howsize.layout.routes import ABSOLUTE_NM2, STACK, NetRoute, RouteError, RouteMismatch
 
@@ -184,3 +185,22 @@ def test_garbled_gds_fails(tmp_path):
     path.write_bytes(b"not a layout\n")
     with pytest.raises(RouteError, match="not a readable layout"):
         routes.measure(path, ["INP"])
+
+
+def beside(layout, top, net_name, other_name, reach):
+    """Metal3 area of `other_name` within `reach` above or below `net_name`'s Metal3, in nm2."""
+    extractor, layers = routes.extract(layout, top)
+    found = routes.labelled("case", extractor, top)
+    net, other = (routes.net_of("case", found, name) for name in (net_name, other_name))
+    grown = extractor.shapes_of_net(net, layers["Metal3"], True).merged().sized(db.Vector(0, reach))
+    return (grown & extractor.shapes_of_net(other, layers["Metal3"], True)).area()
+
+
+def test_gates_run_beside_the_tail_for_equal_lengths(gds):
+    # a gate track next to the tail couples the input to it; both inputs must see the same length
+    layout, top = routes.read(gds["ota_input_pair"])
+    top.flatten(-1, True)
+    reach = TRACK_PITCH
+    inp, inn = (beside(layout, top, gate, "TAIL", reach) for gate in ("INP", "INN"))
+    print(f"Metal3 of TAIL within one pitch: INP {inp}, INN {inn}")
+    assert inp > 0 and inp == inn

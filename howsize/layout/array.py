@@ -7,7 +7,7 @@ import klayout.db as db
 from howsize.layout import patterns
 from howsize.layout.draw import (VIA, VIA_END, WIRE, STRAP, label, new_layout, nm, rect, via, via_stack)
 from howsize.layout.rings import TAP_WIDTH, tap_ring
-from howsize.layout.units import Unit
+from howsize.layout.units import Shape, Unit
 
 TRACK_PITCH = nm(0.6)
 TRUNK_PITCH = nm(0.6)
@@ -16,19 +16,34 @@ UNIT_GAP = nm(0.6)
 RING_CLEAR = nm(0.6)
 RING_REACH = nm(0.4)
 STUB_END = VIA // 2 + VIA_END
-# GDS property of each unit instance that names its device (A, B or D for a dummy)
+# a trunk that meets one track is lengthened to the least Metal4 area (Mn.d)
+SHORTEST_TRUNK = nm(0.5)
+# GDS properties of each unit instance: its letter (D for a dummy) and, where given, its device
 UNIT_PROPERTY = 1
+DEVICE_PROPERTY = 2
+
+
+class ArrayError(ValueError):
+    pass
 
 
 @dataclass
 class Plan:
-    """Nets of the A and B units, and the trunks beside the array, nearest first."""
+    """Nets of each unit letter, and the trunks beside the array, nearest first.
+
+    `grid` gives the letters row by row inside the dummy ring (bottom row first) where the array's
+    own pattern does not. `end_fingers` narrows the dummies at both ends of every row to that many
+    fingers.
+    """
     nets: dict
     left: list
     right: list
     body: str
     tap: str
     well: bool = False
+    grid: list = None
+    end_fingers: int = 0
+    names: dict = None
 
 
 @dataclass
@@ -38,6 +53,17 @@ class Placed:
     letter: str
     x: int
     y: int
+    unit: Unit = None
+
+
+@dataclass
+class Built:
+    """The units, the ring's outer box, the units' centre line, and each net's trunk columns and span."""
+    placed: list
+    outer: db.Box
+    centre: int
+    trunks: dict
+    spans: dict
 
 
 def _unique(names):
@@ -52,36 +78,54 @@ def _vline(cell, name, x, y0, y1, width=WIRE):
     rect(cell, name, x - width // 2, min(y0, y1), x + width // 2, max(y0, y1))
 
 
+def shape_of(array):
+    return Shape(array.name, array.device, array.width_um, array.length_um, array.fingers)
+
+
 def draw_cell(cell, arrays, kit, **plan):
     """A new layout whose top cell is `cell`'s matched array; returns the layout, its top cell and the units."""
     layout, top = new_layout(kit, cell.name)
-    placed, _ = build(top, arrays[cell.section], Plan(nets=cell.nets, body=cell.body, **plan))
-    return layout, top, placed
+    built = build(top, arrays[cell.section], Plan(nets=cell.nets, body=cell.body, **plan))
+    return layout, top, built.placed
 
 
 def build(top, array, plan):
-    """Draw `array` in `top` after `plan`; returns the placed units and the ring's outer box."""
+    """Draw `array` in `top` after `plan`; returns what was built."""
     layout = top.layout()
-    grid = patterns.with_dummy_ring(patterns.rows_for(array.pattern, array.units, array.rows))
-    unit = Unit(layout, array, dummy=False)
-    dummy = Unit(layout, array, dummy=True)
+    inner = plan.grid or patterns.rows_for(array.pattern, array.units, array.rows)
+    grid = patterns.with_dummy_ring(inner)
+    letters = [letter for letter in plan.nets if any(letter in row for row in inner)]
+    unknown = sorted({letter for row in inner for letter in row} - set(letters) - {"D"})
+    if unknown:
+        raise ArrayError(f"{array.name}: no nets for units {', '.join(unknown)}")
 
-    gates = _unique([plan.nets[letter]["G"] for letter in "AB"])
-    sources = _unique([plan.nets[letter]["S"] for letter in "AB"])
-    drains = _unique([plan.nets[letter]["D"] for letter in "AB"])
-    below = gates + sources
+    shape = shape_of(array)
+    unit = Unit(layout, shape, dummy=False)
+    dummy = Unit(layout, shape, dummy=True)
+    end = dummy
+    if 0 < plan.end_fingers < shape.fingers:
+        end = Unit(layout, shape.narrowed(plan.end_fingers), dummy=True)
 
-    # rows from the bottom: dummy row, then each real row between its own tracks
+    gates = _unique([plan.nets[letter]["G"] for letter in letters])
+    sources = _unique([plan.nets[letter]["S"] for letter in letters])
+    drains = _unique([plan.nets[letter]["D"] for letter in letters])
+
+    # rows from the bottom: dummy row, then each real row between its own tracks; the gate tracks
+    # swap places from row to row, so that each gate runs beside the source track for equal lengths
     columns = len(grid[0])
-    step = unit.width + UNIT_GAP
-    column_x = [index * step - unit.left for index in range(columns)]
+    column_x, cursor = [], 0
+    for column in range(columns):
+        cell = end if column in (0, columns - 1) else unit
+        column_x.append(cursor - cell.left)
+        cursor += cell.width + UNIT_GAP
     origins, tracks = [0], []
     cursor = unit.top
     for row in range(1, len(grid) - 1):
         first = cursor + (CLEAR if row == 1 else TRACK_PITCH)
-        under = {net: first + index * TRACK_PITCH for index, net in enumerate(reversed(below))}
+        below = _unique((gates if row % 2 else gates[::-1]) + sources)
+        under = {("below", net): first + index * TRACK_PITCH for index, net in enumerate(reversed(below))}
         origin = max(under.values()) + CLEAR - unit.bottom
-        over = {net: origin + unit.top + CLEAR + index * TRACK_PITCH for index, net in enumerate(drains)}
+        over = {("above", net): origin + unit.top + CLEAR + index * TRACK_PITCH for index, net in enumerate(drains)}
         origins.append(origin)
         tracks.append({**under, **over})
         cursor = max(over.values())
@@ -89,19 +133,21 @@ def build(top, array, plan):
 
     # units, and the stubs of the real ones down or up to their tracks
     placed = []
-    for row, letters in enumerate(grid):
-        for column, letter in enumerate(letters):
+    for row, row_letters in enumerate(grid):
+        for column, letter in enumerate(row_letters):
             x, y = column_x[column], origins[row]
-            cell = dummy if letter == "D" else unit
+            cell = unit if letter != "D" else end if column in (0, columns - 1) else dummy
             instance = top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(x, y)))
             instance.set_property(UNIT_PROPERTY, letter)
-            placed.append(Placed(column, row, letter, x, y))
+            if plan.names:
+                instance.set_property(DEVICE_PROPERTY, plan.names.get(letter, "dummy"))
+            placed.append(Placed(column, row, letter, x, y, cell))
             if letter != "D":
                 _stubs(top, unit, plan.nets[letter], tracks[row - 1], gates, sources, drains, x, y)
 
     # trunks beside the array, mirrored about its centre
-    left_edge = column_x[0] + unit.left
-    right_edge = column_x[-1] + unit.right
+    left_edge = column_x[0] + end.left
+    right_edge = column_x[-1] + end.right
     real_left = column_x[1] + unit.left
     real_right = column_x[-2] + unit.right
     trunks = {}
@@ -111,7 +157,9 @@ def build(top, array, plan):
         trunks.setdefault(net, []).append(right_edge + CLEAR + index * TRUNK_PITCH)
 
     for row_tracks in tracks:
-        for net, y in row_tracks.items():
+        for (_, net), y in row_tracks.items():
+            if net not in trunks:
+                raise ArrayError(f"{array.name}: net {net} has tracks but no trunk")
             xs = trunks[net]
             low = min(xs) if min(xs) < left_edge else real_left
             high = max(xs) if max(xs) > right_edge else real_right
@@ -123,68 +171,94 @@ def build(top, array, plan):
     extent = db.Box(left_edge, origins[0] + unit.bottom, right_edge, origins[-1] + unit.top)
     for xs in trunks.values():
         extent += db.Box(min(xs) - WIRE, extent.bottom, max(xs) + WIRE, extent.top)
-    inner = extent.enlarged(RING_CLEAR, RING_CLEAR)
-    outer = tap_ring(top, plan.tap, inner, plan.body)
+    ring = extent.enlarged(RING_CLEAR, RING_CLEAR)
+    outer = tap_ring(top, plan.tap, ring, plan.body)
     ring_y = outer.bottom + TAP_WIDTH // 2
+    spans = {}
     for net, xs in trunks.items():
-        ys = [row_tracks[net] for row_tracks in tracks]
+        ys = [y for row_tracks in tracks for (_, name), y in row_tracks.items() if name == net]
+        if not ys:
+            raise ArrayError(f"{array.name}: trunk {net} meets no track")
+        # the gate trunks all span the gate tracks of every row, since those swap places
+        if net in gates:
+            ys = [y for row_tracks in tracks for (_, name), y in row_tracks.items() if name in gates]
+        low = ring_y if net == plan.body else min(ys)
+        high = max(max(ys), low + SHORTEST_TRUNK - WIRE)
+        spans[net] = (low - WIRE // 2, high + WIRE // 2)
         for x in xs:
+            _vline(top, "Metal4", x, *spans[net])
             if net == plan.body:
-                _vline(top, "Metal4", x, ring_y - WIRE // 2, max(ys) + WIRE // 2)
                 via_stack(top, 1, 4, x, ring_y)
-            else:
-                _vline(top, "Metal4", x, min(ys) - WIRE // 2, max(ys) + WIRE // 2)
         if net != plan.body:
             label(top, "Metal4", net, xs[0], max(ys))
 
-    _tie_dummies(top, dummy, placed, grid, outer)
+    _tie_dummies(top, placed, grid, outer)
     if plan.well:
-        _wells(top, unit, dummy, placed, grid, outer)
-    return placed, outer
+        _wells(top, placed, grid, outer)
+    return Built(placed, outer, (left_edge + right_edge) // 2, trunks, spans)
 
 
 def _stubs(top, unit, nets, tracks, gates, sources, drains, x, y):
-    gate_end = min(tracks[net] for net in gates) - STUB_END
-    source_end = min(tracks[net] for net in sources) - STUB_END
-    drain_end = max(tracks[net] for net in drains) + STUB_END
+    gate_end = min(tracks[("below", net)] for net in gates) - STUB_END
+    source_end = min(tracks[("below", net)] for net in sources) - STUB_END
+    drain_end = max(tracks[("above", net)] for net in drains) + STUB_END
 
     gate_x = x + unit.gate_x
     _vline(top, "Metal2", gate_x, y + unit.gate_via_top + VIA_END, gate_end, STRAP)
-    via(top, 2, gate_x, tracks[nets["G"]])
+    via(top, 2, gate_x, tracks[("below", nets["G"])])
     for index in unit.sources:
         strip_x = x + unit.strip_x(index)
         _vline(top, "Metal2", strip_x, y + unit.via_top, source_end, STRAP)
-        via(top, 2, strip_x, tracks[nets["S"]])
+        via(top, 2, strip_x, tracks[("below", nets["S"])])
     for index in unit.drains:
         strip_x = x + unit.strip_x(index)
         _vline(top, "Metal2", strip_x, y + unit.via_bottom, drain_end, STRAP)
-        via(top, 2, strip_x, tracks[nets["D"]])
+        via(top, 2, strip_x, tracks[("above", nets["D"])])
 
 
-def _tie_dummies(top, dummy, placed, grid, outer):
-    """Join every dummy's Metal1 block to the ring's Metal1."""
+def _tie_dummies(top, placed, grid, outer):
+    """Join every dummy's Metal1 block to the ring's Metal1, inner ones through the dummies beside them."""
     last_row, last_column = len(grid) - 1, len(grid[0]) - 1
-    for unit in placed:
-        if unit.letter != "D":
+    at = {(item.row, item.column): item for item in placed}
+    for item in placed:
+        if item.letter != "D":
             continue
-        left, right = unit.x + dummy.left, unit.x + dummy.right
-        bottom, top_edge = unit.y + dummy.bottom, unit.y + dummy.strip_top
-        if unit.row == 0:
+        cell = item.unit
+        left, right = item.x + cell.left, item.x + cell.right
+        bottom, top_edge = item.y + cell.bottom, item.y + cell.strip_top
+        if item.row == 0:
             rect(top, "Metal1", left, outer.bottom + RING_REACH, right, bottom + 1)
-        elif unit.row == last_row:
+        elif item.row == last_row:
             rect(top, "Metal1", left, top_edge - 1, right, outer.top - RING_REACH)
-        elif unit.column == 0:
+        elif item.column == 0:
             rect(top, "Metal1", outer.left + RING_REACH, bottom, left + 1, top_edge)
-        elif unit.column == last_column:
+        elif item.column == last_column:
             rect(top, "Metal1", right - 1, bottom, outer.right - RING_REACH, top_edge)
+        else:
+            _bridge(top, item, at, last_column)
 
 
-def _wells(top, unit, dummy, placed, grid, outer):
+def _bridge(top, item, at, last_column):
+    # reach the nearer end of the row through dummies only
+    row, column = item.row, item.column
+    for step, stop in sorted([(-1, 0), (1, last_column)], key=lambda pair: abs(pair[1] - column)):
+        path = range(column + step, stop + step, step)
+        if all(at[(row, index)].letter == "D" for index in path):
+            neighbour = at[(row, column + step)]
+            xs = sorted([item.x + item.unit.left, item.x + item.unit.right,
+                         neighbour.x + neighbour.unit.left, neighbour.x + neighbour.unit.right])
+            cell = item.unit
+            rect(top, "Metal1", xs[1] - 1, item.y + cell.bottom, xs[2] + 1, item.y + cell.strip_top)
+            return
+    raise ArrayError(f"the dummy in row {row}, column {column} has no dummy beside it on the way to the ring")
+
+
+def _wells(top, placed, grid, outer):
     """One pSD area over each row and one NWell over the whole ring."""
     for row in range(len(grid)):
         units = [item for item in placed if item.row == row]
         first, last = units[0], units[-1]
-        rect(top, "pSD", first.x + unit.implant.left, first.y + unit.bottom - nm(0.03),
-             last.x + unit.implant.right, first.y + unit.implant.top)
+        rect(top, "pSD", first.x + first.unit.implant.left, first.y + first.unit.bottom - nm(0.03),
+             last.x + last.unit.implant.right, first.y + first.unit.implant.top)
     well = outer.enlarged(nm(0.31), nm(0.31))
     rect(top, "NWell", well.left, well.bottom, well.right, well.top)

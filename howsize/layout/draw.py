@@ -79,12 +79,14 @@ def via(cell, level, x, y):
 
 
 def via_stack(cell, low, high, x, y):
-    # landings of the inner metals meet the minimum metal area on their own
-    pad = nm(0.2)
+    """One via on each level from Metal<low> up to Metal<high>, centred at (x, y)."""
     for level in range(low, high):
         via(cell, level, x, y)
-        if level > low:
-            rect(cell, METALS[level - 1], x - pad, y - pad, x + pad, y + pad)
+
+    # pad every landing to the least metal area
+    pad = nm(0.2)
+    for level in range(low, high + 1):
+        rect(cell, METALS[level - 1], x - pad, y - pad, x + pad, y + pad)
 
 
 def via_column(cell, level, x, bottom, top):

@@ -47,3 +47,59 @@ def centroid(places, label):
     if not points:
         raise PatternError(f"no unit is marked {label}")
     return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+
+def centred(counts, rows, columns, aspect=1.0):
+    """Rows of letters, bottom row first, with each device on pairs of places mirrored through the centre.
+
+    `counts` lists (letter, units) with the device to sit nearest the centre first, such as a mirror's
+    diode. A device with an odd count takes the centre place when the grid has one. `aspect` is the
+    row pitch over the column pitch. Places left over are dummies (D).
+    """
+    total = sum(count for _, count in counts)
+    if rows < 1 or columns < 1 or rows * columns < total:
+        raise PatternError(f"{rows} rows of {columns} can't hold {total} units")
+    if any(count < 1 for _, count in counts) or len({letter for letter, _ in counts}) != len(counts):
+        raise PatternError(f"every device needs a letter of its own and at least one unit, got {counts}")
+    if any(letter == "D" for letter, _ in counts):
+        raise PatternError("D marks a dummy and can't name a device")
+
+    # pair the places mirrored through the centre, nearest first
+    def distance(place):
+        row, column = place
+        return (column - (columns - 1) / 2) ** 2 + (aspect * (row - (rows - 1) / 2)) ** 2
+
+    places = sorted(((row, column) for row in range(rows) for column in range(columns)), key=lambda p: (distance(p), p))
+    pairs, seen, centre = [], set(), None
+    for place in places:
+        if place in seen:
+            continue
+        partner = (rows - 1 - place[0], columns - 1 - place[1])
+        seen.update({place, partner})
+        if partner == place:
+            centre = place
+        else:
+            pairs.append((place, partner))
+
+    # give the centre to the first device with an odd count
+    grid = [["D"] * columns for _ in range(rows)]
+    left = dict(counts)
+    odd = [letter for letter, count in counts if count % 2]
+    if centre is not None and odd:
+        grid[centre[0]][centre[1]] = odd[0]
+        left[odd[0]] -= 1
+
+    # fill whole pairs first, then place the units left without a partner
+    for letter, _ in counts:
+        while left[letter] >= 2:
+            first, second = pairs.pop(0)
+            grid[first[0]][first[1]] = grid[second[0]][second[1]] = letter
+            left[letter] -= 2
+    spare = [place for pair in pairs for place in pair]
+    if centre is not None and grid[centre[0]][centre[1]] == "D":
+        spare.insert(0, centre)
+    for letter, _ in counts:
+        if left[letter]:
+            row, column = spare.pop(0)
+            grid[row][column] = letter
+    return ["".join(row) for row in grid]

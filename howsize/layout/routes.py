@@ -57,7 +57,7 @@ class Difference:
                 f"({self.delta / 1e6:+.4f}, allowed {self.allowed / 1e6:.4f})")
 
 
-def _read(path):
+def read(path):
     path = Path(path)
     if not path.is_file():
         raise RouteError(f"{path}: no such file")
@@ -72,7 +72,7 @@ def _read(path):
     return layout, tops[0]
 
 
-def _extract(layout, top):
+def extract(layout, top):
     """Connect the metal stack and its labels; returns the extractor and its layers by name."""
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
@@ -89,34 +89,47 @@ def _extract(layout, top):
     return extractor, layers
 
 
-def measure(path, names=None):
-    """Route of each labelled net in the GDS at `path`, or of `names` only; returns {name: NetRoute}."""
-    layout, top = _read(path)
-    extractor, layers = _extract(layout, top)
-    scale = (layout.dbu * 1000) ** 2
-
-    # group the top cell's nets by label
+def labelled(path, extractor, top):
+    """The top cell's nets grouped by label: {label: [(net, all labels of that net)]}."""
     circuit = extractor.netlist().circuit_by_name(top.name)
     if circuit is None:
         raise RouteError(f"{path}: no circuit was extracted for {top.name}")
-    labelled = {}
+    found = {}
     for net in circuit.each_net():
         labels = sorted(set(filter(None, net.name.split(",")))) if net.name else []
         for label in labels:
-            labelled.setdefault(label, []).append((net, labels))
+            found.setdefault(label, []).append((net, labels))
+    return found
 
-    wanted = list(names) if names is not None else sorted(labelled)
+
+def net_of(path, found, name):
+    """The one net labelled `name` alone, from labelled()."""
+    if name not in found:
+        listed = ", ".join(sorted(found)) or "none"
+        raise RouteError(f"{path}: no net is labelled {name} (labels found: {listed})")
+    if len(found[name]) > 1:
+        raise RouteError(f"{path}: label {name} sits on {len(found[name])} separate nets")
+    net, labels = found[name][0]
+    if len(labels) > 1:
+        raise RouteError(f"{path}: {name} is shorted to {', '.join(label for label in labels if label != name)}")
+    return net
+
+
+def measure(path, names=None):
+    """Route of each labelled net in the GDS at `path`, or of `names` only; returns {name: NetRoute}."""
+    layout, top = read(path)
+
+    # bring the labels of placed arrays up to the top cell, where their nets are named
+    top.flatten(-1, True)
+    extractor, layers = extract(layout, top)
+    scale = (layout.dbu * 1000) ** 2
+
+    # group the top cell's nets by label
+    found = labelled(path, extractor, top)
+    wanted = list(names) if names is not None else sorted(found)
     routes = {}
     for name in wanted:
-        if name not in labelled:
-            found = ", ".join(sorted(labelled)) or "none"
-            raise RouteError(f"{path}: no net is labelled {name} (labels found: {found})")
-        if len(labelled[name]) > 1:
-            raise RouteError(f"{path}: label {name} sits on {len(labelled[name])} separate nets")
-        net, labels = labelled[name][0]
-        if len(labels) > 1:
-            raise RouteError(f"{path}: {name} is shorted to {', '.join(label for label in labels if label != name)}")
-
+        net = net_of(path, found, name)
         areas, vias = {}, {}
         for layer in STACK:
             region = extractor.shapes_of_net(net, layers[layer], True).merged()

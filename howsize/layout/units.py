@@ -1,8 +1,10 @@
 """Unit transistors"""
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
-from howsize.layout.draw import CONT, STRAP, VIA, VIA_END, layer, rect, via_column
+from howsize.layout.draw import CONT, GRID, STRAP, VIA, VIA_END, layer, rect, via_column
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -11,10 +13,31 @@ BAR = 300
 BAR_METAL_GAP = 10
 SHORTEST_LENGTH_UM = 0.6
 NARROWEST_FINGER_UM = 0.5
+# the kit's least Metal1 area (M1.d), in nm2
+METAL1_AREA = 90_000
 
 
 class UnitError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Shape:
+    """One unit transistor as drawn: its cell name, model, total width, length and fingers."""
+    name: str
+    device: str
+    width_um: float
+    length_um: float
+    fingers: int
+
+    @property
+    def finger_width_um(self):
+        return self.width_um / self.fingers
+
+    def narrowed(self, fingers):
+        """The same unit with fewer fingers of the same width, for the dummies at the ends of a row."""
+        width = round(self.finger_width_um * fingers, 3)
+        return Shape(f"{self.name}_end", self.device, width, self.length_um, fingers)
 
 
 def _boxes(cell, layout, name):
@@ -88,7 +111,14 @@ class Unit:
         for x in centres:
             rect(self.cell, "Cont", x - CONT // 2, contact_bottom, x + CONT // 2, contact_bottom + CONT)
         metal_top = self.strip_bottom - 180 - BAR_METAL_GAP
-        rect(self.cell, "Metal1", centres[0] - CONT // 2 - 50, self.bottom, centres[-1] + CONT // 2 + 50, metal_top)
+        left, right = centres[0] - CONT // 2 - 50, centres[-1] + CONT // 2 + 50
+
+        # widen a one-finger bar to the least Metal1 area
+        short = -(-METAL1_AREA // (metal_top - self.bottom)) - (right - left)
+        if short > 0:
+            grow = GRID * -(-short // (2 * GRID))
+            left, right = left - grow, right + grow
+        rect(self.cell, "Metal1", left, self.bottom, right, metal_top)
 
         # the gate via sits under the first finger
         self.gate_x = centres[0]
@@ -102,7 +132,10 @@ class Unit:
         for index in range(len(self.strips)):
             x = self.strip_x(index)
             strip = self.strips[index]
-            rect(self.cell, "Metal1", x - STRAP // 2, strip.bottom, x + STRAP // 2, strip.top)
+
+            # lengthen a narrow finger's strap upwards to the least Metal1 area
+            top = max(strip.top, strip.bottom + GRID * -(-METAL1_AREA // (STRAP * GRID)))
+            rect(self.cell, "Metal1", x - STRAP // 2, strip.bottom, x + STRAP // 2, top)
             spans.append(via_column(self.cell, 1, x, strip.bottom, strip.top))
         self.via_bottom = min(span[0] for span in spans)
         self.via_top = max(span[1] for span in spans)

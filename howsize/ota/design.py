@@ -12,8 +12,9 @@ from howsize.tables.store import TablesError
 # gm/ID per role in 1/V: sources and mirror low for matching and noise, cascodes high for headroom
 GM_OVER_ID = {"tail": 8.0, "source": 14.0, "cascode": 18.0, "mirror": 8.0}
 
-# starting lengths in um, before the gain levers
-START_LENGTHS = {"input": 1.0, "tail": 4.0, "source": 2.0, "pcascode": 0.5, "ncascode": 0.5, "mirror": 2.0}
+# Start every length at 0.7 um or more and keep fingers at 0.5 um or wider, because the layout's
+# unit transistor needs that room for its gate strap and contacts.
+START_LENGTHS = {"input": 1.0, "tail": 4.0, "source": 2.0, "pcascode": 0.7, "ncascode": 0.7, "mirror": 2.0}
 
 # bias diodes are long so that they sit in strong inversion
 DIODE_LENGTH = 8.0
@@ -27,7 +28,7 @@ BRANCH_SHARES = ((1.0, 4, 4), (0.5, 6, 8), (1 / 3, 4, 6))
 UNITS = {"M1": 8, "M3": 4, "M6": 2, "M8": 2, "M10": 4, "MB1": 4, "MB2": 4, "MB4": 1, "MB5": 1, "MB7": 1}
 FINGER_STEP = 0.05
 MAX_FINGER = 5.0
-MIN_FINGER = 0.15
+MIN_FINGER = 0.5
 
 
 class DesignError(Exception):

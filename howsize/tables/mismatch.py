@@ -183,10 +183,11 @@ def build(folder, jobs=1, path="build/tables/mismatch.json", kit=KIT):
     path = Path(path)
 
     def run(device):
-        print(f"mismatch: {device}, {len(SIZES)} sizes x {SAMPLES} pairs, seed {SEEDS[device]}", flush=True)
+        # one write per line, so that the two threads' lines don't run together
+        print(f"mismatch: {device}, {len(SIZES)} sizes x {SAMPLES} pairs, seed {SEEDS[device]}\n", end="", flush=True)
         pairs = simulate(device, folder / device, kit=kit)
         result = fit(pairs)
-        print(f"mismatch: {device}, A_VT = {result.avt:.2f} mV um, A_beta = {result.abeta:.3f} % um", flush=True)
+        print(f"mismatch: {device}, A_VT = {result.avt:.2f} mV um, A_beta = {result.abeta:.3f} % um\n", end="", flush=True)
         return device, result
 
     # one worker and one run folder per device type

@@ -1,0 +1,75 @@
+"""Stretch rows against the pending list"""
+
+import csv
+import math
+from pathlib import Path
+
+from howsize.datasheet import DatasheetError, read_rows
+
+PREFIX = "howsize:stretch:"
+
+
+def read_pending(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no pending list")
+    keys = set()
+    for line in path.read_text().splitlines():
+        fields = line.split(None, 1)
+        if fields and fields[0].startswith(PREFIX):
+            keys.add(fields[0])
+    return keys
+
+
+def read_extracted(path):
+    """Values of each row at each corner on the extracted netlists; schematic values do not count"""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no values of a sign-off run")
+    values = {}
+    with open(path, newline="") as stream:
+        for entry in csv.DictReader(stream):
+            if entry.get("netlist") == "schematic":
+                continue
+            try:
+                value = float(entry["value"])
+                corner = entry["where"].split(",")[0].strip()
+            except (KeyError, TypeError, ValueError, AttributeError):
+                raise DatasheetError(f"{path}: unreadable line {entry}") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {entry['row']} is not a number")
+            values.setdefault((entry["row"], corner), []).append(value)
+    return values
+
+
+def judge(block, rows, corners, values, pending):
+    """Each stretch row as met, missed or unmeasured, and the problems against the pending list"""
+    verdicts, problems = {}, []
+    for row in rows:
+        if not row.stretch:
+            continue
+        found = [values.get((row.name, corner)) for corner in corners]
+        if any(value is None for value in found):
+            verdict = "not measured after extraction"
+        elif row.meets([item for value in found for item in value]):
+            verdict = "met"
+        else:
+            verdict = "missed"
+        key = f"{PREFIX}{block}:{row.name}"
+        verdicts[row.name] = verdict
+        if verdict != "met" and key not in pending:
+            problems.append(f"{row.name} is {verdict} and {key} is not on the pending list")
+        if verdict == "met" and key in pending:
+            problems.append(f"{row.name} is met at every corner, so {key} must leave the pending list")
+    return verdicts, problems
+
+
+def check(block, limits, values_path, pending_path):
+    rows, corners = read_rows(limits)
+    verdicts, problems = judge(block, rows, corners, read_extracted(values_path), read_pending(pending_path))
+    for name, verdict in verdicts.items():
+        print(f"stretch: {block} {name}: {verdict}")
+    for problem in problems:
+        print(f"stretch: FAIL {problem}")
+    print(f"stretch: {'FAIL' if problems else 'PASS'}, {len(verdicts)} stretch rows of {block}")
+    return 1 if problems else 0

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` draws the two central cells of the OTA, the input pair (`ota_input_pair`) and the folding-source array (`ota_source_array`), into `build/gds`. It also writes their netlists and the whole OTA's netlist into `netlist/`, from the sizes in `design/ota/sizes.toml`.
+`make` draws the OTA (`ota`) and its two central cells, the input pair (`ota_input_pair`) and the folding-source array (`ota_source_array`), into `build/gds`. It also writes their netlists and the whole OTA's netlist into `netlist/`, from the sizes in `design/ota/sizes.toml`.
 
 `make test` first builds the gm/ID tables (`make tables`, below), because the unit tests and the sizer read them.
 
@@ -21,7 +21,7 @@ It then runs the unit tests, the agreement check of the OTA sizer, the CACE data
 
 ## Make targets
 
-`make gds` builds every layout. Each cell takes about 2 s to draw (`make -B gds` on an 8-core machine, one cell after the other).
+`make gds` builds every layout: the two central cells and the whole OTA (`ota`). Each cell takes about 2 s to draw (`make -B gds` on an 8-core machine, one cell after the other).
 
 | Target | Action |
 |---|---|
@@ -36,6 +36,7 @@ It then runs the unit tests, the agreement check of the OTA sizer, the CACE data
 | `make figures` | runs every bench on the schematic at the three corners and writes `design/ota/schematic-figures.md` (a developer's target) |
 | `make cace` | runs the CACE datasheet at the three corners into `build/cace` |
 | `make cace-typical` | runs it at tt only, as CI does |
+| `make datasheet` | writes `doc/datasheets/ota.md` from the last sign-off run (a developer's target) |
 | `make unit` | runs the unit tests with pytest, after `make tables` |
 | `make signoff` | builds the layouts, the tables, a fresh set of netlists in `build/netlist` and fresh sizes in `build/ota`, runs the agreement check, then runs `signoff run signoff/ota.toml`, which also checks that the committed views equal the fresh ones and that the planted fault is caught |
 | `make lock` | refreshes the copies of the locked specification, the `signoff/*.limits.toml` files (a developer's target, never run by CI) |
@@ -76,6 +77,20 @@ Each bench holds the ideal 4.5 uA bias source, drawn from VDD, and the 5 pF load
 `cace/ota.yaml` is the OTA's CACE datasheet, and `howsize cace` runs it through CACE over the same benches and corners (`cace/README.md`). CI runs it at tt only.
 
 To open the schematics in xschem, start it in `xschem/` with the kit's xschemrc and `XSCHEM_USER_LIBRARY_PATH=$PWD`, so that it finds the project's symbols.
+
+## Layout and sign-off
+
+`howsize layout ota` draws the whole OTA from the sizes with klayout.db and the kit's SG13_dev PCells. Every device group is an array of unit transistors with dummies, inside its own guard ring (ptap1 around NMOS, ntap1 and NWell around PMOS): the input pair and the folding sources as the two central cells, the PMOS and NMOS cascodes, the mirror, the tail with the NMOS bias devices, the PMOS bias devices, and the two long bias diodes. The PMOS arrays form the top row and the NMOS arrays the bottom, with the inputs on the left and OUT on the right. Odd metals run horizontal and even metals vertical, partner nets have equal metal and via counts, the two inputs run beside the tail for equal lengths (their tracks trade places from row to row, and the tail's track runs between theirs under the pair), and OUT runs on Metal3 between grounded Metal3 lines over grounded Metal2 and under grounded Metal4.
+
+`signoff run signoff/ota.toml` checks DRC and LVS of the three cells, extracts the OTA with wire resistance and runs every bench on the extracted netlist at the three corners, with 40 mismatch samples per corner for the offset. It also plants the project's five faults in copies of the project and shows each caught. After the run, `howsize stretch ota` fails when a stretch row is missed or not yet measured after extraction and `signoff/pending` does not list it, and `howsize datasheet --ota` writes the datasheet with the schematic and extracted figures side by side (`make datasheet` writes the committed `doc/datasheets/ota.md`).
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `nmos_table_for_pmos` | the table lookup reads the NMOS table for PMOS devices | the agreement check after sizing again |
+| `tail_mirror_halved` | the tail M3 keeps half its units | `spec:unity_gain_frequency` at ss_hot |
+| `cascode_output_shorted` | OUT joined to FOLD2 in the layout | `lvs` |
+| `bias_net_opened` | the PMOS cascode gates cut from their bias | `lvs` |
+| `metal2_spacing_cut` | two Metal2 straps 0.1 um apart | `drc` |
 
 ## Requirements
 

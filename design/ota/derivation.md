@@ -44,27 +44,25 @@ The sizer estimates the gain at the lowest supply as gm1 times the parallel outp
 
 | Step | Lever | VSD(M5) (V) | L of M1, M4, M6, M8, M10 (um) | Branch current share | Estimated gain (dB) | Estimated 3 sigma offset (mV) |
 |---|---|---|---|---|---|---|
-| 1 | headroom | 0.2 | 1, 2, 0.5, 0.5, 2 | 1 | 55.04 | 8.69 |
-| 2 | lengths: ncascode | 0.2 | 1, 2, 0.5, 0.7, 2 | 1 | 55.68 | 8.69 |
-| 3 | lengths: pcascode | 0.2 | 1, 2, 0.7, 0.7, 2 | 1 | 56.36 | 8.69 |
-| 4 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1, 2 | 1 | 57.04 | 8.69 |
-| 5 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1.4, 2 | 1 | 57.65 | 8.69 |
-| 6 | lengths: pcascode | 0.2 | 1, 2, 1, 1.4, 2 | 1 | 58.30 | 8.69 |
-| 7 | lengths: ncascode | 0.2 | 1, 2, 1, 2, 2 | 1 | 58.96 | 8.69 |
-| 8 | lengths: mirror | 0.2 | 1, 2, 1, 2, 2.8 | 1 | 59.56 | 7.82 |
-| 9 | lengths: mirror | 0.2 | 1, 2, 1, 2, 4 | 1 | 60.16 | 7.31 |
-| 10 | lengths: pcascode | 0.2 | 1, 2, 1.4, 2, 4 | 1 | 60.77 | 7.31 |
-| 11 | lengths: ncascode | 0.2 | 1, 2, 1.4, 2.8, 4 | 1 | 61.37 | 7.31 |
-| 12 | lengths: ncascode | 0.2 | 1, 2, 1.4, 4, 4 | 1 | 61.97 | 7.31 |
-| 13 | lengths: pcascode | 0.2 | 1, 2, 2, 4, 4 | 1 | 62.58 | 7.31 |
-| 14 | lengths: ncascode | 0.2 | 1, 2, 2, 5.6, 4 | 1 | 63.17 | 7.31 |
-| 15 | lengths: ncascode | 0.2 | 1, 2, 2, 8, 4 | 1 | 63.76 | 7.31 |
-| 16 | lengths: pcascode | 0.2 | 1, 2, 2.8, 8, 4 | 1 | 64.30 | 7.31 |
-| 17 | offset: input | 0.2 | 1.4, 2, 2.8, 8, 4 | 1 | 64.46 | 5.76 |
-| 18 | offset: input | 0.2 | 2, 2, 2.8, 8, 4 | 1 | 64.61 | 4.72 |
-| 19 | offset: input | 0.2 | 2.8, 2, 2.8, 8, 4 | 1 | 64.75 | 4.14 |
-| 20 | offset: mirror | 0.2 | 2.8, 2, 2.8, 8, 5.6 | 1 | 65.34 | 3.67 |
-| 21 | offset: input | 0.2 | 4, 2, 2.8, 8, 5.6 | 1 | 65.49 | 3.28 |
+| 1 | headroom | 0.2 | 1, 2, 0.7, 0.7, 2 | 1 | 56.36 | 8.69 |
+| 2 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1, 2 | 1 | 57.04 | 8.69 |
+| 3 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1.4, 2 | 1 | 57.65 | 8.69 |
+| 4 | lengths: pcascode | 0.2 | 1, 2, 1, 1.4, 2 | 1 | 58.30 | 8.69 |
+| 5 | lengths: ncascode | 0.2 | 1, 2, 1, 2, 2 | 1 | 58.96 | 8.69 |
+| 6 | lengths: mirror | 0.2 | 1, 2, 1, 2, 2.8 | 1 | 59.56 | 7.82 |
+| 7 | lengths: mirror | 0.2 | 1, 2, 1, 2, 4 | 1 | 60.16 | 7.31 |
+| 8 | lengths: pcascode | 0.2 | 1, 2, 1.4, 2, 4 | 1 | 60.77 | 7.31 |
+| 9 | lengths: ncascode | 0.2 | 1, 2, 1.4, 2.8, 4 | 1 | 61.37 | 7.31 |
+| 10 | lengths: ncascode | 0.2 | 1, 2, 1.4, 4, 4 | 1 | 61.97 | 7.31 |
+| 11 | lengths: pcascode | 0.2 | 1, 2, 2, 4, 4 | 1 | 62.58 | 7.31 |
+| 12 | lengths: ncascode | 0.2 | 1, 2, 2, 5.6, 4 | 1 | 63.17 | 7.31 |
+| 13 | lengths: ncascode | 0.2 | 1, 2, 2, 8, 4 | 1 | 63.76 | 7.31 |
+| 14 | lengths: pcascode | 0.2 | 1, 2, 2.8, 8, 4 | 1 | 64.30 | 7.31 |
+| 15 | offset: input | 0.2 | 1.4, 2, 2.8, 8, 4 | 1 | 64.46 | 5.76 |
+| 16 | offset: input | 0.2 | 2, 2, 2.8, 8, 4 | 1 | 64.61 | 4.72 |
+| 17 | offset: input | 0.2 | 2.8, 2, 2.8, 8, 4 | 1 | 64.75 | 4.14 |
+| 18 | offset: mirror | 0.2 | 2.8, 2, 2.8, 8, 5.6 | 1 | 65.34 | 3.67 |
+| 19 | offset: input | 0.2 | 4, 2, 2.8, 8, 5.6 | 1 | 65.49 | 3.28 |
 
 The estimate assumes ideal mirror currents. The sizer then predicts every corner with its own bias network and raises its targets by any shortfall for another round.
 
