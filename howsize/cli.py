@@ -158,7 +158,7 @@ def datasheet(args):
 def cace(args):
     from howsize import cace_runner
 
-    return cace_runner.run(args.datasheet, args.corners, args.out, args.jobs or None, args.parameters, args.thin)
+    return cace_runner.run(args.datasheet, args.corners, args.out, args.jobs or None, args.parameters)
 
 
 def stretch(args):
@@ -230,7 +230,6 @@ def main(argv=None):
     characterise.add_argument("--parameter", action="append", dest="parameters")
     characterise.add_argument("--out", default="build/cace")
     characterise.add_argument("-j", "--jobs", type=int, default=0)
-    characterise.add_argument("--thin", action="store_true", help="skip CACE and run the thin runner")
     characterise.set_defaults(run=cace)
 
     stretched = commands.add_parser("stretch", help="hold the stretch rows of a sign-off run to the pending list")

@@ -70,22 +70,31 @@ def values_file(config, bench):
     return Path("build/signoff") / f"{Path(config).stem}.sim.{bench}" / "spec" / "values.csv"
 
 
-def read_values(path, rows, corner):
-    """Every value of the bench's rows at one corner, from the values file that signoff sim leaves"""
+def value_lines(path, absent):
+    """(row, corner, netlist, value) of every line of a values file that signoff leaves"""
+    path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"{path}: signoff sim left no values")
-    found = {}
+        raise DatasheetError(f"{path}: {absent}")
+    lines = []
     with open(path, newline="") as stream:
         for entry in csv.DictReader(stream):
             try:
-                where = entry["where"].split(",")[0].strip()
+                corner = entry["where"].split(",")[0].strip()
                 value = float(entry["value"])
             except (KeyError, TypeError, ValueError, AttributeError):
                 raise DatasheetError(f"{path}: unreadable line {entry}") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}: {entry['row']} is not a number")
-            if where == corner:
-                found.setdefault(entry["row"], []).append(value)
+            lines.append((entry["row"], corner, entry.get("netlist"), value))
+    return lines
+
+
+def read_values(path, rows, corner):
+    """Every value of the bench's rows at one corner, from the values file that signoff sim leaves"""
+    found = {}
+    for name, where, _, value in value_lines(path, "signoff sim left no values"):
+        if where == corner:
+            found.setdefault(name, []).append(value)
     missing = [row.name for row in rows if row.name not in found]
     if missing:
         raise DatasheetError(f"{path}: no value of {', '.join(missing)} at {corner}")
@@ -115,7 +124,8 @@ def simulate(config, limits):
     return rows, corners, figures, commands
 
 
-def cell(row, values):
+def cell(values):
+    """A figure, or the band of a figure over mismatch samples"""
     if len(values) == 2:
         return f"{values[0]:.3g} to {values[1]:.3g}"
     return f"{values[0]:.4g}"
@@ -142,7 +152,7 @@ def page(rows, corners, figures, commands):
         result = "printed" if row.low is None and row.high is None else ("met" if met else "missed")
         kind = "stretch" if row.stretch else "binding"
         lines.append(f"| {row.name} | `{row.bench}.{row.figure}` | {row.limit()} | {row.unit} | "
-                     + " | ".join(cell(row, value) for value in values) + f" | {kind} | {result} |")
+                     + " | ".join(cell(value) for value in values) + f" | {kind} | {result} |")
     lines += ["", "## Commands", "", "The figures above were made by these runs, in this order.", "", "```sh"]
     lines += commands
     lines += ["```", ""]

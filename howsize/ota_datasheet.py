@@ -5,7 +5,7 @@ import json
 import math
 from pathlib import Path
 
-from howsize.datasheet import DatasheetError, read_rows
+from howsize.datasheet import DatasheetError, cell, read_rows
 from howsize.ota.circuit import PORTS
 from howsize.stretch import read_extracted
 
@@ -56,12 +56,6 @@ def read_figures(path, cell="ota"):
         return report["verdict"], figures[f"{cell}.area_um2"], figures[f"{cell}.wiring_fF"]
     except (ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: lacks {error}") from None
-
-
-def cell(values):
-    if len(values) == 2:
-        return f"{values[0]:.3g} to {values[1]:.3g}"
-    return f"{values[0]:.4g}"
 
 
 def text(rows, corners, schematic, extracted, verdict, area, wiring):

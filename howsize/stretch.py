@@ -1,10 +1,8 @@
 """Stretch rows against the pending list"""
 
-import csv
-import math
 from pathlib import Path
 
-from howsize.datasheet import DatasheetError, read_rows
+from howsize.datasheet import DatasheetError, read_rows, value_lines
 
 PREFIX = "howsize:stretch:"
 
@@ -23,22 +21,10 @@ def read_pending(path):
 
 def read_extracted(path):
     """Values of each row at each corner on the extracted netlists; schematic values do not count"""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no values of a sign-off run")
     values = {}
-    with open(path, newline="") as stream:
-        for entry in csv.DictReader(stream):
-            if entry.get("netlist") == "schematic":
-                continue
-            try:
-                value = float(entry["value"])
-                corner = entry["where"].split(",")[0].strip()
-            except (KeyError, TypeError, ValueError, AttributeError):
-                raise DatasheetError(f"{path}: unreadable line {entry}") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}: {entry['row']} is not a number")
-            values.setdefault((entry["row"], corner), []).append(value)
+    for name, corner, netlist, value in value_lines(path, "no values of a sign-off run"):
+        if netlist != "schematic":
+            values.setdefault((name, corner), []).append(value)
     return values
 
 

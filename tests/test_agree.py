@@ -9,6 +9,7 @@ import pytest
 
 from howsize.ota import agree
 from howsize.ota.agree import AgreementError, Device, Figures, Row
+from howsize.ota.spec import Corner
 from howsize.spice import KitError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -170,7 +171,7 @@ def test_netlist_is_flattened(cases):
 def test_bench_follows_port_order(cases):
     netlist = agree.read_netlist(cases / "agree_ota.spice")
     shuffled = dataclasses.replace(netlist, ports=("OUT", "IBIAS", "VSS", "VDD", "INN", "INP"))
-    corner = agree.Corner("ss_hot", "ss", 1.08, 125)
+    corner = Corner("ss_hot", "ss", 1.08, 125)
     deck = agree.bench(corner, shuffled).splitlines()
     assert "xota out ibias 0 vdd inn inp ota" in deck
     assert ".lib cornerMOSlv.lib mos_ss" in deck and ".temp 125" in deck and "vdd vdd 0 1.08" in deck

@@ -73,3 +73,19 @@ def test_gm1_from_load_and_filter(cases, tables):
     assert from_ugf == pytest.approx(2 * math.pi * 1e6 * 5.3e-12, rel=1e-9)
     assert from_ugf == pytest.approx(33.30e-6, rel=1e-3)
     assert from_filter == pytest.approx(40.68e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "ff_cold"', 'name = "tt"', r"corner\[3\]\.name: 'tt' repeats an earlier corner"),
+    ("vdd = 1.08", 'vdd = "low"', r"corner\[2\]\.vdd: expected a number"),
+    ("vdd = 1.08", "vdd = 0.0", r"corner\[2\]\.vdd: must be positive"),
+    ('process = "ss"', 'process = "ss hot"', r"corner\[2\]\.process: expected a plain name"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit: 'nokit' is not 'ihp-sg13g2'"),
+])
+def test_garbled_corner_fails(tmp_path, old, new, message):
+    text = (ROOT / "signoff" / "ota.limits.toml").read_text()
+    assert old in text, old
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(SpecError, match=message):
+        spec.read_limits(path)

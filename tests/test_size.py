@@ -8,6 +8,7 @@ import pytest
 
 from howsize.ota import agree, size, sizes_file, small_signal, spec
 from howsize.ota.circuit import TOPOLOGY, Device
+from howsize.ota.spec import Corner
 from howsize.sizes import load, load_devices
 from howsize.netlist import ota_netlist
 
@@ -65,7 +66,7 @@ def test_tail_halved_against_simulation(sized, tmp_path):
     devices["M3"] = devices["M3"].resized(units=devices["M3"].units // 2)
     netlist = tmp_path / "ota.spice"
     netlist.write_text(ota_netlist(load(arrays_path), devices, "halved"))
-    corner = agree.Corner("ss_hot", "ss", 1.08, 125)
+    corner = Corner("ss_hot", "ss", 1.08, 125)
     figures = agree.simulate(corner, agree.read_netlist(netlist), tmp_path / "run")
 
     # the prediction includes the wiring allowance, the bench only the 5 pF load

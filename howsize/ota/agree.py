@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from howsize import KIT, spice
+from howsize.ota.spec import SpecError, read_limits
+from howsize.schematic import compare as netlists
 
 COMMAND = "howsize agree"
 PREFIX = "howsize:agreement:"
@@ -29,19 +31,10 @@ MEASURES = ("dc_gain_db", "ugf_hz")
 PRINTED = re.compile(r"^(@n\.[\w.]+\[\w+\])\s*=\s*(\S+)\s*$")
 MEASURED = re.compile(rf"^({'|'.join(MEASURES)})\s*=\s*(\S+)\s*$")
 UNIT = re.compile(r"^x(\w+)_(\d+)$", re.IGNORECASE)
-NAME = re.compile(r"^\w+$")
 
 
 class AgreementError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -162,33 +155,13 @@ def _number(path, table, key, where, positive=True):
     return float(value)
 
 
-def _text(path, table, key, where):
-    value = table.get(key)
-    if not isinstance(value, str) or not NAME.match(value):
-        raise AgreementError(f"{path}: {where}.{key}: expected a plain name, found {value!r}")
-    return value
-
-
 def read_corners(path, kit=KIT):
     """The [[corner]] tables of a limits file"""
-    data = _read_toml(path)
-    if "kit" in data and data["kit"] != kit:
-        raise AgreementError(f"{path}: kit: {data['kit']!r} is not {kit!r}")
-    tables = data.get("corner")
-    if not isinstance(tables, list) or not tables:
-        raise AgreementError(f"{path}: corner: missing")
-
-    corners = []
-    for number, table in enumerate(tables, start=1):
-        where = f"corner[{number}]"
-        if not isinstance(table, dict):
-            raise AgreementError(f"{path}: {where}: not a table")
-        corner = Corner(_text(path, table, "name", where), _text(path, table, "process", where),
-                        _number(path, table, "vdd", where), _number(path, table, "temp", where, positive=False))
-        if corner.name in [known.name for known in corners]:
-            raise AgreementError(f"{path}: {where}.name: {corner.name!r} repeats an earlier corner")
-        corners.append(corner)
-    return corners
+    try:
+        corners, _ = read_limits(path, kit)
+    except SpecError as error:
+        raise AgreementError(str(error)) from None
+    return list(corners)
 
 
 def check_process(corner, kit=KIT):
@@ -199,113 +172,52 @@ def check_process(corner, kit=KIT):
         raise AgreementError(f"corner {corner.name}: {library} has no section mos_{corner.process}")
 
 
-def _statements(path):
-    """Netlist lines with comments dropped and continuations joined"""
-    statements = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        line = re.sub(r"(\s\$|;).*$", "", line).strip()
-        line = re.sub(r"\s*=\s*", "=", line)
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise AgreementError(f"{path}:{number}: continuation without a statement")
-            statements[-1] = (statements[-1][0], f"{statements[-1][1]} {line[1:].strip()}")
-            continue
-        statements.append((number, line))
-    return statements
-
-
-def _subcircuits(path):
-    subcircuits = {}
-    current = None
-    for number, line in _statements(path):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise AgreementError(f"{path}:{number}: .subckt inside .subckt {current}")
-            if len(tokens) < 2:
-                raise AgreementError(f"{path}:{number}: .subckt without a name")
-            current = tokens[1].lower()
-            if current in subcircuits:
-                raise AgreementError(f"{path}:{number}: subcircuit {tokens[1]} is defined twice")
-            ports = []
-            for token in tokens[2:]:
-                if "=" in token or token.lower() == "params:":
-                    break
-                ports.append(token)
-            subcircuits[current] = (tuple(ports), [])
-        elif keyword == ".ends":
-            if current is None:
-                raise AgreementError(f"{path}:{number}: .ends without .subckt")
-            current = None
-        elif current is not None:
-            subcircuits[current][1].append((number, tokens))
-    if current is not None:
-        raise AgreementError(f"{path}: subcircuit {current} has no .ends")
-    return subcircuits
-
-
-def _instance(path, number, tokens):
-    """Nets, model and parameters of an X line"""
-    split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
-    if split < 2:
-        raise AgreementError(f"{path}:{number}: instance {tokens[0]} names no model")
-    parameters = {}
-    for token in tokens[split:]:
-        key, _, value = token.partition("=")
-        parameters[key.lower()] = value
-    return tokens[1:split - 1], tokens[split - 1].lower(), parameters
-
-
 def read_netlist(path):
     """The OTA's ports and every transistor unit, flattened from the top subcircuit"""
     path = Path(path)
     if not path.is_file():
         raise AgreementError(f"{path}: no such file")
-    subcircuits = _subcircuits(path)
-    if TOP not in subcircuits:
-        raise AgreementError(f"{path}: no .subckt {TOP}")
-    ports = subcircuits[TOP][0]
+    try:
+        subcircuits = netlists.read_subcircuits(path)
+        if TOP not in subcircuits:
+            raise AgreementError(f"{path}: no .subckt {TOP}")
+        devices = netlists.flatten(path, TOP)
+    except netlists.NetlistError as error:
+        raise AgreementError(str(error)) from None
+    ports = subcircuits[TOP].ports
     if sorted(port.upper() for port in ports) != sorted(PORTS):
         raise AgreementError(f"{path}: .subckt {TOP} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
 
+    # a subcircuit of the file is repeated, never multiplied
+    for subcircuit in subcircuits.values():
+        for number, words in subcircuit.lines:
+            positional = [word for word in words[1:] if "=" not in word]
+            if positional and positional[-1].lower() in subcircuits and any(
+                    word.lower().startswith("m=") for word in words[1:]):
+                raise AgreementError(f"{path}:{number}: {words[0]}: m= on a subcircuit, expected repeated instances")
+
     units = []
-
-    # walk down from the top, one instance path at a time
-    def flatten(name, prefix, parents):
-        for number, tokens in subcircuits[name][1]:
-            element = tokens[0].lower()
-            if element.startswith("m"):
-                raise AgreementError(f"{path}:{number}: {tokens[0]} is a bare MOSFET, not a kit device")
-            if not element.startswith("x"):
-                continue
-            nets, model, parameters = _instance(path, number, tokens)
-            where = f"{path}:{number}: {tokens[0]}"
-            if model in TRANSISTORS:
-                if len(nets) != 4:
-                    raise AgreementError(f"{where}: {len(nets)} nets on a {model}, expected 4")
-                if parameters.get("m", "1") != "1":
-                    raise AgreementError(f"{where}: m={parameters['m']}, expected one instance per unit")
-                match = UNIT.match(tokens[0])
-                if not match:
-                    raise AgreementError(f"{where}: not named X<device>_<unit>")
-                units.append(Unit(match.group(1), int(match.group(2)), model, f"{prefix}.{element}"))
-            elif model in subcircuits:
-                if model in parents:
-                    raise AgreementError(f"{where}: subcircuit {model} instantiates itself")
-                if "m" in parameters:
-                    raise AgreementError(f"{where}: m= on a subcircuit, expected repeated instances")
-                child_ports = subcircuits[model][0]
-                if len(nets) != len(child_ports):
-                    raise AgreementError(f"{where}: {len(nets)} nets, {model} has {len(child_ports)} ports")
-                flatten(model, f"{prefix}.{element}", parents + (model,))
-            elif model not in PASSIVES:
-                raise AgreementError(f"{where}: model {model} is neither a subcircuit of the file "
-                                     f"nor one of {', '.join(TRANSISTORS + PASSIVES)}")
-
-    flatten(TOP, INSTANCE, (TOP,))
+    for device in devices.values():
+        element = device.path.split(".")[-1]
+        where = f"{path}: {device.path}"
+        model = device.model.lower()
+        if element[0].lower() == "m":
+            raise AgreementError(f"{where} is a bare MOSFET, not a kit device")
+        if element[0].lower() != "x":
+            continue
+        if model in TRANSISTORS:
+            if len(device.nets) != 4:
+                raise AgreementError(f"{where}: {len(device.nets)} nets on a {model}, expected 4")
+            multiplier = device.parameters[netlists.PARAMETERS.index("m")]
+            if multiplier not in (None, "1"):
+                raise AgreementError(f"{where}: m={multiplier}, expected one instance per unit")
+            match = UNIT.match(element)
+            if not match:
+                raise AgreementError(f"{where}: not named X<device>_<unit>")
+            units.append(Unit(match.group(1), int(match.group(2)), model, f"{INSTANCE}.{device.path.lower()}"))
+        elif model not in PASSIVES:
+            raise AgreementError(f"{where}: model {model} is neither a subcircuit of the file "
+                                 f"nor one of {', '.join(TRANSISTORS + PASSIVES)}")
 
     # demand units 1..n of one model for every device
     if not units:
@@ -376,7 +288,7 @@ def bench(corner, netlist):
     lines = [
         f"* ota agreement bench, {corner.name}",
         f".lib cornerMOSlv.lib mos_{corner.process}",
-        f".temp {corner.temp:g}",
+        f".temp {corner.temperature:g}",
         f".include {Path(netlist.path).resolve()}",
         f"vdd vdd 0 {corner.vdd:g}",
         f"vinp inp 0 dc {INPUT_V:g} ac 1",

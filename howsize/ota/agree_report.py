@@ -53,7 +53,7 @@ def write_report(result, corners, sources, version, path="design/ota/agreement.m
             f"## {corner.name}",
             "",
             f"The {corner.name} corner runs the kit's `mos_{corner.process}` models at {corner.vdd:g} V "
-            f"and {corner.temp:g} C.",
+            f"and {corner.temperature:g} C.",
             "",
             "| Device | Predicted ID (uA) | Simulated ID (uA) | Difference (%) | Predicted gm (uS) "
             "| Simulated gm (uS) | Difference (%) | Result |",

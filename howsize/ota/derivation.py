@@ -10,10 +10,6 @@ from howsize.tables import grid
 
 ROLE_DEVICES = {"input": "M1, M2", "tail": "M3", "source": "M4, M5", "pcascode": "M6, M7",
                 "ncascode": "M8, M9", "mirror": "M10, M11"}
-ROLE_GM_OVER_ID = {"tail": "tail", "source": "source", "pcascode": "cascode", "ncascode": "cascode",
-                   "mirror": "mirror"}
-ROLE_KIND = {"input": "nmos", "tail": "nmos", "source": "pmos", "pcascode": "pmos", "ncascode": "nmos",
-             "mirror": "nmos"}
 
 
 def row(*cells):
@@ -88,17 +84,11 @@ def choices(result):
                 "Units x width (um)", "Fingers"),
     ]
     inputs_gm_over_id = result.gm1 / (0.5e-6 * result.spec.bias_ua)
-    bias = {"input": (result.spec.lowest_supply.vdd - result.plan.source_headroom - result.source_voltage,
-                      result.source_voltage),
-            "tail": (result.source_voltage, 0.0),
-            "source": (result.plan.source_headroom, 0.0),
-            "pcascode": (corner.vdd - result.plan.source_headroom - result.spec.output_v, result.plan.source_headroom),
-            "ncascode": (result.spec.output_v / 2, result.spec.output_v / 2),
-            "mirror": (result.spec.output_v / 2, 0.0)}
+    bias = design.role_biases(result.spec, corner.vdd, result.plan.source_headroom, result.source_voltage)
     for role, names in ROLE_DEVICES.items():
         point = result.roles[role]
         device = result.devices[names.split(",")[0]]
-        gm_over_id = inputs_gm_over_id if role == "input" else design.GM_OVER_ID[ROLE_GM_OVER_ID[role]]
+        gm_over_id = inputs_gm_over_id if role == "input" else design.GM_OVER_ID[design.ROLE_GM_OVER_ID[role]]
         vds, vsb = bias[role]
         lines.append(row(names, number(gm_over_id), f"{device.length_um:g}", f"{vds:.3f}, {vsb:.3f}",
                          number(1e6 * point["id_per_width"]), f"{point['vgs']:.3f}",

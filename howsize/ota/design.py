@@ -31,8 +31,26 @@ MAX_FINGER = 5.0
 MIN_FINGER = 0.5
 
 
+# device type of every signal-path role, and the gm/ID of each role but the input pair's
+ROLE_KIND = {"input": "nmos", "tail": "nmos", "source": "pmos", "pcascode": "pmos", "ncascode": "nmos",
+             "mirror": "nmos"}
+ROLE_GM_OVER_ID = {"tail": "tail", "source": "source", "pcascode": "cascode", "ncascode": "cascode",
+                   "mirror": "mirror"}
+
+
 class DesignError(Exception):
     pass
+
+
+def role_biases(spec, vdd, source_headroom, source):
+    """VDS and VSB of every signal-path role at the lowest supply, where its design point is read"""
+    half = spec.output_v / 2
+    return {"input": (vdd - source_headroom - source, source),
+            "tail": (source, 0.0),
+            "source": (source_headroom, 0.0),
+            "pcascode": (vdd - source_headroom - spec.output_v, source_headroom),
+            "ncascode": (half, half),
+            "mirror": (half, 0.0)}
 
 
 @dataclass(frozen=True)
@@ -103,8 +121,8 @@ class Sizer:
         spec, vdd = self.spec, self.corner.vdd
         source = 0.35
         for _ in range(50):
-            fold = vdd - source_headroom
-            point = self.design_point("nmos", gm_over_id, length, fold - source, source)
+            point = self.design_point("nmos", gm_over_id, length,
+                                      *role_biases(spec, vdd, source_headroom, source)["input"])
             new = spec.common_mode_v - point["vgs"]
             if abs(new - source) < 1e-5:
                 return point, new
@@ -113,20 +131,15 @@ class Sizer:
 
     def role_points(self, plan, gm1):
         """Design points of every signal-path role at the lowest supply"""
-        spec, vdd = self.spec, self.corner.vdd
         current = self.currents(plan)
-        half = spec.output_v / 2
         lengths = plan.lengths
         input_point, source = self.input_point(gm1 / current["input"], lengths["input"], plan.source_headroom)
-        return {
-            "input": input_point,
-            "tail": self.design_point("nmos", GM_OVER_ID["tail"], lengths["tail"], source, 0.0),
-            "source": self.design_point("pmos", GM_OVER_ID["source"], lengths["source"], plan.source_headroom, 0.0),
-            "pcascode": self.design_point("pmos", GM_OVER_ID["cascode"], lengths["pcascode"],
-                                          vdd - plan.source_headroom - spec.output_v, plan.source_headroom),
-            "ncascode": self.design_point("nmos", GM_OVER_ID["cascode"], lengths["ncascode"], half, half),
-            "mirror": self.design_point("nmos", GM_OVER_ID["mirror"], lengths["mirror"], half, 0.0),
-        }, source
+        biases = role_biases(self.spec, self.corner.vdd, plan.source_headroom, source)
+        points = {"input": input_point}
+        for role in ROLE_GM_OVER_ID:
+            points[role] = self.design_point(ROLE_KIND[role], GM_OVER_ID[ROLE_GM_OVER_ID[role]], lengths[role],
+                                             *biases[role])
+        return points, source
 
     def estimate(self, plan, gm1):
         """Gain, poles and offset at the lowest supply from the design points, with ideal currents"""

@@ -1,9 +1,12 @@
 """OTA specification file"""
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from howsize import KIT
 
 # every key of the specification file, with its unit
 KEYS = {
@@ -24,6 +27,9 @@ AGAINST_LIMITS = (
     ("current_budget_ua", "supply_current", "max"),
     ("offset_3sigma_mv", "offset", "max"),
 )
+
+
+NAME = re.compile(r"^\w+$")
 
 
 class SpecError(Exception):
@@ -86,17 +92,41 @@ def _number(path, data, section, key):
     return float(value)
 
 
-def _limits(path):
-    """The locked corners and the spec rows' bounds"""
+def _plain(path, table, key, where):
+    value = table.get(key)
+    if not isinstance(value, str) or not NAME.match(value):
+        raise SpecError(f"{path}: {where}.{key}: expected a plain name, found {value!r}")
+    return value
+
+
+def _corner_number(path, table, key, where, positive=True):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{path}: {where}.{key}: expected a number, found {value!r}")
+    if positive and value <= 0:
+        raise SpecError(f"{path}: {where}.{key}: must be positive, found {value}")
+    return value
+
+
+def read_limits(path, kit=KIT):
+    """The locked corners and the spec rows of a limits file: ([Corner], {row name: row})"""
     data = _read_toml(path, "limits file")
-    corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), int(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
-            raise SpecError(f"{path}: a [[corner]] lacks name, process, vdd or temp") from None
-    if not corners:
+    if "kit" in data and data["kit"] != kit:
+        raise SpecError(f"{path}: kit: {data['kit']!r} is not {kit!r}")
+    tables = data.get("corner")
+    if not isinstance(tables, list) or not tables:
         raise SpecError(f"{path}: no [[corner]]")
+    corners = []
+    for number, table in enumerate(tables, start=1):
+        where = f"corner[{number}]"
+        if not isinstance(table, dict):
+            raise SpecError(f"{path}: {where}: not a table")
+        corner = Corner(_plain(path, table, "name", where), _plain(path, table, "process", where),
+                        float(_corner_number(path, table, "vdd", where)),
+                        _corner_number(path, table, "temp", where, positive=False))
+        if corner.name in [known.name for known in corners]:
+            raise SpecError(f"{path}: {where}.name: {corner.name!r} repeats an earlier corner")
+        corners.append(corner)
     rows = {row.get("name"): row for row in data.get("spec", [])}
     return tuple(corners), rows
 
@@ -121,7 +151,7 @@ def load(path, root="."):
     limits_path = data.get("limits")
     if not isinstance(limits_path, str):
         raise SpecError(f"{path}: limits must name the locked limits file")
-    corners, rows = _limits(Path(root) / limits_path)
+    corners, rows = read_limits(Path(root) / limits_path)
 
     # hold each target to its limit
     for key, row_name, bound in AGAINST_LIMITS:

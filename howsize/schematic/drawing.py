@@ -127,9 +127,9 @@ class Sheet:
         self.lines.append(f"C {{{symbol}.sym}} {_number(x)} {_number(y)} 0 0 "
                           f"{properties({'name': f'p{self.labels}', 'lab': net})}")
 
-    def code(self, name, x, y, text, header=False):
+    def code(self, name, x, y, text, header=False, only_toplevel=True):
         """A code_shown block; a header block is netlisted ahead of the instances"""
-        values = {"name": name, "only_toplevel": "true", "value": text}
+        values = {"name": name, "only_toplevel": "true" if only_toplevel else "false", "value": text}
         if header:
             values["place"] = "header"
         self.lines.append(f"C {{code_shown.sym}} {_number(x)} {_number(y)} 0 0 {properties(values)}")

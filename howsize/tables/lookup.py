@@ -27,6 +27,21 @@ def window(axes, point):
     return tuple(slices)
 
 
+def falling_branch(current, gm):
+    """gm/ID over a gate sweep, and the index range where it falls from weak into strong inversion"""
+    ratio = gm / np.maximum(current, 1e-30)
+    start = int(np.argmax(np.where(current > 1e-15, ratio, -np.inf)))
+    rising = np.flatnonzero(np.diff(ratio[start:]) >= 0)
+    stop = start + int(rising[0]) if rising.size else len(ratio) - 1
+    return ratio, start, stop
+
+
+def vgs_on_branch(ratio, start, stop, gm_over_id):
+    """The grid VGS where the falling branch has the given gm/ID, by PCHIP along the branch"""
+    inverse = PchipInterpolator(ratio[start:stop + 1][::-1], grid.VGS[start:stop + 1][::-1])
+    return float(inverse(gm_over_id))
+
+
 class Table:
     """One device type at one process corner and temperature"""
 
@@ -97,23 +112,13 @@ class Table:
     def vgs_for(self, gm_over_id, length, vds, vsb):
         """The gate-source voltage where gm/ID has the given value"""
         self.check(length=length, vds=vds, vsb=vsb)
-        current = self.gate_sweep("id", length, vds, vsb)
-        ratio = self.gate_sweep("gm", length, vds, vsb) / np.maximum(current, 1e-30)
-
-        # use the falling part of the curve, from weak into strong inversion
-        start = int(np.argmax(np.where(current > 1e-15, ratio, -np.inf)))
-        falling = ratio[start:]
-        if not np.all(np.diff(falling) < 0):
-            stop = start + int(np.argmax(np.diff(falling) >= 0))
-            falling = ratio[start:stop + 1]
-        else:
-            stop = len(ratio) - 1
-        if not falling[-1] <= gm_over_id <= falling[0]:
+        ratio, start, stop = falling_branch(self.gate_sweep("id", length, vds, vsb),
+                                            self.gate_sweep("gm", length, vds, vsb))
+        if not ratio[stop] <= gm_over_id <= ratio[start]:
             raise TablesError(f"{self.path.name}: gm/ID = {gm_over_id:g} lies outside "
-                              f"{falling[-1]:.2f} to {falling[0]:.2f} at L = {length:g} um, "
+                              f"{ratio[stop]:.2f} to {ratio[start]:.2f} at L = {length:g} um, "
                               f"VDS = {vds:g} V, VSB = {vsb:g} V")
-        inverse = PchipInterpolator(falling[::-1], grid.VGS[start:stop + 1][::-1])
-        return float(inverse(gm_over_id))
+        return vgs_on_branch(ratio, start, stop, gm_over_id)
 
     def design_point(self, gm_over_id, length, vds, vsb):
         """What sizing needs at a given gm/ID, per um of width where it scales with width"""

@@ -13,6 +13,7 @@ from scipy.interpolate import PchipInterpolator
 
 from howsize import KIT
 from howsize.tables import grid, store
+from howsize.tables.lookup import falling_branch, vgs_on_branch
 from howsize.tables.store import TablesError
 
 COMMAND = "howsize tables"
@@ -45,27 +46,16 @@ def read_curves(path, kit=KIT):
     return curves
 
 
-def falling_branch(curves):
-    """The VGS index range where gm/ID falls from weak into strong inversion"""
-    current = curves["id"]
-    ratio = curves["gm"] / np.maximum(current, 1e-30)
-    start = int(np.argmax(np.where(current > 1e-15, ratio, -np.inf)))
-    rising = np.flatnonzero(np.diff(ratio[start:]) >= 0)
-    stop = start + int(rising[0]) if rising.size else len(ratio) - 1
-    return ratio, start, stop
-
-
 def design_point(curves, gm_over_id):
     """ID/W (uA/um), gm/gds and fT (MHz) at a gm/ID, or None, and the gm/ID range of the curve"""
-    ratio, start, stop = falling_branch(curves)
+    ratio, start, stop = falling_branch(curves["id"], curves["gm"])
     low, high = ratio[stop], ratio[start]
     if stop == start or not low <= gm_over_id <= high:
         return None, (low, high)
 
-    # Interpolate along VGS with PCHIP like Table.vgs_for and Table.value. L, VDS and VSB
+    # Interpolate along VGS with PCHIP as Table.vgs_for and Table.value do. L, VDS and VSB
     # lie on grid nodes, so this gives the lookup's numbers without its 4-D interpolation.
-    inverse = PchipInterpolator(ratio[start:stop + 1][::-1], grid.VGS[start:stop + 1][::-1])
-    vgs = float(inverse(gm_over_id))
+    vgs = vgs_on_branch(ratio, start, stop, gm_over_id)
     at = {quantity: float(PchipInterpolator(grid.VGS, values)(vgs)) for quantity, values in curves.items()}
     return {
         "id_per_width": 1e6 * at["id"] / grid.WIDTH,

@@ -72,7 +72,7 @@ The sizer reads each device's operating point from gm/ID tables that `howsize ta
 | noise | unity-gain follower | `out_noise_1k_nv` |
 | ripple | unity-gain follower under a 50 mV, 1 MHz square wave with 1 ns edges on VDD | `out_ripple_mv` |
 
-Each bench holds the ideal 4.5 uA bias source, drawn from VDD, and the 5 pF load. `signoff run signoff/ota.toml` runs the benches on the schematic until the OTA's layout exists. `howsize datasheet` runs each bench at each corner with `signoff sim signoff/ota.toml BENCH --schematic --corner CORNER`, and the offset with 40 samples, and writes the figures into `design/ota/schematic-figures.md`.
+Each bench holds the ideal 4.5 uA bias source, drawn from VDD, and the 5 pF load. `signoff run signoff/ota.toml` runs the same benches on the OTA's extracted netlist (below). `howsize datasheet` runs each bench at each corner with `signoff sim signoff/ota.toml BENCH --schematic --corner CORNER`, and the offset with 40 samples, and writes the figures into `design/ota/schematic-figures.md`.
 
 `cace/ota.yaml` is the OTA's CACE datasheet, and `howsize cace` runs it through CACE over the same benches and corners (`cace/README.md`). CI runs it at tt only.
 

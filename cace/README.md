@@ -10,7 +10,7 @@ You run the whole datasheet from the project's root with
 python3 -m howsize cace
 ```
 
-It writes `build/cace/report.md`, which names the path that ran (CACE or the thin runner, with the reason), gives every figure at every corner against its limit, and ends in a verdict. The command exits with status 1 when a binding row fails or a value is missing. A full run took 13 s on an 8-core machine (`python3 -m howsize cace` through CACE).
+It writes `build/cace/report.md`, which gives the CACE command that ran, every figure at every corner against its limit, and ends in a verdict. The command exits with status 1 when a binding row fails or a value is missing. A full run took 13 s on an 8-core machine (`python3 -m howsize cace` through CACE).
 
 | Option | Effect |
 |---|---|
@@ -19,7 +19,6 @@ It writes `build/cace/report.md`, which names the path that ran (CACE or the thi
 | `--parameter NAME` | runs this parameter only; repeat it for more |
 | `--out FOLDER` | the folder of the run (default `build/cace`) |
 | `-j N` | ngspice runs at once (default: every core) |
-| `--thin` | skips CACE and runs the thin runner |
 
 A run that leaves corners or parameters out and passes ends in PARTIAL, with status 0. The run empties parts of its folder, so it refuses a folder that holds files it did not write.
 
@@ -36,14 +35,14 @@ It then writes into the run folder:
 | `corners/CORNER_mismatch.spice` | the same with the kit's mismatch library |
 | `spiceinit` | the kit's `.spiceinit` with `set num_threads=1` |
 | `netlist/schematic/ota.spice` | a copy of `netlist/ota.spice`, where CACE looks for the DUT |
-| `symbol/ota.sym` | a box symbol, which CACE copies beside each run |
+| `symbol/ota.sym` | a box symbol, which CACE copies beside each run but never netlists |
 | `ota.yaml` | the datasheet, narrowed to the run's corners and parameters |
 
 A template keeps the bench's element lines and control block, includes the corner file and the DUT, and writes the bench's figures to the result file that CACE reads (`BENCH_N.data`, one line, one column per variable). A figure that the bench left undefined is written as `missing:NAME`, so that no column shifts.
 
-CACE runs as `python -m cace OUT/ota.yaml`. CACE 2.13 fills only xschem templates, so xschem must be on your PATH. When CACE is not installed or does not simulate every run, the thin runner fills the same templates with the same conditions and runs them with plain ngspice, one folder for each run. The report gives the reason.
+CACE runs as `python -m cace OUT/ota.yaml`. CACE 2.13 fills only xschem templates, so xschem must be on your PATH. When CACE is not installed, cannot start or does not simulate every run, the run fails and the report gives the reason.
 
-Either way, the runner reads every run folder itself rather than CACE's summary. A run whose ngspice output holds an error, whose result line holds a word or a non-finite value, or whose line has the wrong number of columns is void, and its figures are missing. When CACE's exit status and the runner's verdict differ, the run fails.
+The runner reads every run folder itself rather than CACE's summary. A run whose ngspice output holds an error, whose result line holds a word or a non-finite value, or whose line has the wrong number of columns is void, and its figures are missing. When CACE's exit status and the runner's verdict differ, the run fails.
 
 ## Offset
 
