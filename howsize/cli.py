@@ -9,18 +9,18 @@ import time
 from pathlib import Path
 
 from howsize import KIT
-from howsize.cells import CELLS
-from howsize.sizes import SizesError, load, load_devices
-from howsize.spice import KitError, SpiceError
-from howsize.datasheet import DatasheetError
-from howsize.ota.agree import AgreementError
+from howsize.netlist.sizes import SizesError, load, load_devices
+from howsize.ota.circuit import CELLS
 from howsize.ota.design import DesignError
 from howsize.ota.operating_point import OperatingPointError
 from howsize.ota.size import MismatchFitError
 from howsize.ota.spec import SpecError
+from howsize.reports.agreement import AgreementError
+from howsize.reports.rows import DatasheetError
 from howsize.schematic.compare import NetlistDifference, NetlistError
 from howsize.schematic.xschem import SchematicError
 from howsize.tables.mismatch import MismatchError
+from howsize.tables.spice import KitError, SpiceError
 from howsize.tables.store import TablesError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,7 +67,7 @@ def _draw(name, args, path):
 
 
 def netlist(args):
-    from howsize import netlist as writer
+    from howsize.netlist import write as writer
 
     arrays = load(args.sizes)
     devices = None if args.cells_only else load_devices(args.sizes)
@@ -114,12 +114,12 @@ def size(args):
 
 
 def agree(args):
-    from howsize.ota import agree as agreement
     from howsize.ota import spec
+    from howsize.reports import agreement
 
-    limits = spec.load(args.spec, ROOT).limits_path
-    return agreement.check(args.sizes, args.netlist, limits, args.pending, args.report, args.folder,
-                           args.kit, args.jobs)
+    design = spec.load(args.spec, ROOT)
+    return agreement.check(args.sizes, args.netlist, design.limits_path, args.pending, args.report, args.folder,
+                           agreement.Conditions.of(design), args.kit, args.jobs)
 
 
 def schematic(args):
@@ -141,14 +141,13 @@ def schematic(args):
 
 
 def datasheet(args):
-    from howsize import datasheet as sheet
+    from howsize.reports import datasheet as sheet
+    from howsize.reports import schematic_figures
 
     if args.ota:
-        from howsize import ota_datasheet
-
-        print(f"wrote {ota_datasheet.write(args.ota)}")
+        print(f"wrote {sheet.write(args.ota)}")
         return 0
-    path, misses = sheet.write(args.out)
+    path, misses = schematic_figures.write(args.out)
     print(f"wrote {path}")
     for miss in misses:
         print(f"datasheet: row {miss} is missed on the schematic")
@@ -156,13 +155,13 @@ def datasheet(args):
 
 
 def cace(args):
-    from howsize import cace_runner
+    from howsize.reports import cace as runner
 
-    return cace_runner.run(args.datasheet, args.corners, args.out, args.jobs or None, args.parameters)
+    return runner.run(args.datasheet, args.corners, args.out, args.jobs or None, args.parameters)
 
 
 def stretch(args):
-    from howsize import stretch as rows
+    from howsize.reports import stretch as rows
 
     return rows.check(args.block, args.limits, args.values, args.pending)
 

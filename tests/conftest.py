@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # import the work tree's howsize even when pytest is started from elsewhere
 sys.path.insert(0, str(ROOT))
 
-from howsize.sizes import load  # noqa: E402
+from howsize.netlist.sizes import load  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 SIZES = ROOT / "design" / "ota" / "sizes.toml"

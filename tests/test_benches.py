@@ -5,8 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from howsize import datasheet, spice
-from howsize.spice import SpiceError
+from howsize.reports.rows import DatasheetError, read_rows
+from howsize.reports.values import read_values
+from howsize.tables import spice
+from howsize.tables.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -114,9 +116,9 @@ def test_values_of_signoff_sim_are_read(tmp_path):
                     "offset,\"tt, 3sigma of 40 samples\",-3.7,mV,schematic\n"
                     "offset,\"tt, 3sigma of 40 samples\",2.9,mV,schematic\n"
                     "supply_current,ss_hot,20.9,uA,schematic\n")
-    rows, _ = datasheet.read_rows(ROOT / "signoff" / "ota.limits.toml")
+    rows, _ = read_rows(ROOT / "signoff" / "ota.limits.toml")
     offset = [row for row in rows if row.name == "offset"]
-    assert datasheet.read_values(path, offset, "tt") == {"offset": [-3.7, 2.9]}
+    assert read_values(path, offset, "tt") == {"offset": [-3.7, 2.9]}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -127,27 +129,27 @@ def test_values_of_signoff_sim_are_read(tmp_path):
 def test_garbled_or_missing_value_fails(tmp_path, text, message):
     path = tmp_path / "values.csv"
     path.write_text(text)
-    rows, _ = datasheet.read_rows(ROOT / "signoff" / "ota.limits.toml")
+    rows, _ = read_rows(ROOT / "signoff" / "ota.limits.toml")
     current = [row for row in rows if row.name == "supply_current"]
-    with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.read_values(path, current, "tt")
+    with pytest.raises(DatasheetError, match=message):
+        read_values(path, current, "tt")
 
 
 def test_missing_values_file_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="left no values"):
-        datasheet.read_values(tmp_path / "values.csv", [], "tt")
+    with pytest.raises(DatasheetError, match="left no values"):
+        read_values(tmp_path / "values.csv", [], "tt")
 
 
 @pytest.mark.parametrize("values, met", [
     ([-4.9, 4.9], True), ([-5.01, 2.0], False), ([2.0, 5.01], False),
 ])
 def test_offset_band_is_held_on_both_sides(values, met):
-    rows, _ = datasheet.read_rows(ROOT / "signoff" / "ota.limits.toml")
+    rows, _ = read_rows(ROOT / "signoff" / "ota.limits.toml")
     offset = next(row for row in rows if row.name == "offset")
     assert offset.meets(values) is met
 
 
 def test_minimum_row_just_past_its_limit():
-    rows, _ = datasheet.read_rows(ROOT / "signoff" / "ota.limits.toml")
+    rows, _ = read_rows(ROOT / "signoff" / "ota.limits.toml")
     gain = next(row for row in rows if row.name == "dc_gain")
     assert gain.meets([60.0]) and not gain.meets([59.99])

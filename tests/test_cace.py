@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from howsize.cace_runner import check, load, run
+from howsize.reports.cace import run
+from howsize.reports.cace_sheet import check, load
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "cace" / "ota.yaml"

@@ -3,7 +3,7 @@
 import pytest
 
 from howsize import KIT
-from howsize.sizes import SizesError, load
+from howsize.netlist.sizes import SizesError, load
 
 
 def test_layout_with_unknown_kit_writes_no_gds(howsize, tmp_path):

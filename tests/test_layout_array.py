@@ -5,10 +5,11 @@ import math
 import klayout.db as db
 import pytest
 
-from howsize.layout import patterns, routes
+from howsize.layout import routes
+from howsize.netlist import patterns
 from howsize.layout.array import DEVICE_PROPERTY, UNIT_PROPERTY
 from howsize.layout.draw import GRID, LAYERS
-from howsize.layout.patterns import PatternError
+from howsize.netlist.patterns import PatternError
 from howsize.layout.routes import RouteError
 from test_layout_ring import draw_case
 

@@ -10,7 +10,7 @@ from howsize.layout import routes, shield
 from howsize.layout.array import DEVICE_PROPERTY, TRACK_PITCH, UNIT_PROPERTY
 from howsize.layout.draw import LAYERS, METALS, TEXT_TYPE, nm
 from howsize.ota.circuit import PORTS
-from howsize.sizes import load_devices
+from howsize.netlist.sizes import load_devices
 from test_layout_ring import KLAYOUT_PATH, ROOT
 from test_routes import beside
 

@@ -6,7 +6,7 @@ import statistics
 import numpy as np
 import pytest
 
-from howsize.spice import KitError, SpiceError
+from howsize.tables.spice import KitError, SpiceError
 from howsize.tables import mismatch, mismatch_report
 from howsize.tables.mismatch import MismatchError, Pairs
 

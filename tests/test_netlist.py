@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from howsize.cells import CELLS
-from howsize.sizes import DEVICES
+from howsize.ota.circuit import CELLS
+from howsize.netlist.sizes import DEVICES
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = sorted((ROOT / "netlist").glob("*.spice"))

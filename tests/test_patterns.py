@@ -6,11 +6,11 @@ from dataclasses import dataclass
 import klayout.db as db
 import pytest
 
-from howsize.cells import CELLS
-from howsize.layout import patterns
+from howsize.ota.circuit import CELLS
+from howsize.netlist import patterns
 from howsize.layout.array import UNIT_PROPERTY
 from howsize.layout.draw import GRID
-from howsize.layout.patterns import PatternError
+from howsize.netlist.patterns import PatternError
 
 
 @dataclass(frozen=True)

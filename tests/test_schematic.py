@@ -5,16 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from howsize.cells import CELLS
-from howsize.netlist import write as write_netlists
+from howsize.ota.circuit import CELLS
+from howsize.netlist.write import write as write_netlists
 from howsize.ota.circuit import PORTS
 from howsize.schematic.bench import Bench, Part, write_bench
 from howsize.schematic.compare import NetlistDifference, NetlistError, compare, flatten, require_equal
 from howsize.schematic.drawing import read_pins
 from howsize.schematic.ota import write_all
 from howsize.schematic.xschem import SchematicError, netlist
-from howsize.sizes import load, load_devices
-from howsize.spice import run
+from howsize.netlist.sizes import load, load_devices
+from howsize.tables.spice import run
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "ota" / "sizes.toml"

@@ -6,11 +6,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from howsize.ota import agree, size, sizes_file, small_signal, spec
+from howsize.netlist.sizes import load, load_devices
+from howsize.netlist.write import ota_netlist
+from howsize.ota import size, sizes_file, small_signal, spec
 from howsize.ota.circuit import TOPOLOGY, Device
 from howsize.ota.spec import Corner
-from howsize.sizes import load, load_devices
-from howsize.netlist import ota_netlist
+from howsize.reports import agreement as agree
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -67,7 +68,7 @@ def test_tail_halved_against_simulation(sized, tmp_path):
     netlist = tmp_path / "ota.spice"
     netlist.write_text(ota_netlist(load(arrays_path), devices, "halved"))
     corner = Corner("ss_hot", "ss", 1.08, 125)
-    figures = agree.simulate(corner, agree.read_netlist(netlist), tmp_path / "run")
+    figures = agree.simulate(corner, agree.read_netlist(netlist), tmp_path / "run", agree.Conditions.of(sized.spec))
 
     # the prediction includes the wiring allowance, the bench only the 5 pF load
     prediction = sized.predictions["ss_hot"]

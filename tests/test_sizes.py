@@ -2,7 +2,7 @@
 
 import pytest
 
-from howsize.sizes import SizesError, load
+from howsize.netlist.sizes import SizesError, load
 
 # case file, the key the error must name, and a phrase of its reason
 BAD = [

@@ -2,8 +2,9 @@
 
 import pytest
 
-from howsize import stretch
-from howsize.datasheet import DatasheetError, read_rows
+from howsize.reports import stretch
+from howsize.reports.rows import DatasheetError, read_rows
+from howsize.reports.values import read_extracted
 
 ROWS, CORNERS = read_rows("signoff/ota.limits.toml")
 ALL = {f"howsize:stretch:ota:{row.name}" for row in ROWS if row.stretch}
@@ -53,17 +54,17 @@ def test_garbled_values_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ncmrr,tt,abc,dB,extracted\n")
     with pytest.raises(DatasheetError, match="unreadable"):
-        stretch.read_extracted(path)
+        read_extracted(path)
 
 
 def test_schematic_values_do_not_count(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ncmrr,tt,90,dB,schematic\n")
-    assert stretch.read_extracted(path) == {}
+    assert read_extracted(path) == {}
 
 
 def test_missing_inputs_fail(tmp_path):
     with pytest.raises(DatasheetError, match="no values"):
-        stretch.read_extracted(tmp_path / "values.csv")
+        read_extracted(tmp_path / "values.csv")
     with pytest.raises(DatasheetError, match="no pending list"):
-        stretch.read_pending(tmp_path / "pending")
+        stretch.pending_keys(tmp_path / "pending")

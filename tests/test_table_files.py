@@ -6,7 +6,7 @@ import zipfile
 import numpy as np
 import pytest
 
-from howsize.spice import KitError
+from howsize.tables.spice import KitError
 from howsize.tables import build, grid, lookup, store
 from howsize.tables.store import TablesError
 from synthetic_table import write as write_synthetic

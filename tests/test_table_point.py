@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from howsize import spice
+from howsize.tables import spice
 from howsize.tables import grid, lookup, store
 
 # a grid point, and a point between grid lines on every axis

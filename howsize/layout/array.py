@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from howsize.layout import patterns
+from howsize.netlist import patterns
 from howsize.layout.draw import (VIA, VIA_END, WIRE, STRAP, label, new_layout, nm, rect, via, via_stack)
 from howsize.layout.rings import TAP_WIDTH, tap_ring
 from howsize.layout.units import Shape, Unit

@@ -3,10 +3,11 @@
 import math
 from dataclasses import dataclass
 
-from howsize.cells import CELLS
-from howsize.layout import ota_input_pair, ota_source_array, patterns
+from howsize.ota.circuit import CELLS
+from howsize.layout import ota_input_pair, ota_source_array
+from howsize.netlist import patterns
 from howsize.layout.array import Plan, build
-from howsize.layout.patterns import PatternError
+from howsize.netlist.patterns import PatternError
 from howsize.layout.units import Shape
 
 # letters of the devices in an array; D marks a dummy

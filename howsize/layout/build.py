@@ -12,9 +12,9 @@ from howsize.layout.array import ArrayError  # noqa: E402
 from howsize.layout.blocks import BlockError  # noqa: E402
 from howsize.layout.channels import ChannelError  # noqa: E402
 from howsize.layout.draw import KitError  # noqa: E402
-from howsize.layout.patterns import PatternError  # noqa: E402
+from howsize.netlist.patterns import PatternError  # noqa: E402
 from howsize.layout.units import UnitError  # noqa: E402
-from howsize.sizes import SizesError, load, load_devices  # noqa: E402
+from howsize.netlist.sizes import SizesError, load, load_devices  # noqa: E402
 
 
 def main(name, sizes_path, out_path, kit):

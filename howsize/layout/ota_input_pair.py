@@ -1,6 +1,6 @@
 """Input pair layout"""
 
-from howsize.cells import CELLS
+from howsize.ota.circuit import CELLS
 from howsize.layout.array import draw_cell
 
 TRUNKS = {"tap": "ptap1", "left": ["INP", "FOLD1", "TAIL"], "right": ["INN", "FOLD2", "TAIL"]}

@@ -1,6 +1,6 @@
 """Folding-source array layout"""
 
-from howsize.cells import CELLS
+from howsize.ota.circuit import CELLS
 from howsize.layout.array import draw_cell
 
 TRUNKS = {"tap": "ntap1", "well": True, "left": ["BIASP", "FOLD1", "VDD"], "right": ["BIASP", "FOLD2", "VDD"]}

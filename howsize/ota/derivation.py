@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from howsize import spice
+from howsize.tables import spice
 from howsize.ota import design, small_signal
 from howsize.ota.circuit import TOPOLOGY
 from howsize.tables import grid

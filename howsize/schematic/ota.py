@@ -2,12 +2,12 @@
 
 from pathlib import Path
 
-from howsize.cells import CELLS
-from howsize.netlist import check_cells
+from howsize.ota.circuit import CELLS
+from howsize.netlist.write import check_cells
 from howsize.ota.circuit import CELL_DEVICES, PORTS
 from howsize.schematic.drawing import Sheet, symbol_text
 from howsize.schematic.xschem import kit_symbol
-from howsize.sizes import load, load_devices
+from howsize.netlist.sizes import load, load_devices
 
 GENERATOR = "howsize schematic (howsize.schematic.ota)"
 

@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 from howsize import KIT
-from howsize.spice import KitError, kit_root
+from howsize.tables.spice import KitError, kit_root
 
 # messages by which xschem reports a broken run while still exiting with status 0
 BROKEN_RUN = ("Symbol not found", "SKIP RECORD", "Tcl_AppInit() error", "unable to open file", "IS MISSING")

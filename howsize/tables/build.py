@@ -7,7 +7,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from howsize import KIT, spice
+from howsize import KIT
+from howsize.tables import spice
 from howsize.tables import grid, store, sweep
 
 STAMP = "complete.json"

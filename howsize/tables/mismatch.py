@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from howsize import KIT, spice
+from howsize import KIT
+from howsize.tables import spice
 
 # model name prefix in the kit's mismatch library and gate polarity
 DEVICES = {

@@ -4,7 +4,8 @@ import math
 import re
 from pathlib import Path
 
-from howsize import KIT, spice
+from howsize import KIT
+from howsize.tables import spice
 from howsize.tables.mismatch import (BIAS, COMMAND, CORNER, SAMPLES, SEEDS, TEMPERATURE, MismatchError,
                                      check_device)
 

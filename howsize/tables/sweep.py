@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from howsize import spice
+from howsize.tables import spice
 from howsize.tables import grid
 
 # drain sweeps per source-bulk step: start, stop, step in V

@@ -7,7 +7,7 @@ sys.path.insert(0, root)  # noqa: F821
 
 import klayout.db as db  # noqa: E402
 
-from howsize.layout import patterns  # noqa: E402
+from howsize.netlist import patterns  # noqa: E402
 from howsize.layout.array import Plan, build  # noqa: E402
 from howsize.layout.draw import label, new_layout, nm, via_stack  # noqa: E402
 from howsize.layout.rings import tap_ring  # noqa: E402

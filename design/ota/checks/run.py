@@ -11,8 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from howsize import KIT, netlist  # noqa: E402
-from howsize.sizes import load  # noqa: E402
+from howsize import KIT  # noqa: E402
+from howsize.netlist import write as netlists  # noqa: E402
+from howsize.netlist.sizes import load  # noqa: E402
 
 CHECKS = Path(__file__).resolve().parent
 CORNERS = {
@@ -45,7 +46,7 @@ def run(deck, corner, sizes, runs):
 
     # gather the deck, the cell netlists and the kit's init file
     shutil.copy(CHECKS / f"{deck}.spice", folder)
-    netlist.write(load(sizes), sizes.relative_to(ROOT) if sizes.is_relative_to(ROOT) else sizes, folder)
+    netlists.write(load(sizes), sizes.relative_to(ROOT) if sizes.is_relative_to(ROOT) else sizes, folder)
     (folder / "corner.spice").write_text(corner_text(corner))
     kit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")

@@ -2,9 +2,9 @@
 
 from pathlib import Path
 
-from howsize.cells import CELLS
-from howsize.layout import patterns
-from howsize.sizes import SizesError
+from howsize.netlist import patterns
+from howsize.netlist.sizes import SizesError
+from howsize.ota.circuit import CELLS
 
 
 def _size(value):

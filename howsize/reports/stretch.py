@@ -1,31 +1,17 @@
 """Stretch rows against the pending list"""
 
-from pathlib import Path
-
-from howsize.datasheet import DatasheetError, read_rows, value_lines
+from howsize.reports.pending import PendingError, read_pending
+from howsize.reports.rows import DatasheetError, read_rows
+from howsize.reports.values import read_extracted
 
 PREFIX = "howsize:stretch:"
 
 
-def read_pending(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no pending list")
-    keys = set()
-    for line in path.read_text().splitlines():
-        fields = line.split(None, 1)
-        if fields and fields[0].startswith(PREFIX):
-            keys.add(fields[0])
-    return keys
-
-
-def read_extracted(path):
-    """Values of each row at each corner on the extracted netlists; schematic values do not count"""
-    values = {}
-    for name, corner, netlist, value in value_lines(path, "no values of a sign-off run"):
-        if netlist != "schematic":
-            values.setdefault((name, corner), []).append(value)
-    return values
+def pending_keys(path):
+    try:
+        return {row.key for row in read_pending(path, PREFIX)}
+    except PendingError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def judge(block, rows, corners, values, pending):
@@ -52,7 +38,7 @@ def judge(block, rows, corners, values, pending):
 
 def check(block, limits, values_path, pending_path):
     rows, corners = read_rows(limits)
-    verdicts, problems = judge(block, rows, corners, read_extracted(values_path), read_pending(pending_path))
+    verdicts, problems = judge(block, rows, corners, read_extracted(values_path), pending_keys(pending_path))
     for name, verdict in verdicts.items():
         print(f"stretch: {block} {name}: {verdict}")
     for problem in problems:

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from howsize import KIT
-from howsize.layout.patterns import PatternError, rows_for
+from howsize.netlist.patterns import PatternError, rows_for
+from howsize.ota.circuit import TOPOLOGY, Device
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -84,8 +85,6 @@ def _read(path):
 
 def load_devices(path):
     """Every OTA device of the sizes file, checked against the topology"""
-    from howsize.ota.circuit import TOPOLOGY, Device
-
     data = _read(path)
     table = data.get("devices")
     if not isinstance(table, dict):

@@ -8,16 +8,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from howsize import KIT, spice
+from howsize import KIT
 from howsize.ota.spec import SpecError, read_limits
+from howsize.reports import agreement_page
+from howsize.reports.agreement_page import describe, figure, plural
+from howsize.reports.pending import PendingError, read_pending as read_pending_rows
 from howsize.schematic import compare as netlists
+from howsize.tables import spice
 
-COMMAND = "howsize agree"
 PREFIX = "howsize:agreement:"
 LIMIT = 0.15
-BIAS_UA = 4.5
-LOAD_PF = 5
-INPUT_V = 0.6
 TOP = "ota"
 INSTANCE = "xota"
 
@@ -74,9 +74,16 @@ class Figures:
 
 
 @dataclass(frozen=True)
-class Row:
-    key: str
-    reason: str
+class Conditions:
+    """The follower bench's design inputs, taken from the block's specification file"""
+    input_v: float
+    bias_ua: float
+    load_pf: float
+    source: str
+
+    @classmethod
+    def of(cls, spec):
+        return cls(spec.common_mode_v, spec.bias_ua, spec.load_pf, spec.path)
 
 
 @dataclass(frozen=True)
@@ -268,21 +275,13 @@ def read_predictions(path, corners, netlist, kit=KIT):
 
 def read_pending(path):
     """The agreement rows of the pending list"""
-    path = Path(path)
-    if not path.is_file():
-        raise AgreementError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split(None, 1)
-        if not fields or fields[0].startswith("#") or not fields[0].startswith(PREFIX):
-            continue
-        if len(fields) < 2 or not fields[1].strip():
-            raise AgreementError(f"{path}:{number}: row {fields[0]} gives no reason")
-        rows.append(Row(fields[0], fields[1].strip()))
-    return rows
+    try:
+        return read_pending_rows(path, PREFIX)
+    except PendingError as error:
+        raise AgreementError(str(error)) from None
 
 
-def bench(corner, netlist):
+def bench(corner, netlist, conditions):
     """ngspice deck of the follower bench at one corner"""
     nets = " ".join(PORTS[port.upper()] for port in netlist.ports)
     lines = [
@@ -291,10 +290,10 @@ def bench(corner, netlist):
         f".temp {corner.temperature:g}",
         f".include {Path(netlist.path).resolve()}",
         f"vdd vdd 0 {corner.vdd:g}",
-        f"vinp inp 0 dc {INPUT_V:g} ac 1",
-        f"ib vdd ibias {BIAS_UA:g}u",
+        f"vinp inp 0 dc {conditions.input_v:g} ac 1",
+        f"ib vdd ibias {conditions.bias_ua:g}u",
         f"{INSTANCE} {nets} {TOP}",
-        f"cl out 0 {LOAD_PF:g}p",
+        f"cl out 0 {conditions.load_pf:g}p",
         "* DC feedback closes the follower, and the capacitor opens the loop for AC",
         "rfb out inn 1g",
         "cfb inn 0 1",
@@ -370,9 +369,9 @@ def read_output(output, netlist):
     return Figures(measured["ugf_hz"] / 1e6, measured["dc_gain_db"], devices)
 
 
-def simulate(corner, netlist, folder, kit=KIT):
+def simulate(corner, netlist, folder, conditions, kit=KIT):
     """Run the bench at one corner in its own folder"""
-    output = spice.run(folder, bench(corner, netlist), kit=kit, name="agree.cir")
+    output = spice.run(folder, bench(corner, netlist, conditions), kit=kit, name="agree.cir")
     return read_output(output, netlist)
 
 
@@ -405,29 +404,6 @@ def compare(predicted, simulated, rows):
     return Result(dict(predicted), dict(simulated), tuple(items), listed, stale)
 
 
-def figure(value):
-    """A value to three significant digits without an exponent"""
-    if value == 0 or not math.isfinite(value):
-        return f"{value:g}"
-    return f"{value:.{max(0, 2 - math.floor(math.log10(abs(value))))}f}"
-
-
-def percent(value):
-    return f"{100 * value:+.1f}"
-
-
-def plural(count, word, words):
-    return f"{count} {word if count == 1 else words}"
-
-
-def describe(item):
-    """One item's comparison, as in 'ss_hot M6 id: predicted 2.10 uA, simulated 2.61 uA (-19.5 %)'"""
-    unit = {"id": "uA", "gm": "uS", "ugf": "MHz"}[item.quantity]
-    name = f"{item.corner} {item.device} {item.quantity}" if item.device else f"{item.corner} {item.quantity}"
-    return (f"{name}: predicted {figure(item.predicted)} {unit}, simulated {figure(item.simulated)} {unit} "
-            f"({percent(item.difference)} %)")
-
-
 def result_lines(result, pending):
     """The printed lines of the result, the verdict last"""
     lines = [f"agreement: miss {describe(item)}" for item in result.misses]
@@ -444,10 +420,8 @@ def result_lines(result, pending):
     return lines
 
 
-def check(sizes_path, netlist_path, limits_path, pending_path, report_path, folder, kit=KIT, jobs=3):
+def check(sizes_path, netlist_path, limits_path, pending_path, report_path, folder, conditions, kit=KIT, jobs=3):
     """Simulate the OTA at every corner, hold the sizer's predictions to it and write the report"""
-    from howsize.ota import agree_report
-
     if jobs < 1:
         raise ValueError(f"jobs must be at least 1, found {jobs}")
     folder = Path(folder)
@@ -466,7 +440,7 @@ def check(sizes_path, netlist_path, limits_path, pending_path, report_path, fold
     # one run folder and one worker per corner
     def run(corner):
         print(f"agreement: {corner.name}, running ngspice in {folder / corner.name}", flush=True)
-        figures = simulate(corner, netlist, folder / corner.name, kit)
+        figures = simulate(corner, netlist, folder / corner.name, conditions, kit)
         print(f"agreement: {corner.name}, unity-gain frequency {figure(figures.ugf_mhz)} MHz, "
               f"DC gain {figures.dc_gain_db:.1f} dB", flush=True)
         return figures
@@ -477,7 +451,8 @@ def check(sizes_path, netlist_path, limits_path, pending_path, report_path, fold
     # judge, report, then give the verdict last
     result = compare(predicted, simulated, rows)
     sources = {"sizes": sizes_path, "netlist": netlist_path, "limits": limits_path, "pending": pending_path}
-    path = agree_report.write_report(result, corners, sources, spice.kit_version(kit), report_path)
+    path = agreement_page.write_report(result, corners, sources, spice.kit_version(kit), conditions, LIMIT,
+                                       report_path)
     lines = result_lines(result, pending_path)
     for line in lines[:-1]:
         print(line, flush=True)

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from howsize import KIT
-from howsize.cace_runner import CaceError, yaml_module
+from howsize.reports.cace_sheet import CaceError, yaml_module
 
 # the names under which CACE keeps ngspice's output
 LOGS = ("ngspice_stdout.out", "ngspice_stderr.out")

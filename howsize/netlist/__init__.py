@@ -1,0 +1,1 @@
+"""Netlists and sizes shared by every view"""

@@ -1,0 +1,1 @@
+"""Readers of simulation and sign-off results"""
