@@ -1,33 +1,52 @@
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+PYTHON ?= .venv/bin/python
 SIZES := design/ota/sizes.toml
 CELLS := ota_input_pair ota_source_array ota
-SOURCES := $(wildcard howsize/*.py howsize/layout/*.py)
-TABLE_SOURCES := howsize/spice.py $(wildcard howsize/tables/*.py)
+SOURCES := $(wildcard howsize/*.py howsize/layout/*.py howsize/netlist/*.py) howsize/ota/circuit.py
+TABLE_SOURCES := $(wildcard howsize/tables/*.py)
 OTA_SOURCES := $(wildcard howsize/ota/*.py)
 SCHEMATIC_SOURCES := $(wildcard howsize/schematic/*.py)
 SPEC := specs/ota.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all gds netlist tables design-tables size agree resized-agreement schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
+# the project's environment, unless PYTHON names another
+ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
+
+.PHONY: all venv gds netlist tables design-tables size agree predicted-agreement schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
 
 all: gds netlist
 
+venv: .venv/installed
+
+# Create the environment. A python3 without ensurepip (Debian without python3-venv) leaves
+# a venv without pip behind, so a failed run removes its python link to be made again.
+.venv/bin/python:
+	$(BASE_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11) and "howsize needs Python 3.11 or later, set BASE_PYTHON")'
+	$(BASE_PYTHON) -m venv .venv || { rm -f $@; exit 1; }
+
+# Install the pinned packages and the project. CACE imports tkinter, which Debian ships
+# apart from Python, so its absence stops the install before CACE fails in make test.
+.venv/installed: requirements.txt pyproject.toml | .venv/bin/python
+	.venv/bin/python -c 'import tkinter' 2>/dev/null || { echo "CACE needs tkinter, on Debian the python3-tk package"; exit 1; }
+	.venv/bin/python -m pip install -r requirements.txt -e '.[test]'
+	touch $@
+
 gds: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: $(SIZES) $(SOURCES)
+build/gds/%.gds: $(SIZES) $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m howsize layout $* --sizes $(SIZES) --out build/gds
 
-netlist:
+netlist: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize netlist --sizes $(SIZES) --out netlist
 
-build/netlist: $(SIZES) $(SOURCES)
+build/netlist: $(SIZES) $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m howsize netlist --sizes $(SIZES) --out $@
 	touch $@
 
 tables: build/tables/made
 
 # Build the tables on every core, then time a second build with -j 2 and remove it.
-build/tables/made: $(TABLE_SOURCES)
+build/tables/made: $(TABLE_SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m howsize tables -j $(JOBS) --out build/tables
 	if [ "$(JOBS)" != 2 ]; then \
 		$(PYTHON) -m howsize tables -j 2 --tables-only --out build/tables-j2 && rm -rf build/tables-j2; \
@@ -39,60 +58,57 @@ design-tables: build/tables/made
 	cp build/tables/report/*.md build/tables/report/*.png design/tables/
 
 # developer's target: size the OTA and write its committed sizes, netlists and agreement report
-size: tables
+size: tables | $(ENVIRONMENT)
 	$(PYTHON) -m howsize size $(SPEC) --out design/ota
 	$(PYTHON) -m howsize netlist --sizes $(SIZES) --out netlist
 	$(PYTHON) -m howsize agree $(SPEC) --report design/ota/agreement.md
 
 # size again from scratch, for the committed views to be compared with
-build/ota/sizes.toml: build/tables/made $(SPEC) $(OTA_SOURCES)
+build/ota/sizes.toml: build/tables/made $(SPEC) $(OTA_SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m howsize size $(SPEC) --out build/ota
 
 # hold the committed predictions to ngspice
-agree: tables
+agree: tables | $(ENVIRONMENT)
 	$(PYTHON) -m howsize agree $(SPEC) --report build/ota/agreement.md --folder build/ota/agree
 
-# Size again into build/resized and hold those sizes to ngspice. A planted fault runs this
-# in a copy of the project, so it names no prerequisite that could rebuild the tables there.
-resized-agreement:
-	$(PYTHON) -m howsize size $(SPEC) --out build/resized
-	$(PYTHON) -m howsize netlist --sizes build/resized/sizes.toml --out build/resized/netlist
-	$(PYTHON) -m howsize agree $(SPEC) --sizes build/resized/sizes.toml --netlist build/resized/netlist/ota.spice \
-		--report build/resized/agreement.md --folder build/resized/agree
+# Predict the committed sizes again from the tables and hold that to ngspice. A planted fault runs
+# this in a copy of the project, so it names no prerequisite that could rebuild the tables there.
+predicted-agreement: | $(ENVIRONMENT)
+	$(PYTHON) -m howsize agree $(SPEC) --predict --report build/predicted/agreement.md --folder build/predicted/agree
 
 # developer's target: write the committed schematics, symbol and testbenches
-schematic:
-	$(PYTHON) -m howsize schematic
+schematic: | $(ENVIRONMENT)
+	$(PYTHON) -m howsize schematic --spec $(SPEC)
 
 # developer's target: run every bench on the schematic and write the committed figures
-figures:
+figures: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize datasheet
 
 # the same into build/, for the committed views to be compared with
-build/xschem: $(SIZES) $(SCHEMATIC_SOURCES)
-	$(PYTHON) -m howsize schematic --out build/xschem --benches build/benches --check-folder build/xschem-netlist
+build/xschem: $(SIZES) $(SPEC) $(SCHEMATIC_SOURCES) | $(ENVIRONMENT)
+	$(PYTHON) -m howsize schematic --spec $(SPEC) --out build/xschem --benches build/benches --check-folder build/xschem-netlist
 	touch $@
 
-build/ota/schematic-figures.md: $(wildcard benches/*.spice) netlist/ota.spice signoff/ota.toml
+build/ota/schematic-figures.md: $(wildcard benches/*.spice) netlist/ota.spice signoff/ota.toml | $(ENVIRONMENT)
 	$(PYTHON) -m howsize datasheet --out $@
 
 # run the OTA's CACE datasheet at the three corners, or only at tt as CI does
-cace:
+cace: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize cace cace/ota.yaml --out build/cace -j $(JOBS)
 
-cace-typical:
+cace-typical: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize cace cace/ota.yaml --corner tt --out build/cace-tt -j $(JOBS)
 
 # developer's target: write the OTA datasheet from the last sign-off run
-datasheet:
+datasheet: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize datasheet --ota doc/datasheets/ota.md
 
 # the same into build/, after CI's sign-off run, and the stretch rows held to the pending list
-build-datasheet: signoff
+build-datasheet: signoff | $(ENVIRONMENT)
 	$(PYTHON) -m howsize stretch ota
 	$(PYTHON) -m howsize datasheet --ota build/datasheets/ota.md
 
-unit: tables
+unit: tables | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q
 
 signoff: gds build/netlist tables build/ota/sizes.toml agree build/xschem build/ota/schematic-figures.md

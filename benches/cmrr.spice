@@ -1,5 +1,5 @@
 * ota CMRR at 100 Hz, open loop held at its operating point by a large RC feedback
-* netlisted by xschem from cmrr.sch, written by howsize schematic (howsize.schematic.bench), do not edit
+* netlisted by xschem from cmrr.sch, written by howsize schematic (howsize.schematic.bench) from specs/ota.toml, do not edit
 
 **.subckt cmrr
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * ota loop gain by Tian's probe, unity-gain follower into 5 pF
-* netlisted by xschem from loop.sch, written by howsize schematic (howsize.schematic.bench), do not edit
+* netlisted by xschem from loop.sch, written by howsize schematic (howsize.schematic.bench) from specs/ota.toml, do not edit
 
 **.subckt loop
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * ota output noise density, unity-gain follower
-* netlisted by xschem from noise.sch, written by howsize schematic (howsize.schematic.bench), do not edit
+* netlisted by xschem from noise.sch, written by howsize schematic (howsize.schematic.bench) from specs/ota.toml, do not edit
 
 **.subckt noise
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * ota input offset, unity-gain follower, one mismatch sample per run
-* netlisted by xschem from offset.sch, written by howsize schematic (howsize.schematic.bench), do not edit
+* netlisted by xschem from offset.sch, written by howsize schematic (howsize.schematic.bench) from specs/ota.toml, do not edit
 
 **.subckt offset
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * ota supply current, unity-gain follower at its operating point
-* netlisted by xschem from op.sch, written by howsize schematic (howsize.schematic.bench), do not edit
+* netlisted by xschem from op.sch, written by howsize schematic (howsize.schematic.bench) from specs/ota.toml, do not edit
 
 **.subckt op
 VDD vdd 0 {vdd}

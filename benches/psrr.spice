@@ -1,5 +1,5 @@
 * ota output-referred PSRR, unity-gain follower with AC on VDD
-* netlisted by xschem from psrr.sch, written by howsize schematic (howsize.schematic.bench), do not edit
+* netlisted by xschem from psrr.sch, written by howsize schematic (howsize.schematic.bench) from specs/ota.toml, do not edit
 
 **.subckt psrr
 VDD vdd 0 dc {vdd} ac 1

@@ -1,5 +1,5 @@
 * ota output ripple, unity-gain follower under a 50 mV, 1 MHz square wave on VDD
-* netlisted by xschem from ripple.sch, written by howsize schematic (howsize.schematic.bench), do not edit
+* netlisted by xschem from ripple.sch, written by howsize schematic (howsize.schematic.bench) from specs/ota.toml, do not edit
 
 **.subckt ripple
 VDD vdd 0 pulse({vdd} {vdd+0.05} 0 1n 1n 499n 1u)

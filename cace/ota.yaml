@@ -4,9 +4,11 @@
 # build/cace are written by `howsize cace`, which also narrows this sheet for a run.
 # Keep every spec value equal to its row in signoff/ota.limits.toml, because
 # `howsize cace` refuses a sheet that differs from the locked limits.
+# The bias current, the input common mode and the load are not written here. The bench
+# decks in benches/ carry them, drawn by `howsize schematic` from specs/ota.toml.
 
 name: ota
-description: Folded-cascode OTA with an NMOS input pair, fed 4.5 uA at IBIAS and loaded with 5 pF
+description: Folded-cascode OTA with an NMOS input pair, biased at IBIAS and driving the load of specs/ota.toml
 PDK: ihp-sg13g2
 cace_format: 5.2
 authorship: {}
@@ -46,7 +48,7 @@ pins:
     type: signal
     direction: output
   IBIAS:
-    description: bias current input, 4.5 uA into the pin
+    description: bias current input, the current flows into the pin
     type: signal
     direction: input
 
@@ -62,7 +64,7 @@ default_conditions:
 
 parameters:
   loop:
-    display: Loop gain of the unity-gain follower into 5 pF
+    display: Loop gain of the unity-gain follower into its load
     spec:
       dc_gain_db:
         display: DC gain (dB)
@@ -105,7 +107,7 @@ parameters:
         spiceinit_path: build/cace/spiceinit
 
   op:
-    display: Supply current with the 4.5 uA bias included
+    display: Supply current with the bias current included
     spec:
       idd_ua:
         display: Supply current (uA)

@@ -2,13 +2,13 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
 from howsize import KIT
+from howsize.layout import batch
 from howsize.netlist.sizes import SizesError, load, load_devices
 from howsize.ota.circuit import CELLS
 from howsize.ota.design import DesignError
@@ -53,14 +53,9 @@ def layout(args):
 
 
 def _draw(name, args, path):
-    environment = dict(os.environ)
-    kit_root = Path(environment.get("PDK_ROOT", "/nonexistent")) / KIT / "libs.tech" / "klayout"
-    environment.setdefault("KLAYOUT_PATH", str(kit_root))
     start = time.perf_counter()
-    command = ["klayout", "-zz", "-r", str(ROOT / "howsize" / "layout" / "build.py"),
-               "-rd", f"root={ROOT}", "-rd", f"cell={name}", "-rd", f"sizes={args.sizes}",
-               "-rd", f"out={path}", "-rd", f"kit={args.kit}"]
-    result = subprocess.run(command, env=environment)
+    result = batch.run(ROOT / "howsize" / "layout" / "build.py",
+                       {"root": ROOT, "cell": name, "sizes": args.sizes, "out": path, "kit": args.kit})
     if result.returncode == 0:
         print(f"{name}: drawn in {time.perf_counter() - start:.1f} s")
     return result.returncode
@@ -103,12 +98,20 @@ def size(args):
 
     start = time.perf_counter()
     result = sizer.run(spec.load(args.spec, ROOT), args.tables, args.kit, args.jobs or os.cpu_count() or 1)
-    out = Path(args.out)
-    for path in (sizes_file.write(result, out / "sizes.toml", args.spec),
-                 derivation.write(result, out / "derivation.md", args.spec, args.kit)):
-        print(f"wrote {path}")
-    for miss in result.misses:
-        print(f"size: target missed: {miss}")
+
+    # a design that misses a target is not written
+    if result.misses:
+        for miss in result.misses:
+            print(f"size: target missed: {miss}")
+        print(f"size: FAIL, the design misses {len(result.misses)} of its targets, so nothing was written to "
+              f"{args.out}")
+        return 1
+
+    # make both texts before either file is replaced
+    texts = {"sizes.toml": sizes_file.text(result, args.spec),
+             "derivation.md": derivation.text(result, args.spec, args.kit)}
+    for name, text in texts.items():
+        print(f"wrote {sizes_file.replace(Path(args.out) / name, text)}")
     print(f"size: sized in {time.perf_counter() - start:.1f} s")
     return 0
 
@@ -118,12 +121,26 @@ def agree(args):
     from howsize.reports import agreement
 
     design = spec.load(args.spec, ROOT)
-    return agreement.check(args.sizes, args.netlist, design.limits_path, args.pending, args.report, args.folder,
-                           agreement.Conditions.of(design), args.kit, args.jobs)
+    limits = os.path.relpath(ROOT / design.limits_path)
+
+    # predict the sizes' devices again from the tables, as the planted table fault needs
+    predictions = None
+    if args.predict:
+        from howsize.ota import predict
+        from howsize.ota import size as sizer
+
+        mismatch = sizer.read_mismatch(args.tables)
+        predictions = predict.at_corners(design, load_devices(args.sizes), args.tables, args.kit, mismatch,
+                                         args.jobs)
+    return agreement.check(args.sizes, args.netlist, limits, args.pending, args.report, args.folder,
+                           agreement.Conditions.of(design), args.kit, args.jobs, predictions)
 
 
 def schematic(args):
+    from howsize.ota import spec
     from howsize.schematic import bench, benches, compare, ota, xschem
+
+    design = spec.load(args.spec, ROOT)
 
     # draw the OTA and its cells, then check xschem's netlist against the committed one
     out = Path(args.out)
@@ -134,7 +151,7 @@ def schematic(args):
     print(f"schematic: xschem's netlist of {out / 'ota.sch'} equals {args.netlist}")
 
     # draw and netlist every testbench
-    for definition in benches.BENCHES:
+    for definition in benches.benches(design):
         for path in bench.write_bench(definition, out / "benches", args.benches, out):
             print(f"wrote {path}")
     return 0
@@ -145,12 +162,18 @@ def datasheet(args):
     from howsize.reports import schematic_figures
 
     if args.ota:
-        print(f"wrote {sheet.write(args.ota)}")
+        print(f"wrote {sheet.write(args.ota, spec=args.spec)}")
         return 0
+
+    # the page is written first, because it is the evidence of a miss
     path, misses = schematic_figures.write(args.out)
     print(f"wrote {path}")
     for miss in misses:
-        print(f"datasheet: row {miss} is missed on the schematic")
+        print(f"datasheet: {'FAIL' if miss.fails else 'pending'}, {miss.text}")
+    failed = [miss.row for miss in misses if miss.fails]
+    if failed:
+        print(f"datasheet: FAIL, {', '.join(failed)} missed on the schematic")
+        return 1
     return 0
 
 
@@ -208,9 +231,13 @@ def main(argv=None):
     check.add_argument("--folder", default="build/agree", help="ngspice run folders, one per corner")
     check.add_argument("-j", "--jobs", type=int, default=3)
     check.add_argument("--kit", default=KIT)
+    check.add_argument("--predict", action="store_true",
+                       help="predict the sizes' devices again from the tables instead of reading the sizes' predictions")
+    check.add_argument("--tables", default="build/tables", help="the tables that --predict reads")
     check.set_defaults(run=agree)
 
     drawing = commands.add_parser("schematic", help="write the xschem schematics, the symbol and the testbenches")
+    drawing.add_argument("--spec", default="specs/ota.toml", help="the bench's bias, common mode and load")
     drawing.add_argument("--sizes", default=DEFAULT_SIZES)
     drawing.add_argument("--out", default="xschem")
     drawing.add_argument("--benches", default="benches", help="folder of the netlisted testbenches")
@@ -221,6 +248,7 @@ def main(argv=None):
     sheet = commands.add_parser("datasheet", help="collect the schematic figures from signoff sim")
     sheet.add_argument("--out", default="design/ota/schematic-figures.md")
     sheet.add_argument("--ota", metavar="PATH", help="write the OTA datasheet from the last sign-off run instead")
+    sheet.add_argument("--spec", default="specs/ota.toml", help="the design inputs that the OTA datasheet quotes")
     sheet.set_defaults(run=datasheet)
 
     characterise = commands.add_parser("cace", help="run the OTA's CACE datasheet at its corners")

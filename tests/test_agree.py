@@ -294,3 +294,66 @@ def test_listed_doubled_tail_passes(cases, tmp_path):
     assert lines[-2:] == [f"agreement: wrote {tmp_path / 'agreement.md'}",
                           "agreement: PASS, 12 of 13 within 15 % at 1 corner, 1 listed miss"]
     assert "agreement: listed miss tt M5 id: predicted 9.00 uA, simulated 4.46 uA (+101.8 %)" in lines
+
+
+# missing pending list or limits file, before any run
+
+def test_missing_pending_list_fails_before_any_run(cases, tmp_path):
+    with pytest.raises(AgreementError, match="agree_pending_absent: no pending list"):
+        run_check(cases, tmp_path, pending="agree_pending_absent")
+    assert not (tmp_path / "runs").exists()
+    assert not (tmp_path / "agreement.md").exists()
+
+
+def test_missing_limits_file_fails_before_any_run(cases, tmp_path):
+    with pytest.raises(AgreementError, match="agree_limits_absent.toml: no such limits file"):
+        agree.check(cases / "agree_sizes.toml", cases / "agree_ota.spice", cases / "agree_limits_absent.toml",
+                    cases / "agree_pending", tmp_path / "agreement.md", tmp_path / "runs", CONDITIONS)
+    assert not (tmp_path / "runs").exists()
+    assert not (tmp_path / "agreement.md").exists()
+
+
+@pytest.mark.parametrize("spec, pending, says", [
+    ("specs/ota.toml", "tests/cases/agree_pending_absent", "tests/cases/agree_pending_absent: no pending list"),
+    ("tests/cases/agree_spec_no_limits.toml", "signoff/pending",
+     f"{CASES / 'agree_limits_absent.toml'}: no such limits file"),
+])
+def test_command_line_fails_on_a_missing_input(howsize, tmp_path, spec, pending, says):
+    result = howsize("agree", spec, "--pending", pending, "--report", tmp_path / "agreement.md",
+                     "--folder", tmp_path / "runs")
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [f"error: {says}"]
+    assert not (tmp_path / "runs").exists()
+    assert not (tmp_path / "agreement.md").exists()
+
+
+# predictions made afresh from the tables
+
+def test_fresh_predictions_of_the_committed_sizes_agree(howsize, tables, tmp_path):
+    result = howsize("agree", "specs/ota.toml", "--predict", "--report", tmp_path / "agreement.md",
+                     "--folder", tmp_path / "runs")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1].startswith("agreement: PASS, 111 of 111 within 15 %")
+    assert "design/ota/sizes.toml, predicted afresh from the tables," in (tmp_path / "agreement.md").read_text()
+
+
+def test_fresh_predictions_need_every_corner_and_device(cases):
+    netlist = agree.read_netlist(cases / "agree_ota.spice")
+    corners = agree.read_corners(cases / "agree_limits.toml")
+    points = {name: {"id": 1e-6, "gm": 1e-5} for name in netlist.devices}
+    whole = {corner.name: dataclasses.make_dataclass("Prediction", ["points", "ugf_hz", "dc_gain_db"])(
+        dict(points), 1e6, 60.0) for corner in corners}
+    figures = agree.from_predictions(whole, corners, netlist)
+    assert figures[corners[0].name].devices[netlist.devices[0]] == Device(1.0, 10.0)
+    assert figures[corners[0].name].ugf_mhz == 1.0
+
+    with pytest.raises(AgreementError, match=f"no fresh prediction at {corners[-1].name}"):
+        agree.from_predictions({name: value for name, value in whole.items() if name != corners[-1].name},
+                               corners, netlist)
+    short = dict(whole)
+    short[corners[0].name] = dataclasses.replace(whole[corners[0].name], points={
+        name: point for name, point in points.items() if name != netlist.devices[-1]})
+    with pytest.raises(AgreementError, match=f"no fresh prediction of {netlist.devices[-1]}"):
+        agree.from_predictions(short, corners, netlist)

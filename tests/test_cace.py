@@ -3,13 +3,19 @@
 from pathlib import Path
 
 import pytest
+import yaml
 
 from howsize.reports.cace import run
-from howsize.reports.cace_sheet import check, load
+from howsize.reports.cace_judge import Judged, decide, judge
+from howsize.reports.cace_runs import RunResult
+from howsize.reports.cace_sheet import Row, check, load
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "cace" / "ota.yaml"
 LOOP_ROWS = ("dc_gain", "unity_gain_frequency", "phase_margin")
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+LIMITS_TEXT = (ROOT / "signoff" / "ota.limits.toml").read_text()
+OFFSET_CORNERS = 'corners = ["tt", "ss_hot", "ff_cold"]'
 
 
 def figures(report):
@@ -94,3 +100,125 @@ def test_spec_follows_the_locked_limits():
     problems = check(sheet)
     assert any(problem.startswith("row dc_gain:") and "59" in problem for problem in problems), problems
     assert any(problem.startswith("row cmrr:") and "stretch" in problem for problem in problems), problems
+
+
+def test_restricted_run_names_what_it_left_out(good):
+    code, report = good
+    text = report.read_text()
+    assert code == 0, text
+    assert "This run left out the corners ss_hot, ff_cold." in text
+    assert "This run left out the parameters psrr, offset, cmrr, noise, ripple" in text
+
+
+def sheet_copy(tmp_path, limits=None, parameters=None):
+    """The OTA datasheet in tmp_path, rooted in the project, with changed limits or parameters"""
+    data = yaml.safe_load(DATASHEET.read_text())
+    data["paths"]["root"] = str(ROOT)
+    if limits is not None:
+        path = tmp_path / "ota.limits.toml"
+        path.write_text(limits)
+        data["paths"]["limits"] = str(path)
+    for name, conditions in (parameters or {}).items():
+        data["parameters"][name]["conditions"] = conditions
+    path = tmp_path / "ota.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+@pytest.mark.parametrize("limits, parameters, says", [
+    # a parameter that runs at tt alone, while the rest run at every corner
+    (None, {"cmrr": {"corner": {"enumerate": ["tt"]}}}, "parameter cmrr enumerates its own corners"),
+    # a row held at fewer corners than the limits name
+    (LIMITS_TEXT.replace(OFFSET_CORNERS, 'corners = ["tt"]'), None, "row offset: the limits hold it at tt,"),
+    # a row whose corner is misspelt, so that ss_hot would never be judged
+    (LIMITS_TEXT.replace(OFFSET_CORNERS, 'corners = ["tt", "ss-hot", "ff_cold"]'), None,
+     "row offset: the limits hold it at tt, ss-hot, ff_cold,"),
+])
+def test_narrowed_corners_fail_before_cace(tmp_path, limits, parameters, says):
+    print(f"datasheet whose corners are narrowed: {says}")
+    sheet = load(sheet_copy(tmp_path, limits, parameters))
+    assert any(problem.startswith(says) for problem in check(sheet)), check(sheet)
+
+    out = tmp_path / "out"
+    code = run(sheet.path, out=out, jobs=1)
+    text = (out / "report.md").read_text()
+    assert code == 1
+    assert "Verdict: **FAIL**" in text and says in text
+    assert not (out / "runs").exists()
+
+
+def test_limits_without_rows_fail(tmp_path):
+    text = LIMITS_TEXT.split("[[spec]]")[0]
+    assert any("holds no [[spec]] rows" in problem for problem in check(load(sheet_copy(tmp_path, text))))
+
+
+def run_results(values):
+    """Runs of the loop parameter, one per corner, with the given DC gain"""
+    return {"loop": {(corner, None): RunResult(corner, None, Path("."), {"dc_gain_db": gain, "ugf_mhz": 1.5,
+                                                                       "pm_deg": 70.0})
+                     for corner, gain in values.items()}}
+
+
+def test_narrowed_row_is_judged_at_every_corner():
+    sheet = load(DATASHEET)
+    for row in sheet.rows:
+        if row.name == "dc_gain":
+            row.corners = ["tt"]
+    problems = []
+    judged = judge(sheet, CORNERS, ["loop"], run_results({"tt": 70.0, "ss_hot": 59.9, "ff_cold": 70.0}), problems)
+    item = next(item for item in judged if item.row.name == "dc_gain")
+    assert item.verdict == "fail" and item.failed
+    assert item.cells["ss_hot"] == "59.9 ✗"
+    assert "not judged" not in str([item.cells for item in judged])
+    assert decide(sheet, CORNERS, ["loop"], judged, problems, chosen_parameters=True) == "FAIL"
+
+
+@pytest.mark.parametrize("corners, chosen, verdict", [
+    (CORNERS, False, "PASS"),
+    (CORNERS, True, "PASS"),
+    (["tt"], True, "PARTIAL"),
+    (["tt"], False, "FAIL"),
+    (["tt", "tt", "ss_hot"], False, "FAIL"),      # three corners named, one of them left out
+    (["tt", "tt", "ss_hot"], True, "PARTIAL"),
+])
+def test_left_out_corners_are_partial_only_on_purpose(corners, chosen, verdict):
+    sheet = load(DATASHEET)
+    sheet.rows = [row for row in sheet.rows if row.bench == "loop"]
+    sheet.parameters = {"loop": sheet.parameters["loop"]}
+    problems = []
+    judged = judge(sheet, corners, ["loop"], run_results({corner: 70.0 for corner in corners}), problems)
+    assert problems == []
+    assert decide(sheet, corners, ["loop"], judged, problems, chosen_corners=chosen) == verdict
+    if verdict == "FAIL":
+        assert problems == ["the run was asked for every corner, but left out ff_cold" if "ss_hot" in corners
+                            else "the run was asked for every corner, but left out ss_hot, ff_cold"]
+
+
+@pytest.mark.parametrize("chosen, verdict", [(True, "PARTIAL"), (False, "FAIL")])
+def test_left_out_parameters_are_partial_only_on_purpose(chosen, verdict):
+    sheet = load(DATASHEET)
+    problems = []
+    judged = judge(sheet, CORNERS, ["loop"], run_results({corner: 70.0 for corner in CORNERS}), problems)
+    assert decide(sheet, CORNERS, ["loop"], judged, problems, chosen_parameters=chosen) == verdict
+    assert any(item.verdict == "left out" for item in judged)
+
+
+def test_row_without_a_corner_cell_fails():
+    sheet = load(DATASHEET)
+    sheet.rows = [row for row in sheet.rows if row.bench == "loop"]
+    sheet.parameters = {"loop": sheet.parameters["loop"]}
+    judged = [Judged(row, {"tt": "70", "ff_cold": "70"}, "pass", False) for row in sheet.rows]
+    problems = []
+    assert decide(sheet, CORNERS, ["loop"], judged, problems) == "FAIL"
+    assert "row dc_gain was left unjudged at ss_hot" in problems
+
+
+def test_row_without_a_datasheet_parameter_fails():
+    sheet = load(DATASHEET)
+    sheet.rows = [row for row in sheet.rows if row.bench == "loop"]
+    sheet.rows.append(Row("slew", "slew", "slew_v_per_us", "V/us", 0.5, None, False, None, None, [], {}))
+    sheet.parameters = {"loop": sheet.parameters["loop"]}
+    problems = []
+    judged = judge(sheet, CORNERS, ["loop"], run_results({corner: 70.0 for corner in CORNERS}), problems)
+    assert "row slew: the datasheet has no parameter slew" in problems
+    assert decide(sheet, CORNERS, ["loop"], judged, problems) == "FAIL"

@@ -1,17 +1,14 @@
 """Whole OTA layout"""
 
-import os
-import subprocess
-
 import klayout.db as db
 import pytest
 
-from howsize.layout import routes, shield
+from howsize.layout import batch, routes, shield
 from howsize.layout.array import DEVICE_PROPERTY, TRACK_PITCH, UNIT_PROPERTY
 from howsize.layout.draw import LAYERS, METALS, TEXT_TYPE, nm
 from howsize.ota.circuit import PORTS
 from howsize.netlist.sizes import load_devices
-from test_layout_ring import KLAYOUT_PATH, ROOT
+from test_layout_ring import ROOT
 from test_routes import beside
 
 SIZES = ROOT / "design" / "ota" / "sizes.toml"
@@ -24,10 +21,8 @@ PLATE_HEIGHT = nm(1.5)
 @pytest.fixture(scope="module")
 def ota(tmp_path_factory):
     path = tmp_path_factory.mktemp("ota") / "ota.gds"
-    environment = {**os.environ, "KLAYOUT_PATH": os.environ.get("KLAYOUT_PATH", str(KLAYOUT_PATH))}
-    command = ["klayout", "-zz", "-r", str(ROOT / "howsize" / "layout" / "build.py"), "-rd", f"root={ROOT}",
-               "-rd", "cell=ota", "-rd", f"sizes={SIZES}", "-rd", f"out={path}", "-rd", "kit=ihp-sg13g2"]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    result = batch.run(ROOT / "howsize" / "layout" / "build.py",
+                       {"root": ROOT, "cell": "ota", "sizes": SIZES, "out": path, "kit": "ihp-sg13g2"}, capture=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 0 and path.is_file(), "the OTA was not drawn"
     return path

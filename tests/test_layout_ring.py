@@ -1,18 +1,15 @@
 """Guard rings"""
 
-import os
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from howsize.layout import routes
+from howsize.layout import batch, routes
 from howsize.layout.draw import CONT, LAYERS, nm
 from howsize.layout.routes import RouteError
 
 ROOT = Path(__file__).resolve().parent.parent
-KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 # the kit's least contact space (Cnt.b)
 CONTACT_SPACE = nm(0.18)
 
@@ -20,10 +17,8 @@ CONTACT_SPACE = nm(0.18)
 def draw_case(case, folder):
     """Draw one case of tests/cases/layout_draw.py with the kit's PCells; returns the GDS path."""
     path = Path(folder) / f"{case}.gds"
-    environment = {**os.environ, "KLAYOUT_PATH": os.environ.get("KLAYOUT_PATH", str(KLAYOUT_PATH))}
-    command = ["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / "layout_draw.py"), "-rd", f"root={ROOT}",
-               "-rd", f"case={case}", "-rd", f"out={path}", "-rd", "kit=ihp-sg13g2"]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    result = batch.run(ROOT / "tests" / "cases" / "layout_draw.py",
+                       {"root": ROOT, "case": case, "out": path, "kit": "ihp-sg13g2"}, capture=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 0 and path.is_file(), f"case {case} was not drawn"
     return path

@@ -93,3 +93,46 @@ def test_command_line(tmp_path, capsys):
     assert shield.main([str(draw("shielded", tmp_path))]) == 0
     assert shield.main([str(draw("one_side", tmp_path))]) == 1
     assert "Metal3 below 20.00 um bare" in capsys.readouterr().err
+
+
+# reach and gap limits, 1 nm either side
+
+def turned(path):
+    """The same case turned a quarter clockwise, so that the run is vertical and its upper line lies right"""
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.top_cell().transform(db.Trans(db.Trans.R270))
+    vertical = path.with_name(f"{path.stem}_vertical.gds")
+    layout.write(str(vertical))
+    return vertical
+
+
+def drawn(name, folder, orientation):
+    path = draw(name, folder)
+    return turned(path) if orientation == "vertical" else path
+
+
+@pytest.mark.parametrize("orientation", ["horizontal", "vertical"])
+@pytest.mark.parametrize("name", ["gap_inside", "reach_above_inside", "reach_below_inside"])
+def test_shield_just_inside_its_limits_passes(tmp_path, name, orientation):
+    pieces = shield.check(drawn(name, tmp_path, orientation))
+    for piece in pieces:
+        print(piece.describe())
+    assert [(piece.length, piece.bare) for piece in pieces] == [(RUN, dict.fromkeys(SIDES, 0))]
+
+
+@pytest.mark.parametrize("orientation", ["horizontal", "vertical"])
+@pytest.mark.parametrize("name, side, bare, says", [
+    ("gap_past", "Metal4 over", 1, "Metal4 over 0.001 um bare"),
+    ("reach_above_past", "Metal3 above", RUN - 1000, "Metal3 above 19.00 um bare"),
+    ("reach_below_past", "Metal3 below", RUN, "Metal3 below 20.00 um bare"),
+    ("no_line_above", "Metal3 above", RUN - 1000, "Metal3 above 19.00 um bare"),
+])
+def test_shield_just_past_its_limits_fails(tmp_path, name, side, bare, says, orientation):
+    # the ground tab at the right end lies within reach above the run's last 1 um
+    path = drawn(name, tmp_path, orientation)
+    [piece] = shield.measure(path)
+    print(piece.describe())
+    assert piece.bare == {**dict.fromkeys(SIDES, 0), side: bare}
+    with pytest.raises(ShieldError, match=says):
+        shield.check(path)

@@ -1,6 +1,7 @@
 """Table lookup against an analytic device"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -9,7 +10,7 @@ from scipy.optimize import brentq
 
 import synthetic_table as device
 from howsize.tables import grid
-from howsize.tables.lookup import Table
+from howsize.tables.lookup import Table, falling_branch, open_table
 from howsize.tables.store import TablesError
 
 POINT = dict(length=1.2, vds=0.325, vsb=0.25)
@@ -82,3 +83,53 @@ def test_window_equals_whole_grid(table, point):
     whole = RegularGridInterpolator(table._axes, table._values("id"), method="pchip")
     expected = whole([(math.log(point[0]), *point[1:])])[0]
     assert table.value("id", *point) == pytest.approx(expected, rel=1e-12)
+
+
+# gm/ID range, just inside and just past each end
+
+def branch(table, point):
+    """gm/ID at the weak- and strong-inversion ends of the falling branch, with their grid VGS"""
+    ratio, start, stop = falling_branch(table.gate_sweep("id", **point), table.gate_sweep("gm", **point))
+    return {"high": (ratio[start], grid.VGS[start]), "low": (ratio[stop], grid.VGS[stop])}
+
+
+def check_range_ends(table, point, end):
+    ends = branch(table, point)
+    edge, edge_vgs = ends[end]
+    step = 1e-9 if end == "high" else -1e-9
+    inside, outside = edge * (1 - step), edge * (1 + step)
+    print(f"{table.path.name} {end} end: gm/ID {edge:.6f} at VGS {edge_vgs:.3f} V")
+
+    assert table.vgs_for(inside, **point) == pytest.approx(edge_vgs, abs=1e-6)
+    message = (f"gm/ID = {outside:g} lies outside {ends['low'][0]:.6g} to {ends['high'][0]:.6g} "
+               f"at L = {point['length']:g} um, VDS = {point['vds']:g} V, VSB = {point['vsb']:g} V")
+    with pytest.raises(TablesError, match=re.escape(message)):
+        table.vgs_for(outside, **point)
+    with pytest.raises(TablesError, match=re.escape(message)):
+        table.design_point(outside, **point)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_gm_over_id_just_past_either_end_fails(table, end):
+    check_range_ends(table, POINT, end)
+
+
+def test_gm_over_id_range_is_the_whole_falling_branch(table):
+    # the analytic peak, and the analytic value at the top of the VGS grid
+    ends = branch(table, POINT)
+    curve = gm_over_id(grid.VGS, **POINT)
+    assert ends["high"][0] == pytest.approx(curve.max(), rel=0.01)
+    assert ends["low"][0] == pytest.approx(curve[-1], rel=0.01)
+    assert ends["low"][1] == grid.VGS[-1]
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+@pytest.mark.parametrize("device_type", ["nmos", "pmos"])
+def test_built_table_gm_over_id_just_past_either_end_fails(tables, device_type, end):
+    check_range_ends(open_table(device_type, "tt", 27, tables), dict(length=1.0, vds=0.3, vsb=0.2), end)
+
+
+@pytest.mark.parametrize("target", [math.nan, math.inf, -math.inf])
+def test_non_finite_gm_over_id_fails(table, target):
+    with pytest.raises(TablesError, match="lies outside"):
+        table.vgs_for(target, **POINT)

@@ -1,5 +1,7 @@
 """OTA datasheet"""
 
+import csv
+import io
 import json
 
 import pytest
@@ -81,3 +83,42 @@ def test_report_without_wiring_fails(tmp_path):
 def test_missing_sign_off_run_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no sign-off"):
         ota_datasheet.write(tmp_path / "ota.md", schematic(tmp_path), tmp_path / "none.csv", tmp_path / "none.json")
+
+
+
+def drop_column(path, name):
+    """The values file without one of its columns"""
+    comments = [line for line in path.read_text().splitlines() if line.startswith("#")]
+    table = list(csv.reader(line for line in path.read_text().splitlines() if not line.startswith("#")))
+    index = table[0].index(name)
+    stream = io.StringIO()
+    csv.writer(stream, lineterminator="\n").writerows([cell for number, cell in enumerate(line) if number != index]
+                                                      for line in table)
+    path.write_text("".join(f"{line}\n" for line in comments) + stream.getvalue())
+    return path
+
+
+@pytest.mark.parametrize("column", ["netlist", "unit"])
+def test_extracted_values_without_a_column_fail(tmp_path, column):
+    extracted = drop_column(values(tmp_path), column)
+    with pytest.raises(DatasheetError, match=f"garbled, no column {column}"):
+        ota_datasheet.write(tmp_path / "ota.md", schematic(tmp_path), extracted, report(tmp_path))
+    assert not (tmp_path / "ota.md").exists()
+
+
+@pytest.mark.parametrize("column", ["netlist", "unit"])
+def test_schematic_values_without_a_column_fail(tmp_path, column):
+    with pytest.raises(DatasheetError, match=f"garbled, no column {column}"):
+        ota_datasheet.write(tmp_path / "ota.md", drop_column(schematic(tmp_path), column), values(tmp_path),
+                            report(tmp_path))
+    assert not (tmp_path / "ota.md").exists()
+
+
+def test_empty_netlist_cell_fails(tmp_path):
+    path = values(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].rsplit(",", 1)[0] + ","
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError, match="unreadable line"):
+        ota_datasheet.write(tmp_path / "ota.md", schematic(tmp_path), path, report(tmp_path))
+    assert not (tmp_path / "ota.md").exists()

@@ -68,3 +68,35 @@ def test_missing_inputs_fail(tmp_path):
         read_extracted(tmp_path / "values.csv")
     with pytest.raises(DatasheetError, match="no pending list"):
         stretch.pending_keys(tmp_path / "pending")
+
+
+@pytest.fixture
+def pending(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key}    stretch row not met yet\n" for key in sorted(ALL)))
+    return path
+
+
+def values_file(path, header, line):
+    rows = [line.format(name=row.name, corner=corner, unit=row.unit) for row in ROWS for corner in CORNERS]
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("header, line, says", [
+    ("row,where,value,unit", "{name},{corner},80,{unit}", "garbled, no column netlist"),
+    ("row,where,value,netlist", "{name},{corner},80,extracted", "garbled, no column unit"),
+    ("row,where,value,unit,netlist", "{name},{corner},80,{unit},", "unreadable line"),
+])
+def test_values_without_netlist_or_unit_fail_the_check(tmp_path, pending, header, line, says):
+    print(f"stretch check of values with the columns {header}")
+    path = values_file(tmp_path / "values.csv", header, line)
+    with pytest.raises(DatasheetError, match=says):
+        stretch.check("ota", "signoff/ota.limits.toml", path, pending)
+
+
+def test_whole_values_pass_the_check(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("howsize:lef    the LEF abstracts are not built yet\n")
+    path = values_file(tmp_path / "values.csv", "row,where,value,unit,netlist", "{name},{corner},80,{unit},extracted")
+    assert stretch.check("ota", "signoff/ota.limits.toml", path, pending) == 0

@@ -64,8 +64,14 @@ class Coverage:
         return max(self.box.width(), self.box.height())
 
     def describe(self):
-        sides = ", ".join(f"{side} {self.bare[side] / 1000:.2f} um bare" for side in SIDES if self.bare[side])
-        return f"run {self.box} of {self.length / 1000:.2f} um: {sides or 'shielded'}"
+        sides = ", ".join(f"{side} {microns(self.bare[side])} um bare" for side in SIDES if self.bare[side])
+        return f"run {self.box} of {microns(self.length)} um: {sides or 'shielded'}"
+
+
+def microns(length):
+    # Print to the nanometre when hundredths would hide the length, so that a bare
+    # stretch of a few nm never reads as 0.00 um.
+    return f"{length / 1000:.2f}" if length % 10 == 0 else f"{length / 1000:.3f}"
 
 
 def _covered(region, box, horizontal):

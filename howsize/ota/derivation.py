@@ -1,10 +1,9 @@
 """OTA derivation log"""
 
 import math
-from pathlib import Path
 
 from howsize.tables import spice
-from howsize.ota import design, small_signal
+from howsize.ota import design, sizes_file, small_signal
 from howsize.ota.circuit import TOPOLOGY
 from howsize.tables import grid
 
@@ -186,7 +185,7 @@ def predictions(result):
         "",
         *header("Figure", *corners),
         row("DC gain (dB)", *(f"{value.dc_gain_db:.1f}" for value in values)),
-        row("unity-gain frequency, 5 pF (MHz)", *(f"{1e-6 * value.ugf_hz:.3f}" for value in values)),
+        row(f"unity-gain frequency, {result.spec.load_pf:g} pF (MHz)", *(f"{1e-6 * value.ugf_hz:.3f}" for value in values)),
         row("unity-gain frequency with wiring (MHz)", *(f"{1e-6 * value.ugf_wired_hz:.3f}" for value in values)),
         row("phase margin (degrees)", *(f"{value.phase_margin_deg:.1f}" for value in values)),
         row("lowest folding or mirror pole / unity-gain frequency",
@@ -269,7 +268,4 @@ def text(result, spec_path, kit):
 
 
 def write(result, path, spec_path, kit):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(result, spec_path, kit))
-    return path
+    return sizes_file.replace(path, text(result, spec_path, kit))

@@ -1,5 +1,7 @@
 """OTA sizes file"""
 
+import os
+import tempfile
 from pathlib import Path
 
 from howsize import KIT
@@ -100,8 +102,23 @@ def text(result, spec_path):
     return "\n".join(lines)
 
 
-def write(result, path, spec_path):
+def replace(path, content):
+    """Write a file through a temporary file in its own folder, so that it is never left half written"""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(result, spec_path))
+    handle, scratch = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(content)
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.chmod(scratch, 0o644)
+        os.replace(scratch, path)
+    except BaseException:
+        Path(scratch).unlink(missing_ok=True)
+        raise
     return path
+
+
+def write(result, path, spec_path):
+    return replace(path, text(result, spec_path))

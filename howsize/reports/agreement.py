@@ -420,8 +420,29 @@ def result_lines(result, pending):
     return lines
 
 
-def check(sizes_path, netlist_path, limits_path, pending_path, report_path, folder, conditions, kit=KIT, jobs=3):
-    """Simulate the OTA at every corner, hold the sizer's predictions to it and write the report"""
+def from_predictions(predictions, corners, netlist):
+    """Figures of predictions made afresh from the tables, in the units of the sizes file"""
+    figures = {}
+    for corner in corners:
+        prediction = predictions.get(corner.name)
+        if prediction is None:
+            raise AgreementError(f"no fresh prediction at {corner.name}")
+        missing = [name for name in netlist.devices if name not in prediction.points]
+        if missing:
+            raise AgreementError(f"{corner.name}: no fresh prediction of {', '.join(missing)}")
+        devices = {name: Device(1e6 * prediction.points[name]["id"], 1e6 * prediction.points[name]["gm"])
+                   for name in netlist.devices}
+        figures[corner.name] = Figures(1e-6 * prediction.ugf_hz, prediction.dc_gain_db, devices)
+    return figures
+
+
+def check(sizes_path, netlist_path, limits_path, pending_path, report_path, folder, conditions, kit=KIT, jobs=3,
+          predictions=None):
+    """Simulate the OTA at every corner, hold the sizer's predictions to it and write the report.
+
+    With predictions ({corner: Prediction} made from the tables for the sizes' devices), those are held
+    to ngspice instead of the ones that the sizes file records.
+    """
     if jobs < 1:
         raise ValueError(f"jobs must be at least 1, found {jobs}")
     folder = Path(folder)
@@ -432,7 +453,10 @@ def check(sizes_path, netlist_path, limits_path, pending_path, report_path, fold
     corners = read_corners(limits_path, kit)
     for corner in corners:
         check_process(corner, kit)
-    predicted = read_predictions(sizes_path, corners, netlist, kit)
+    if predictions is None:
+        predicted = read_predictions(sizes_path, corners, netlist, kit)
+    else:
+        predicted = from_predictions(predictions, corners, netlist)
     rows = read_pending(pending_path)
     print(f"agreement: {len(netlist.devices)} devices in {len(netlist.units)} units, "
           f"{plural(len(corners), 'corner', 'corners')}", flush=True)
@@ -450,7 +474,8 @@ def check(sizes_path, netlist_path, limits_path, pending_path, report_path, fold
 
     # judge, report, then give the verdict last
     result = compare(predicted, simulated, rows)
-    sources = {"sizes": sizes_path, "netlist": netlist_path, "limits": limits_path, "pending": pending_path}
+    sizes = sizes_path if predictions is None else f"{sizes_path}, predicted afresh from the tables,"
+    sources = {"sizes": sizes, "netlist": netlist_path, "limits": limits_path, "pending": pending_path}
     path = agreement_page.write_report(result, corners, sources, spice.kit_version(kit), conditions, LIMIT,
                                        report_path)
     lines = result_lines(result, pending_path)

@@ -2,16 +2,18 @@
 
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from howsize.reports.cace_deck import prepare
-from howsize.reports.cace_judge import judge
+from howsize.reports.cace_judge import decide, judge
 from howsize.reports.cace_report import write_report
 from howsize.reports.cace_runs import collect, environment, simulated
 from howsize.reports.cace_sheet import COMMAND, CaceError, check, condition_values, load, shown
+from howsize.schematic.xschem import prepare_home
 from howsize.tables import spice
 
 
@@ -27,9 +29,17 @@ def run_cace(sheet, copy, out, jobs, corners, parameters):
     command = " ".join(["python", "-m", "cace"] + [shown(argument, sheet.root) for argument in arguments])
     settings = dict(environment(), NO_COLOR="1", TERM="dumb", COLUMNS="200")
     print(f"cace: {command}", flush=True)
-    with open(out / "cace.log", "w") as log:
-        code = subprocess.run([sys.executable, "-m", "cace", *arguments], cwd=sheet.root, env=settings,
-                              stdout=log, stderr=subprocess.STDOUT).returncode
+
+    # Make xschem's folder in HOME first, because CACE starts its xschem runs together.
+    home, temporary = prepare_home()
+    settings["HOME"] = home
+    try:
+        with open(out / "cace.log", "w") as log:
+            code = subprocess.run([sys.executable, "-m", "cace", *arguments], cwd=sheet.root, env=settings,
+                                  stdout=log, stderr=subprocess.STDOUT).returncode
+    finally:
+        if temporary:
+            shutil.rmtree(home, ignore_errors=True)
     print(f"cace: CACE exited {code}", flush=True)
 
     # count the runs that CACE simulated
@@ -76,6 +86,7 @@ def run(datasheet="cace/ota.yaml", corners=None, out="build/cace", jobs=None, pa
     jobs = jobs or os.cpu_count() or 1
     label = str(datasheet)
     problems = []
+    chosen_corners, chosen_parameters = corners is not None, parameters is not None
 
     # read, check and generate
     try:
@@ -84,6 +95,7 @@ def run(datasheet="cace/ota.yaml", corners=None, out="build/cace", jobs=None, pa
         every_corner = condition_values(sheet, next(iter(sheet.parameters.values())), "corner")
         corners = list(every_corner) if corners is None else ([corners] if isinstance(corners, str) else list(corners))
         parameters = list(sheet.parameters) if parameters is None else list(parameters)
+        corners, parameters = list(dict.fromkeys(corners)), list(dict.fromkeys(parameters))
         for name in corners:
             if name not in every_corner or name not in sheet.corners:
                 problems.append(f"corner {name} is not a corner of the datasheet and the limits")
@@ -109,23 +121,27 @@ def run(datasheet="cace/ota.yaml", corners=None, out="build/cace", jobs=None, pa
     try:
         folder, code, command, reason, complete = run_cace(sheet, copy, out, jobs, corners, parameters)
     except (CaceError, OSError) as error:
-        folder, code, command, reason, complete = None, None, "", f"CACE could not be started ({error})", False
+        folder, code, command, reason, complete = None, None, "", f"the CACE run failed ({error})", False
     if not complete:
         problems.append(reason)
 
     # read every run and judge the rows
-    results = {name: collect(folder / "parameters" / name, sheet.parameters[name]) if folder else {}
-               for name in parameters}
+    results = {}
+    for name in parameters:
+        try:
+            results[name] = collect(folder / "parameters" / name, sheet.parameters[name]) if folder else {}
+        except CaceError as error:
+            problems.append(str(error))
+            results[name] = {}
     judged = judge(sheet, corners, parameters, results, problems)
     failed = any(item.failed for item in judged)
     if command and code != 0 and not failed:
         problems.append(f"CACE exited {code}, though every value was read and met its limit; see cace.log")
     if command and code == 0 and failed:
         problems.append("CACE exited 0, though this runner found the failures above")
-    failed = failed or bool(problems)
 
-    partial = len(corners) < len(sheet.corners) or any(item.verdict == "left out" for item in judged)
-    verdict = "FAIL" if failed else ("PARTIAL" if partial else "PASS")
-    write_report(out, label, sheet, corners, reason, command, judged, problems, verdict)
+    # only a run narrowed on purpose may leave corners or parameters out
+    verdict = decide(sheet, corners, parameters, judged, problems, chosen_corners, chosen_parameters)
+    write_report(out, label, sheet, corners, reason, command, judged, problems, verdict, parameters)
     print(f"cace: {verdict}; see {out / 'report.md'}", flush=True)
-    return 1 if failed else 0
+    return 1 if verdict == "FAIL" else 0

@@ -54,9 +54,6 @@ def judge(sheet, corners, parameters, results, problems):
 
         cells, violated, missing = {}, False, False
         for corner in corners:
-            if row.corners and corner not in row.corners:
-                cells[corner] = "not judged"
-                continue
             runs = [run for key, run in results[parameter.name].items() if key[0] == corner]
             samples = condition_values(sheet, parameter, parameter.collate) if parameter.collate else [None]
             if len(runs) != len(samples) or any(run.problems for run in runs):
@@ -98,3 +95,32 @@ def judge(sheet, corners, parameters, results, problems):
         else:
             judged.append(Judged(row, cells, "stretch met" if row.stretch else "pass", False))
     return judged
+
+
+def left_out(sheet, corners, parameters):
+    """Corners of the limits and parameters of the datasheet that a run leaves out"""
+    return ([name for name in sheet.corners if name not in corners],
+            [name for name in sheet.parameters if name not in parameters])
+
+
+def decide(sheet, corners, parameters, judged, problems, chosen_corners=False, chosen_parameters=False):
+    """PASS, PARTIAL or FAIL of a judged run; only corners or parameters chosen on purpose may be left out"""
+    corners_out, parameters_out = left_out(sheet, corners, parameters)
+    if corners_out and not chosen_corners:
+        problems.append(f"the run was asked for every corner, but left out {', '.join(corners_out)}")
+    if parameters_out and not chosen_parameters:
+        problems.append(f"the run was asked for every parameter, but left out {', '.join(parameters_out)}")
+
+    # every row that was run needs a cell at every corner of the run
+    for item in judged:
+        if item.verdict in ("left out", "no datasheet entry"):
+            continue
+        unjudged = [corner for corner in corners if corner not in item.cells]
+        if unjudged:
+            problems.append(f"row {item.row.name} was left unjudged at {', '.join(unjudged)}")
+
+    if problems or any(item.failed for item in judged):
+        return "FAIL"
+    if corners_out or parameters_out:
+        return "PARTIAL"
+    return "PASS"

@@ -49,6 +49,7 @@ def read_run(folder, parameter):
         return {}, ["ngspice left no output"]
 
     # Any error voids the run, as in sign-off.
+    voided = False
     for log in logs:
         if not log.is_file():
             continue
@@ -56,13 +57,14 @@ def read_run(folder, parameter):
             words = line.strip().lower()
             if words.startswith(("error", "fatal")) or "simulation(s) aborted" in words:
                 problems.append(f"ngspice: {line.strip()}")
+                voided = True
                 break
 
     results = sorted(folder.glob(f"{parameter.stem}_*.data"))
     if len(results) != 1:
         problems.append(f"{len(results)} result files instead of one")
         return {}, problems
-    lines = [line for line in results[0].read_text().splitlines() if line.strip()]
+    lines = [line for line in results[0].read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) != 1:
         problems.append(f"{results[0].name} holds {len(lines)} lines instead of one")
         return {}, problems
@@ -85,17 +87,23 @@ def read_run(folder, parameter):
             problems.append(f"{name} is {word}")
             continue
         values[name] = value
-    return values, problems
+    return ({} if voided else values), problems
 
 
 def collect(folder, parameter):
     """{(corner, sample): RunResult} of every run folder of a parameter"""
     results = {}
+    yaml = yaml_module()
     for conditions_path in sorted(Path(folder).rglob("conditions.yaml")):
-        conditions = yaml_module().safe_load(conditions_path.read_text()) or {}
-        corner = str(conditions.get("corner"))
-        sample = conditions.get(parameter.collate) if parameter.collate else None
-        key = (corner, None if sample is None else int(sample))
+        try:
+            conditions = yaml.safe_load(conditions_path.read_text(errors="replace"))
+            corner = conditions["corner"]
+            sample = int(conditions[parameter.collate]) if parameter.collate else None
+        except (yaml.YAMLError, TypeError, KeyError, ValueError) as error:
+            raise CaceError(f"{conditions_path}: garbled conditions ({type(error).__name__}: {error})") from None
+        if not isinstance(corner, str) or not corner:
+            raise CaceError(f"{conditions_path}: garbled conditions, corner {corner!r}")
+        key = (corner, sample)
         run = RunResult(corner, key[1], conditions_path.parent)
         run.values, run.problems = read_run(conditions_path.parent, parameter)
         if key in results:

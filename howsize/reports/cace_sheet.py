@@ -155,8 +155,20 @@ def check(sheet):
         problems.append(f"the datasheet's corners {', '.join(corners)} differ from the limits' "
                         f"{', '.join(sheet.corners)}")
 
+    # A run narrows only the default corners, so a parameter's own list would
+    # leave that parameter at other corners than the rest.
+    for name, entry in sheet.data["parameters"].items():
+        if "corner" in (entry.get("conditions") or {}):
+            problems.append(f"parameter {name} enumerates its own corners; every parameter runs at the "
+                            "default corners, which are the limits'")
+    if not sheet.rows:
+        problems.append(f"{sheet.limits_path.name} holds no [[spec]] rows")
+
     used = set()
     for row in sheet.rows:
+        if row.corners and sorted(row.corners) != sorted(sheet.corners):
+            problems.append(f"row {row.name}: the limits hold it at {', '.join(row.corners)}, and a CACE run "
+                            f"judges every row at every corner of the limits ({', '.join(sheet.corners)})")
         parameter = sheet.parameters.get(row.bench)
         if parameter is None:
             continue

@@ -2,14 +2,24 @@
 
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from howsize.reports.rows import DatasheetError, cell, read_rows
+from howsize.reports.stretch import PREFIX, pending_keys
 from howsize.reports.values import read_values, value_lines, values_text
 
 CONFIG = "signoff/ota.toml"
 LIMITS = "signoff/ota.limits.toml"
+PENDING = "signoff/pending"
 GENERATOR = "`howsize datasheet` (howsize.reports.schematic_figures)"
+
+
+@dataclass(frozen=True)
+class Miss:
+    row: str
+    text: str
+    fails: bool
 
 
 def command(config, bench, corner, samples):
@@ -75,12 +85,30 @@ def page(rows, corners, figures, commands):
     return "\n".join(lines)
 
 
-def write(out, config=CONFIG, limits=LIMITS):
+def misses(block, rows, corners, figures, pending):
+    """Rows missed on the schematic; a binding row, or a stretch row off the pending list, fails"""
+    found = []
+    for row in rows:
+        if all(row.meets(figures[(row.name, corner)]) for corner in corners):
+            continue
+        key = f"{PREFIX}{block}:{row.name}"
+        if not row.stretch:
+            found.append(Miss(row.name, f"binding row {row.name} is missed on the schematic", True))
+        elif key in pending:
+            found.append(Miss(row.name, f"stretch row {row.name} is missed on the schematic and {key} is on "
+                                        "the pending list", False))
+        else:
+            found.append(Miss(row.name, f"stretch row {row.name} is missed on the schematic and {key} is not on "
+                                        "the pending list", True))
+    return found
+
+
+def write(out, config=CONFIG, limits=LIMITS, pending=PENDING):
+    """Write the page and the values; returns the page's path and the rows it misses"""
+    listed = pending_keys(pending)
     rows, corners, figures, lines, commands = simulate(config, limits)
     path = Path(out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(page(rows, corners, figures, commands))
     path.with_name("schematic-values.csv").write_text(values_text(lines, GENERATOR))
-    misses = [row.name for row in rows
-              if not all(row.meets(figures[(row.name, corner)]) for corner in corners)]
-    return path, misses
+    return path, misses(Path(config).stem, rows, corners, figures, listed)

@@ -28,6 +28,7 @@ class Bench:
     title: str           # the deck's first line, e.g. "* ota loop gain, unity-gain follower into 5 pF"
     parts: tuple         # of Part
     code: str            # the rest of the deck (.param lines, .control ... .endc) placed in a code_shown block
+    source: str = ""     # the specification file the values come from, named in the generator lines
 
 
 def _symbol(part, symbol_folder):
@@ -46,12 +47,13 @@ def bench_sheet(bench, symbol_folder):
         raise SchematicError(f"bench name {bench.name!r} is not a plain file stem")
     if not bench.title.strip() or "\n" in bench.title.strip():
         raise SchematicError(f"bench {bench.name}: the title must be one line")
-    sheet = Sheet(f"{GENERATOR}, bench {bench.name}")
+    generator = f"{GENERATOR} from {bench.source}" if bench.source else GENERATOR
+    sheet = Sheet(f"{generator}, bench {bench.name}")
 
     # The title goes into a header block, which xschem netlists right after its own path comment.
     # The deck names its generator on the second line, because the first belongs to the title.
     sheet.code("title", 0, -200, f"{bench.title.strip()}\n* netlisted by xschem from {bench.name}.sch, "
-               f"written by {GENERATOR}, do not edit", header=True)
+               f"written by {generator}, do not edit", header=True)
 
     for index, part in enumerate(bench.parts):
         reference, path = _symbol(part, symbol_folder)
@@ -78,6 +80,16 @@ def deck(text, bench, path):
     lines = lines[1:]
     while lines and not lines[0].strip():
         lines.pop(0)
+
+    # xschem breaks a line past 130 characters, a comment into '*+' lines, so those are joined back
+    joined = []
+    for line in lines:
+        if line.startswith("*+") and joined and joined[-1].startswith("*"):
+            joined[-1] += line[2:]
+        else:
+            joined.append(line)
+    lines = joined
+
     title = bench.title.strip()
     if not lines or lines[0] != title:
         raise SchematicError(f"{path}: the title {title!r} is not the first line after xschem's header")

@@ -2,40 +2,7 @@
 
 from howsize.schematic.bench import Bench, Part
 
-COMMON_MODE = 0.6
-BIAS = "4.5u"
-LOAD = "5p"
-
-
-def supply(value="{vdd}"):
-    return Part("vsource", "VDD", {"p": "vdd", "m": "0"}, {"value": value})
-
-
-def bias():
-    # the ideal bias source belongs to the bench, drawn from VDD
-    return Part("isource", "IB", {"p": "vdd", "m": "ibias"}, {"value": BIAS})
-
-
-def ota(inverting="out"):
-    pins = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": inverting, "OUT": "out", "IBIAS": "ibias"}
-    return Part("ota", "x1", pins, {})
-
-
-def load():
-    return Part("capa", "CL", {"p": "out", "m": "0"}, {"value": LOAD})
-
-
-def follower_input(value=f"dc {COMMON_MODE}"):
-    return Part("vsource", "VINP", {"p": "inp", "m": "0"}, {"value": value})
-
-
-LOOP = Bench(
-    name="loop",
-    title="* ota loop gain by Tian's probe, unity-gain follower into 5 pF",
-    parts=(supply(), bias(), follower_input(), ota("inn"), load(),
-           Part("vsource", "VT", {"p": "inn", "m": "out"}, {"value": "dc 0 ac 1"}),
-           Part("isource", "IT", {"p": "0", "m": "inn"}, {"value": "dc 0 ac 0"})),
-    code="""\
+LOOP = """\
 .control
 * inject a voltage, then a current, at the break between OUT and INN
 ac dec 40 1 1g
@@ -57,13 +24,9 @@ let pm_deg = 180 + phase_rad*180/pi
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 .endc
-""")
+"""
 
-PSRR = Bench(
-    name="psrr",
-    title="* ota output-referred PSRR, unity-gain follower with AC on VDD",
-    parts=(supply("dc {vdd} ac 1"), bias(), follower_input(), ota(), load()),
-    code="""\
+PSRR = """\
 .control
 ac dec 20 10 100meg
 meas ac gain_1k_db find vdb(out) at=1e3
@@ -73,41 +36,26 @@ let psrr_1m_db = -gain_1m_db
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "psrr_1m_db = $&psrr_1m_db"
 .endc
-""")
+"""
 
-OP = Bench(
-    name="op",
-    title="* ota supply current, unity-gain follower at its operating point",
-    parts=(supply(), bias(), follower_input(), ota(), load()),
-    code="""\
+OP = """\
 .control
 op
 * the bias source is part of the current drawn from VDD
 let idd_ua = -i(vdd)*1e6
 echo "idd_ua = $&idd_ua"
 .endc
-""")
+"""
 
-OFFSET = Bench(
-    name="offset",
-    title="* ota input offset, unity-gain follower, one mismatch sample per run",
-    parts=(supply(), bias(), follower_input(), ota(), load()),
-    code="""\
+OFFSET = """\
 .control
 op
 let vos_mv = (v(out) - v(inp))*1e3
 echo "vos_mv = $&vos_mv"
 .endc
-""")
+"""
 
-CMRR = Bench(
-    name="cmrr",
-    title="* ota CMRR at 100 Hz, open loop held at its operating point by a large RC feedback",
-    parts=(supply(), bias(), follower_input(f"dc {COMMON_MODE} ac 1"), ota("inn"), load(),
-           Part("res", "RFB", {"P": "out", "M": "inn"}, {"value": "1g"}),
-           Part("capa", "CFB", {"p": "inn", "m": "cm"}, {"value": "1"}),
-           Part("vsource", "VCM", {"p": "cm", "m": "0"}, {"value": "dc 0 ac 0"})),
-    code="""\
+CMRR = """\
 .control
 * differential gain with INN held at AC ground, then common-mode gain with both inputs driven
 ac dec 10 10 1k
@@ -118,13 +66,9 @@ meas ac common_mode_db find vdb(out) at=100
 let cmrr_db = ac1.differential_db - common_mode_db
 echo "cmrr_db = $&cmrr_db"
 .endc
-""")
+"""
 
-NOISE = Bench(
-    name="noise",
-    title="* ota output noise density, unity-gain follower",
-    parts=(supply(), bias(), follower_input(f"dc {COMMON_MODE} ac 1"), ota(), load()),
-    code="""\
+NOISE = """\
 .control
 * one frequency point at 1 kHz, because meas does not read noise plots
 noise v(out) vinp lin 1 1e3 1e3
@@ -132,13 +76,9 @@ setplot noise1
 let out_noise_1k_nv = onoise_spectrum*1e9
 echo "out_noise_1k_nv = $&out_noise_1k_nv"
 .endc
-""")
+"""
 
-RIPPLE = Bench(
-    name="ripple",
-    title="* ota output ripple, unity-gain follower under a 50 mV, 1 MHz square wave on VDD",
-    parts=(supply("pulse({vdd} {vdd+0.05} 0 1n 1n 499n 1u)"), bias(), follower_input(), ota(), load()),
-    code="""\
+RIPPLE = """\
 .control
 tran 1n 25u
 * read the ripple after 20 us, when the start has settled
@@ -147,6 +87,63 @@ meas tran out_min min v(out) from=20u to=25u
 let out_ripple_mv = (out_max - out_min)*1e3
 echo "out_ripple_mv = $&out_ripple_mv"
 .endc
-""")
+"""
 
-BENCHES = (LOOP, PSRR, OP, OFFSET, CMRR, NOISE, RIPPLE)
+
+def supply(value="{vdd}"):
+    return Part("vsource", "VDD", {"p": "vdd", "m": "0"}, {"value": value})
+
+
+def bias(spec):
+    # the ideal bias source belongs to the bench, drawn from VDD
+    return Part("isource", "IB", {"p": "vdd", "m": "ibias"}, {"value": f"{spec.bias_ua:g}u"})
+
+
+def ota(inverting="out"):
+    pins = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": inverting, "OUT": "out", "IBIAS": "ibias"}
+    return Part("ota", "x1", pins, {})
+
+
+def load(spec):
+    return Part("capa", "CL", {"p": "out", "m": "0"}, {"value": f"{spec.load_pf:g}p"})
+
+
+def follower_input(spec, ac=False):
+    value = f"dc {spec.common_mode_v:g}" + (" ac 1" if ac else "")
+    return Part("vsource", "VINP", {"p": "inp", "m": "0"}, {"value": value})
+
+
+def benches(spec):
+    """The seven testbenches, their bias, common mode and load taken from a loaded Spec"""
+    source = spec.path
+
+    def follower(vdd="{vdd}", ac=False):
+        return (supply(vdd), bias(spec), follower_input(spec, ac), ota(), load(spec))
+
+    # break the loop between OUT and INN for Tian's probe
+    probe = (supply(), bias(spec), follower_input(spec), ota("inn"), load(spec),
+             Part("vsource", "VT", {"p": "inn", "m": "out"}, {"value": "dc 0 ac 1"}),
+             Part("isource", "IT", {"p": "0", "m": "inn"}, {"value": "dc 0 ac 0"}))
+
+    # hold INN at the output's DC level through a large RC
+    open_loop = (supply(), bias(spec), follower_input(spec, ac=True), ota("inn"), load(spec),
+                 Part("res", "RFB", {"P": "out", "M": "inn"}, {"value": "1g"}),
+                 Part("capa", "CFB", {"p": "inn", "m": "cm"}, {"value": "1"}),
+                 Part("vsource", "VCM", {"p": "cm", "m": "0"}, {"value": "dc 0 ac 0"}))
+
+    return (
+        Bench("loop", f"* ota loop gain by Tian's probe, unity-gain follower into {spec.load_pf:g} pF",
+              probe, LOOP, source),
+        Bench("psrr", "* ota output-referred PSRR, unity-gain follower with AC on VDD",
+              follower("dc {vdd} ac 1"), PSRR, source),
+        Bench("op", "* ota supply current, unity-gain follower at its operating point",
+              follower(), OP, source),
+        Bench("offset", "* ota input offset, unity-gain follower, one mismatch sample per run",
+              follower(), OFFSET, source),
+        Bench("cmrr", "* ota CMRR at 100 Hz, open loop held at its operating point by a large RC feedback",
+              open_loop, CMRR, source),
+        Bench("noise", "* ota output noise density, unity-gain follower",
+              follower(ac=True), NOISE, source),
+        Bench("ripple", "* ota output ripple, unity-gain follower under a 50 mV, 1 MHz square wave on VDD",
+              follower("pulse({vdd} {vdd+0.05} 0 1n 1n 499n 1u)"), RIPPLE, source),
+    )

@@ -54,20 +54,23 @@ def kit_symbol(reference):
     return path
 
 
-def _home():
-    """A HOME that holds a .xschem folder, because xschem can exit without a netlist otherwise.
+def prepare_home():
+    """A HOME that holds xschem's .xschem folder, made before any xschem run starts.
 
-    Returns the folder and whether it is a temporary one to remove after the run.
+    xschem creates the folder itself when it is missing, but of two runs that start together
+    on a fresh HOME the one that loses the race exits with "Tcl_AppInit(): failure creating".
+    A HOME that is unset, missing or read-only is replaced by a temporary one.
+    Returns the folder and whether it is a temporary one to remove after the runs.
     """
     home = os.environ.get("HOME")
     if home and os.path.isdir(home) and os.access(home, os.W_OK):
         try:
-            (Path(home) / ".xschem").mkdir(exist_ok=True)
+            (Path(home) / ".xschem").mkdir(mode=0o700, exist_ok=True)
             return home, False
         except OSError:
             pass
     home = tempfile.mkdtemp(prefix="howsize-xschem-home-")
-    (Path(home) / ".xschem").mkdir()
+    (Path(home) / ".xschem").mkdir(mode=0o700)
     return home, True
 
 
@@ -105,7 +108,7 @@ def netlist(schematic_path, out_folder, name, as_subcircuit=True, libraries=()):
     folders = [str(schematic.parent)] + [str(Path(folder).resolve()) for folder in libraries]
     if os.environ.get("XSCHEM_USER_LIBRARY_PATH"):
         folders.append(os.environ["XSCHEM_USER_LIBRARY_PATH"])
-    home, temporary = _home()
+    home, temporary = prepare_home()
     environment = dict(os.environ, HOME=home, PWD=str(out_folder), PDK=KIT,
                        PDK_ROOT=str(kit_folder().parent.parent.parent),
                        XSCHEM_USER_LIBRARY_PATH=":".join(folders))

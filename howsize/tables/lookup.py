@@ -116,7 +116,7 @@ class Table:
                                             self.gate_sweep("gm", length, vds, vsb))
         if not ratio[stop] <= gm_over_id <= ratio[start]:
             raise TablesError(f"{self.path.name}: gm/ID = {gm_over_id:g} lies outside "
-                              f"{ratio[stop]:.2f} to {ratio[start]:.2f} at L = {length:g} um, "
+                              f"{ratio[stop]:.6g} to {ratio[start]:.6g} at L = {length:g} um, "
                               f"VDS = {vds:g} V, VSB = {vsb:g} V")
         return vgs_on_branch(ratio, start, stop, gm_over_id)
 

@@ -18,6 +18,19 @@ ground = { layer = "Metal3", box = [19000, 450, 20000, 3000] }
 
 [spare]
 metal4_part = { layer = "Metal4", box = [600, -750, 15000, 750] }
+# the Metal4 plate 1 nm inside and 1 nm past its 300 nm gap to the column
+metal4_gap_inside = { layer = "Metal4", box = [599, -750, 20000, 750] }
+metal4_gap_past = { layer = "Metal4", box = [601, -750, 20000, 750] }
+# side lines 1 nm inside and 1 nm past their 1 um reach from the run's edge
+line_above_inside = { layer = "Metal3", box = [0, 1149, 20000, 1449] }
+line_above_past = { layer = "Metal3", box = [0, 1151, 20000, 1451] }
+line_below_inside = { layer = "Metal3", box = [0, -1449, 20000, -1149] }
+line_below_past = { layer = "Metal3", box = [0, -1451, 20000, -1151] }
+via2_below_inside = { layer = "Via2", box = [1000, -1394, 1190, -1204] }
+via2_below_past = { layer = "Via2", box = [1000, -1396, 1190, -1206] }
+metal2_plate_wide = { layer = "Metal2", box = [0, -1451, 20000, 750] }
+# ties the ground tab to the Metal2 plate when the line above no longer does
+ground_via2 = { layer = "Via2", box = [19400, 505, 19590, 695] }
 
 [labels]
 OUT = { layer = "Metal3", at = [19500, 0] }
@@ -30,3 +43,10 @@ no_metal2 = { without = ["metal2_plate"] }
 one_side = { without = ["line_below"] }
 floating_side = { without = ["via2_below", "via3_below"] }
 short_metal4 = { without = ["metal4_plate"], with = ["metal4_part"] }
+no_line_above = { without = ["line_above", "via2_above", "via3_above"], with = ["ground_via2"] }
+gap_inside = { without = ["metal4_plate"], with = ["metal4_gap_inside"] }
+gap_past = { without = ["metal4_plate"], with = ["metal4_gap_past"] }
+reach_above_inside = { without = ["line_above", "via2_above", "via3_above"], with = ["line_above_inside", "ground_via2"] }
+reach_above_past = { without = ["line_above", "via2_above", "via3_above"], with = ["line_above_past", "ground_via2"] }
+reach_below_inside = { without = ["line_below", "via2_below", "via3_below", "metal2_plate"], with = ["line_below_inside", "via2_below_inside", "metal2_plate_wide"] }
+reach_below_past = { without = ["line_below", "via2_below", "via3_below", "metal2_plate"], with = ["line_below_past", "via2_below_past", "metal2_plate_wide"] }

@@ -104,7 +104,9 @@ The project uses these tools from the machine and does not install them:
 | xschem | netlists the generated schematics and testbenches with the kit's xschemrc |
 | IHP SG13G2 kit | read from `$PDK_ROOT/ihp-sg13g2` |
 
-Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The command line needs Python 3.11 or later with NumPy, SciPy (the tables' interpolation), Matplotlib (the summary's plots), PyYAML and CACE 2.13 (the datasheet runs). The tests also need pytest and the `klayout` module from PyPI, which only reads GDS there. `make` calls the `python3` found first on your PATH, so activate the environment that holds these packages before you run it. `.ci/run` installs everything into `.venv` and runs `make test` the same way CI does.
+Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The command line needs Python 3.11 or later with NumPy, SciPy (the tables' interpolation), Matplotlib (the summary's plots), PyYAML and CACE 2.13 (the datasheet runs). The tests also need pytest and the `klayout` module from PyPI, which only reads GDS there.
+
+`make` creates the virtual environment `.venv` when it is missing, from the `python3` on your PATH, and installs the project and the exact versions in `requirements.txt` into it. Every target then runs `.venv/bin/python`, so nothing needs activating. After a change of `requirements.txt` or `pyproject.toml`, the next `make` installs them again. Set `BASE_PYTHON` to create `.venv` from another interpreter, or `PYTHON` to run the targets in an environment of your own. On Debian, `python3 -m venv` needs the `python3-venv` package and CACE needs `python3-tk`. `.ci/run` installs both when they are missing, creates `.venv` with `make venv` and runs `make test` the same way CI does.
 
 ## Repository
 
