@@ -45,6 +45,8 @@ def test_shielded_run_passes(tmp_path):
 @pytest.mark.parametrize("name, side, bare", [
     ("no_metal4", "Metal4 over", RUN - 600),
     ("short_metal4", "Metal4 over", RUN - 15_000),
+    ("narrow_metal4", "Metal4 over", RUN - 600),
+    ("narrow_metal2", "Metal2 under", RUN),
     ("no_metal2", "Metal2 under", RUN),
     ("one_side", "Metal3 below", RUN),
     ("floating_side", "Metal3 below", RUN),

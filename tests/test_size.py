@@ -144,3 +144,38 @@ def test_garbled_mismatch_fit_fails(tmp_path):
 def test_topology_has_every_device_once():
     assert len(TOPOLOGY) == 18
     assert {TOPOLOGY[name][1] for name in ("M4", "M5", "M6", "M7", "MB3", "MB5", "MB6")} == {"pmos"}
+
+
+def prediction_on_targets(**changes):
+    """A prediction that meets every target of tests/cases/ota_spec_good.toml, on or just inside each"""
+    figures = dict(dc_gain_db=64.0, branches=(1e-6, 1e-6), lowest_pole=("MIR", 4e6), ugf_wired_hz=1e6,
+                   offset_sigma=3.499e-3 / 3, supply_current=24.99e-6, margins={"M10": 0.03, "M8": 0.0})
+    figures.update(changes)
+    return SimpleNamespace(**figures)
+
+
+@pytest.mark.parametrize("changes, says", [
+    ({}, None),
+    ({"dc_gain_db": 63.99}, "DC gain at ss_hot is 64.0 dB, below the 64 dB target"),
+    ({"lowest_pole": ("MIR", 3.99e6)}, "the MIR pole at ss_hot is 4.0 times the unity-gain frequency, below 4"),
+    ({"lowest_pole": ("FOLD1", 8e6), "ugf_wired_hz": 0.999e6}, "the unity-gain frequency at ss_hot is 1.00 MHz"),
+    ({"offset_sigma": 3.501e-3 / 3}, "3 sigma offset at ss_hot is 3.50 mV, above 3.5 mV"),
+    ({"supply_current": 25.01e-6}, "supply current at ss_hot is 25.0 uA, above 25 uA"),
+    ({"margins": {"M10": 0.0299, "M8": 0.0}}, "M10 at ss_hot has 30 mV above VDSAT, below 30 mV"),
+])
+def test_each_target_just_past_its_limit(cases, changes, says):
+    loaded = spec.load(cases / "ota_spec_good.toml", ROOT)
+    predictions = {corner.name: prediction_on_targets() for corner in loaded.corners}
+    predictions["ss_hot"] = prediction_on_targets(**changes)
+    found = size.misses(loaded, predictions)
+    assert found == ([] if says is None else [found[0]])
+    if says:
+        assert found[0].startswith(says), found
+
+
+@pytest.mark.parametrize("low", ["tt", "ff_cold"])
+def test_a_miss_at_any_corner_is_found(cases, low):
+    loaded = spec.load(cases / "ota_spec_good.toml", ROOT)
+    predictions = {corner.name: prediction_on_targets() for corner in loaded.corners}
+    predictions[low] = prediction_on_targets(supply_current=26e-6)
+    assert size.misses(loaded, predictions) == [f"supply current at {low} is 26.0 uA, above 25 uA"]

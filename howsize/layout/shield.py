@@ -74,10 +74,10 @@ def microns(length):
     return f"{length / 1000:.2f}" if length % 10 == 0 else f"{length / 1000:.3f}"
 
 
-def _covered(region, box, horizontal):
-    """Length of `box` along its run that the shapes of `region` reach over."""
+def _spans(region, horizontal):
+    """Length along the run that the shapes of `region` reach over."""
     spans = sorted((shape.bbox().left, shape.bbox().right) if horizontal else (shape.bbox().bottom, shape.bbox().top)
-                   for shape in (region & db.Region(box)).each())
+                   for shape in region.each())
     total, reach = 0, None
     for low, high in spans:
         if reach is None or low > reach:
@@ -87,6 +87,16 @@ def _covered(region, box, horizontal):
             total += high - reach
             reach = high
     return total
+
+
+def _covered(region, box, horizontal):
+    """Length of `box` along its run that the shapes of `region` reach over."""
+    return _spans(region & db.Region(box), horizontal)
+
+
+def _open(region, box, horizontal):
+    """Length of `box` along its run where `region` leaves any part of its width open."""
+    return _spans(db.Region(box) - region, horizontal)
 
 
 def measure(path, net="OUT", ground="VSS"):
@@ -120,8 +130,8 @@ def measure(path, net="OUT", ground="VSS"):
         bare = {
             SIDES[0]: length - _covered(metal3, beside[0], horizontal),
             SIDES[1]: length - _covered(metal3, beside[1], horizontal),
-            SIDES[2]: length - _covered(shapes(earth, "Metal2"), box, horizontal),
-            SIDES[3]: length - _covered(shapes(earth, "Metal4") + keep_out, box, horizontal),
+            SIDES[2]: _open(shapes(earth, "Metal2"), box, horizontal),
+            SIDES[3]: _open(shapes(earth, "Metal4") + keep_out, box, horizontal),
         }
         pieces.append(Coverage(box, bare))
     return pieces

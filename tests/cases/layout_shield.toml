@@ -29,6 +29,9 @@ line_below_past = { layer = "Metal3", box = [0, -1451, 20000, -1151] }
 via2_below_inside = { layer = "Via2", box = [1000, -1394, 1190, -1204] }
 via2_below_past = { layer = "Via2", box = [1000, -1396, 1190, -1206] }
 metal2_plate_wide = { layer = "Metal2", box = [0, -1451, 20000, 750] }
+# plates that cover only the upper part of the run's width
+metal4_strip = { layer = "Metal4", box = [600, 50, 20000, 750] }
+metal2_strip = { layer = "Metal2", box = [0, 50, 20000, 750] }
 # ties the ground tab to the Metal2 plate when the line above no longer does
 ground_via2 = { layer = "Via2", box = [19400, 505, 19590, 695] }
 
@@ -43,6 +46,8 @@ no_metal2 = { without = ["metal2_plate"] }
 one_side = { without = ["line_below"] }
 floating_side = { without = ["via2_below", "via3_below"] }
 short_metal4 = { without = ["metal4_plate"], with = ["metal4_part"] }
+narrow_metal4 = { without = ["metal4_plate"], with = ["metal4_strip"] }
+narrow_metal2 = { without = ["metal2_plate"], with = ["metal2_strip"] }
 no_line_above = { without = ["line_above", "via2_above", "via3_above"], with = ["ground_via2"] }
 gap_inside = { without = ["metal4_plate"], with = ["metal4_gap_inside"] }
 gap_past = { without = ["metal4_plate"], with = ["metal4_gap_past"] }

@@ -49,7 +49,7 @@ def run(deck, corner, sizes, runs):
     netlists.write(load(sizes), sizes.relative_to(ROOT) if sizes.is_relative_to(ROOT) else sizes, folder)
     (folder / "corner.spice").write_text(corner_text(corner))
     kit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
 
     # run ngspice in batch mode
     print(f"{deck} at {corner}: running in {folder}", file=sys.stderr, flush=True)

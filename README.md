@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` draws the OTA (`ota`) and its two central cells, the input pair (`ota_input_pair`) and the folding-source array (`ota_source_array`), into `build/gds`. It also writes their netlists and the whole OTA's netlist into `netlist/`, from the sizes in `design/ota/sizes.toml`.
+`make` first creates the project's Python environment `.venv` when it is missing (see Requirements). It then draws the OTA (`ota`) and its two central cells, the input pair (`ota_input_pair`) and the folding-source array (`ota_source_array`), into `build/gds`. It also writes their netlists and the whole OTA's netlist into `netlist/`, from the sizes in `design/ota/sizes.toml`.
 
 `make test` first builds the gm/ID tables (`make tables`, below), because the unit tests and the sizer read them.
 
@@ -25,20 +25,21 @@ It then runs the unit tests, the agreement check of the OTA sizer, the CACE data
 
 | Target | Action |
 |---|---|
+| `make venv` | creates `.venv` and installs the pinned packages and the project into it, which every other target does first |
 | `make gds` | draws every layout into `build/gds` |
 | `make netlist` | writes the cells' netlists into `netlist/` |
 | `make tables` | builds the gm/ID tables and the mismatch fit into `build/tables`, with their reports in `build/tables/report` |
 | `make design-tables` | copies those reports into `design/tables/` to be committed (a developer's target) |
 | `make size` | sizes the OTA and writes `design/ota/`, `netlist/` and the agreement report (a developer's target) |
 | `make agree` | holds the committed predictions to ngspice and writes `build/ota/agreement.md` |
-| `make resized-agreement` | sizes the OTA again into `build/resized` and holds those sizes to ngspice, as the planted fault `nmos_table_for_pmos` does |
+| `make predicted-agreement` | predicts the committed sizes again from the tables and holds those predictions to ngspice, as the planted fault `nmos_table_for_pmos` does |
 | `make schematic` | writes the committed schematics, symbols and testbenches (a developer's target) |
 | `make figures` | runs every bench on the schematic at the three corners and writes `design/ota/schematic-figures.md` (a developer's target) |
 | `make cace` | runs the CACE datasheet at the three corners into `build/cace` |
 | `make cace-typical` | runs it at tt only, as CI does |
 | `make datasheet` | writes `doc/datasheets/ota.md` from the last sign-off run (a developer's target) |
 | `make unit` | runs the unit tests with pytest, after `make tables` |
-| `make signoff` | builds the layouts, the tables, a fresh set of netlists in `build/netlist` and fresh sizes in `build/ota`, runs the agreement check, then runs `signoff run signoff/ota.toml`, which also checks that the committed views equal the fresh ones and that the planted fault is caught |
+| `make signoff` | builds the layouts, the tables, a fresh set of netlists in `build/netlist` and fresh sizes in `build/ota`, runs the agreement check, draws the schematics and testbenches again into `build/xschem` and `build/benches`, runs every bench on the schematic into `build/ota/schematic-figures.md`, then runs `signoff run signoff/ota.toml`, which also checks that the committed views equal the fresh ones and that the planted faults are caught |
 | `make lock` | refreshes the copies of the locked specification, the `signoff/*.limits.toml` files (a developer's target, never run by CI) |
 | `make clean` | removes `build/` |
 
@@ -52,9 +53,9 @@ The sizer reads each device's operating point from gm/ID tables that `howsize ta
 
 ## OTA sizing
 
-`howsize size specs/ota.toml` sizes the folded-cascode OTA from its design inputs in `specs/ota.toml` and the gm/ID tables. It reads every limit from `signoff/ota.limits.toml`, so a limit is written only once. It writes `design/ota/sizes.toml` and the derivation log `design/ota/derivation.md`, which gives every choice with its equation, its numbers and the table point it read, and the predicted figures of every device at the three corners. `howsize netlist` then writes `netlist/ota.spice` and the central cells from the same sizes.
+`howsize size specs/ota.toml` sizes the folded-cascode OTA from its design inputs in `specs/ota.toml` and the gm/ID tables. It reads every limit from `signoff/ota.limits.toml`. The load, the bias current and the common mode stand only in `specs/ota.toml`, and the agreement bench, the testbenches and the datasheet read them from there, so each limit and each design input is written once. It writes `design/ota/sizes.toml` and the derivation log `design/ota/derivation.md`, which gives every choice with its equation, its numbers and the table point it read, and the predicted figures of every device at the three corners. When a predicted figure misses one of the spec's targets, `howsize size` names each miss, writes nothing and exits with status 1, and it writes both files only after every check has passed. `howsize netlist` then writes `netlist/ota.spice` and the central cells from the same sizes.
 
-`howsize agree specs/ota.toml` holds the predictions to ngspice. It runs the OTA as a follower at each corner with an ideal 4.5 uA bias and a 5 pF load, and a predicted ID, gm or unity-gain frequency that differs from the simulated one by more than 15 % is a miss. A miss fails the check unless `signoff/pending` lists it as a `howsize:agreement:` row, and a listed row that no longer misses fails it too. The report is `design/ota/agreement.md`.
+`howsize agree specs/ota.toml` holds the predictions to ngspice. It runs the OTA as a follower at each corner with an ideal bias source and a load capacitor, both taken from the specification file, and a predicted ID, gm or unity-gain frequency that differs from the simulated one by more than 15 % is a miss. A miss fails the check unless `signoff/pending` lists it as a `howsize:agreement:` row, and a listed row that no longer misses fails it too. The report is `design/ota/agreement.md`. With `--predict` the check predicts the sizes' devices again from the tables instead of reading the predictions that the sizes file records, which is how it catches a fault in the table lookup.
 
 `make size` sizes the OTA, writes the netlists and runs the agreement check into the committed files. On an 8-core machine it sized the OTA in 4.5 s, predictions at three corners included (`make size` on the commit that added `howsize/ota`).
 
@@ -64,7 +65,7 @@ The sizer reads each device's operating point from gm/ID tables that `howsize ta
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| loop | unity-gain follower into 5 pF, loop broken at INN by Tian's probe | `dc_gain_db`, `ugf_mhz`, `pm_deg` |
+| loop | unity-gain follower into the load, loop broken at INN by Tian's probe | `dc_gain_db`, `ugf_mhz`, `pm_deg` |
 | psrr | unity-gain follower with AC on VDD | `psrr_1k_db`, `psrr_1m_db` |
 | op | unity-gain follower at its operating point | `idd_ua`, with the bias source |
 | offset | unity-gain follower, one mismatch sample per run | `vos_mv` |
@@ -72,7 +73,7 @@ The sizer reads each device's operating point from gm/ID tables that `howsize ta
 | noise | unity-gain follower | `out_noise_1k_nv` |
 | ripple | unity-gain follower under a 50 mV, 1 MHz square wave with 1 ns edges on VDD | `out_ripple_mv` |
 
-Each bench holds the ideal 4.5 uA bias source, drawn from VDD, and the 5 pF load. `signoff run signoff/ota.toml` runs the same benches on the OTA's extracted netlist (below). `howsize datasheet` runs each bench at each corner with `signoff sim signoff/ota.toml BENCH --schematic --corner CORNER`, and the offset with 40 samples, and writes the figures into `design/ota/schematic-figures.md`.
+Each bench holds the ideal bias source, drawn from VDD, and the load capacitor, with the values of `specs/ota.toml` (4.5 uA and 5 pF), and its deck names the specification file in its generator line. `signoff run signoff/ota.toml` runs the same benches on the OTA's extracted netlist (below). `howsize datasheet` runs each bench at each corner with `signoff sim signoff/ota.toml BENCH --schematic --corner CORNER`, and the offset with 40 samples, and writes the figures into `design/ota/schematic-figures.md` and `design/ota/schematic-values.csv`. It exits with status 1 when a binding row is missed on the schematic, or a stretch row is missed and `signoff/pending` does not list it.
 
 `cace/ota.yaml` is the OTA's CACE datasheet, and `howsize cace` runs it through CACE over the same benches and corners (`cace/README.md`). CI runs it at tt only.
 
@@ -86,7 +87,7 @@ To open the schematics in xschem, start it in `xschem/` with the kit's xschemrc 
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| `nmos_table_for_pmos` | the table lookup reads the NMOS table for PMOS devices | the agreement check after sizing again |
+| `nmos_table_for_pmos` | the table lookup reads the NMOS table for PMOS devices | the agreement check on predictions made again from the tables (`make predicted-agreement`) |
 | `tail_mirror_halved` | the tail M3 keeps half its units | `spec:unity_gain_frequency` at ss_hot |
 | `cascode_output_shorted` | OUT joined to FOLD2 in the layout | `lvs` |
 | `bias_net_opened` | the PMOS cascode gates cut from their bias | `lvs` |
@@ -112,10 +113,13 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 
 | Path | Contents |
 |---|---|
-| `howsize/` | the Python package and its command line (`python3 -m howsize`) |
-| `howsize/layout/` | the layout scripts that KLayout runs, with the array patterns and guard rings |
-| `howsize/tables/` | the gm/ID table builder, its lookup, the mismatch fit and their reports |
-| `howsize/ota/` | the OTA sizer, its operating-point solver, its reports and the agreement check |
+| `howsize/` | the Python package and its command line (`cli.py`, run as `python3 -m howsize`) |
+| `howsize/tables/` | the gm/ID table builder, its lookup, the mismatch fit, their reports and the ngspice runner |
+| `howsize/ota/` | the OTA's specification reader, sizer, operating-point solver, predictions, sizes file and derivation log |
+| `howsize/netlist/` | the sizes file reader, the matched-array patterns and the cell netlists |
+| `howsize/schematic/` | the xschem schematics and testbenches, and the SPICE netlist comparison |
+| `howsize/layout/` | the layout scripts that KLayout runs, with the guard rings, routes and shield |
+| `howsize/reports/` | the agreement check, the schematic figures, the datasheet, the stretch-row check and the CACE runs, with one reader each for `values.csv` and the pending list |
 | `specs/` | the design inputs of each block |
 | `tests/faults/` | the planted faults, each a patch that a test applies to a copy |
 | `design/` | sizes, derivation logs and agreement reports |
@@ -123,7 +127,8 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 | `xschem/` | the generated xschem schematics and symbols, and the testbench schematics in `xschem/benches/` |
 | `benches/` | the testbench decks, netlisted by xschem |
 | `signoff/` | `signoff` configurations, copies of the locked limits and the pending list |
-| `doc/` | user guide, datasheets and studies |
+| `doc/` | the datasheets and the design review |
 | `tests/cases/` | the project's own test inputs |
+| `requirements.txt` | the pinned Python packages that `make` installs into `.venv` |
 
 Generated files that are committed name their generator in their first line. Everything under `build/` is generated and is not committed.
