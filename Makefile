@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 # the project's environment, unless PYTHON names another
 ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 
-.PHONY: all venv gds netlist tables design-tables size agree predicted-agreement schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
+.PHONY: all venv gds netlist tables design-tables size agree predicted-agreement family family-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
 
 all: gds netlist
 
@@ -76,6 +76,14 @@ agree: tables | $(ENVIRONMENT)
 predicted-agreement: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize agree $(SPEC) --predict --report build/predicted/agreement.md --folder build/predicted/agree
 
+# developer's target: size and simulate every variant of the sizer family and write its page
+family: tables | $(ENVIRONMENT)
+	$(PYTHON) -m howsize family --out build/family --page doc/sizer_family.md
+
+# the two variants that CI checks, one that sizes and one that is refused
+family-check: tables | $(ENVIRONMENT)
+	$(PYTHON) -m howsize family --ci --out build/family-check --page build/family-check/sizer_family.md
+
 # developer's target: write the committed schematics, symbol and testbenches
 schematic: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize schematic --spec $(SPEC)
@@ -114,7 +122,7 @@ unit: tables | $(ENVIRONMENT)
 signoff: gds build/netlist tables build/ota/sizes.toml agree build/xschem build/ota/schematic-figures.md
 	signoff run signoff/ota.toml
 
-test: tables unit agree cace-typical signoff build-datasheet
+test: tables unit agree family-check cace-typical signoff build-datasheet
 
 # developer's target: refresh the copies of the locked specification
 lock:

@@ -95,16 +95,18 @@ def tables(args):
 def size(args):
     from howsize.ota import derivation, sizes_file, spec
     from howsize.ota import size as sizer
+    from howsize.ota.design import Refusal
 
     start = time.perf_counter()
-    result = sizer.run(spec.load(args.spec, ROOT), args.tables, args.kit, args.jobs or os.cpu_count() or 1)
+    try:
+        result = sizer.run(spec.load(args.spec, ROOT), args.tables, args.kit, args.jobs or os.cpu_count() or 1)
+    except Refusal as refusal:
+        print(sizer.refusal(refusal, args.out))
+        return 1
 
     # a design that misses a target is not written
     if result.misses:
-        for miss in result.misses:
-            print(f"size: target missed: {miss}")
-        print(f"size: FAIL, the design misses {len(result.misses)} of its targets, so nothing was written to "
-              f"{args.out}")
+        print(sizer.refusal(sizer.binding(result), args.out, len(result.misses) - 1))
         return 1
 
     # make both texts before either file is replaced
@@ -189,6 +191,20 @@ def stretch(args):
     return rows.check(args.block, args.limits, args.values, args.pending)
 
 
+def family(args):
+    from howsize.study import StudyError
+    from howsize.study import family as study
+
+    words = ["howsize", "family", *args.variants, "--cases", args.cases, "--out", args.out, "--page", args.page]
+    words += ["--ci"] if args.ci else []
+    try:
+        return study.run(args.cases, args.variants, args.ci, args.out, args.page, args.pending, args.jobs, ROOT,
+                         " ".join(words))
+    except StudyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -265,6 +281,16 @@ def main(argv=None):
     stretched.add_argument("--values", default="build/signoff/ota/spec/values.csv")
     stretched.add_argument("--pending", default="signoff/pending")
     stretched.set_defaults(run=stretch)
+
+    study = commands.add_parser("family", help="size the sizer family's variants and check them in simulation")
+    study.add_argument("variants", nargs="*", help="variants to run (default: every variant of the cases file)")
+    study.add_argument("--cases", default="tests/cases/family/cases.toml")
+    study.add_argument("--ci", action="store_true", help="only the variants that CI checks")
+    study.add_argument("--out", default="build/family", help="one folder per variant")
+    study.add_argument("--page", default="doc/sizer_family.md")
+    study.add_argument("--pending", default="signoff/pending")
+    study.add_argument("-j", "--jobs", type=int, default=3, help="corners run in parallel, at most 3")
+    study.set_defaults(run=family)
 
     args = parser.parse_args(argv)
     try:

@@ -3,6 +3,7 @@
 import contextlib
 import dataclasses
 import io
+import math
 from pathlib import Path
 
 import pytest
@@ -13,35 +14,39 @@ from howsize.reports.agreement import AgreementError, Conditions, Device, Figure
 from howsize.reports.pending import Row
 from howsize.tables.spice import KitError
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 PENDING = "signoff/pending"
 CONDITIONS = Conditions(0.6, 4.5, 5.0, "specs/ota.toml")
 SIMULATED = {
-    "tt": Figures(1.40, 58.0, {"M1": Device(2.00, 40.0), "M4": Device(4.50, 60.0)}),
-    "ss_hot": Figures(1.10, 61.0, {"M1": Device(2.10, 36.0), "M4": Device(4.60, 52.0)}),
+    "tt": Figures(1.40, 58.0, {"M1": Device(2.00, 40.0), "M4": Device(4.50, 60.0)}, 70.0),
+    "ss_hot": Figures(1.10, 61.0, {"M1": Device(2.10, 36.0), "M4": Device(4.60, 52.0)}, 65.0),
 }
 
 
 def predicted(changes=()):
-    """The simulated figures with some of them scaled: (corner, device or None, quantity, factor)"""
+    """The simulated figures with some of them changed: (corner, device or None, quantity, factor), where the
+    DC gain's change is added in dB"""
     result = {}
     for corner, figures in SIMULATED.items():
         devices = dict(figures.devices)
-        ugf = figures.ugf_mhz
+        ugf, gain = figures.ugf_mhz, figures.dc_gain_db
         for name, device, quantity, factor in changes:
             if name != corner:
                 continue
             if quantity == "ugf":
                 ugf *= factor
+            elif quantity == "dc_gain":
+                gain += factor
             elif quantity == "id":
                 devices[device] = dataclasses.replace(devices[device], id_ua=devices[device].id_ua * factor)
             else:
                 devices[device] = dataclasses.replace(devices[device], gm_us=devices[device].gm_us * factor)
-        result[corner] = Figures(ugf, figures.dc_gain_db, devices)
+        result[corner] = Figures(ugf, gain, devices, figures.phase_margin_deg)
     return result
 
 
-def run_check(cases, folder, sizes="agree_sizes.toml", pending="agree_pending", report="agreement.md"):
+def run_check(cases, folder, sizes="agree_sizes.toml", pending="agree_pending_gain", report="agreement.md"):
     """Run the whole check on the test cases; returns the exit code and the printed lines"""
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
@@ -52,7 +57,7 @@ def run_check(cases, folder, sizes="agree_sizes.toml", pending="agree_pending", 
 
 @pytest.fixture(scope="module")
 def passing(tmp_path_factory):
-    """One real run of the hand-sized five-transistor OTA at tt"""
+    """One real run of the hand-sized five-transistor OTA at tt, its hand DC gain listed as a miss"""
     folder = tmp_path_factory.mktemp("agree")
     code, lines = run_check(CASES, folder)
     return code, lines, folder
@@ -68,7 +73,7 @@ def test_within_limit_passes(quantity, factor):
                and item.device in ("M4", "")]
     assert changed[0].difference == pytest.approx(factor - 1)
     assert not result.misses and result.passed
-    assert agree.result_lines(result, PENDING) == [f"agreement: PASS, 10 of 10 within 15 % at 2 corners, "
+    assert agree.result_lines(result, PENDING) == ["agreement: PASS, 12 of 12 within 15 % or 0.5 dB at 2 corners, "
                                                    "0 listed misses"]
 
 
@@ -91,6 +96,41 @@ def test_past_limit_misses(quantity, unit, predicted_text, simulated_text, facto
     assert lines[-1] == "agreement: FAIL, 1 miss not in signoff/pending, 0 stale rows"
 
 
+# the DC gain around its 0.5 dB limit
+
+@pytest.mark.parametrize("change", [0.49, -0.49])
+def test_gain_within_limit_passes(change):
+    result = agree.compare(predicted([("ss_hot", None, "dc_gain", change)]), SIMULATED, [])
+    item = next(item for item in result.items if item.key == "howsize:agreement:ss_hot:dc_gain")
+    assert item.difference == pytest.approx(change)
+    assert result.passed and not result.misses
+
+
+@pytest.mark.parametrize("change, text", [
+    (0.51, "predicted 61.51 dB, simulated 61.00 dB (+0.51 dB)"),
+    (-0.51, "predicted 60.49 dB, simulated 61.00 dB (-0.51 dB)"),
+])
+def test_gain_past_limit_misses(change, text):
+    result = agree.compare(predicted([("ss_hot", None, "dc_gain", change)]), SIMULATED, [])
+    assert [item.key for item in result.misses] == ["howsize:agreement:ss_hot:dc_gain"]
+    lines = agree.result_lines(result, PENDING)
+    assert lines == [f"agreement: miss ss_hot dc_gain: {text}",
+                     "agreement: FAIL, 1 miss not in signoff/pending, 0 stale rows"]
+
+
+def test_gain_miss_is_listed_by_its_row():
+    rows = [Row("howsize:agreement:ss_hot:dc_gain", "a listed gain miss")]
+    result = agree.compare(predicted([("ss_hot", None, "dc_gain", 2.0)]), SIMULATED, rows)
+    assert result.passed and [item.key for item in result.listed_misses] == [rows[0].key]
+    assert agree.result_lines(result, PENDING)[-1] == ("agreement: PASS, 11 of 12 within 15 % or 0.5 dB at "
+                                                       "2 corners, 1 listed miss")
+
+
+def test_unknown_gain_is_a_miss():
+    result = agree.compare(predicted([("tt", None, "dc_gain", math.nan)]), SIMULATED, [])
+    assert [item.key for item in result.misses] == ["howsize:agreement:tt:dc_gain"]
+
+
 def test_difference_is_relative_to_simulated():
     assert agree.difference(2.10, 2.61) == pytest.approx((2.10 - 2.61) / 2.61)
     assert agree.difference(2.61, 2.10) == pytest.approx((2.61 - 2.10) / 2.10)
@@ -98,7 +138,7 @@ def test_difference_is_relative_to_simulated():
 
 
 def test_nothing_simulated_is_a_miss():
-    simulated = {"tt": Figures(1.40, 58.0, {"M1": Device(0.0, 40.0), "M4": Device(4.50, 60.0)})}
+    simulated = {"tt": Figures(1.40, 58.0, {"M1": Device(0.0, 40.0), "M4": Device(4.50, 60.0)}, 70.0)}
     result = agree.compare({"tt": SIMULATED["tt"]}, simulated, [])
     assert [item.key for item in result.misses] == ["howsize:agreement:tt:M1:id"]
 
@@ -112,7 +152,7 @@ def test_listed_miss_passes():
     assert not result.misses and [item.key for item in result.listed_misses] == [rows[0].key]
     lines = agree.result_lines(result, PENDING)
     assert lines[0] == "agreement: listed miss ss_hot M1 gm: predicted 46.8 uS, simulated 36.0 uS (+30.0 %)"
-    assert lines[-1] == "agreement: PASS, 9 of 10 within 15 % at 2 corners, 1 listed miss"
+    assert lines[-1] == "agreement: PASS, 11 of 12 within 15 % or 0.5 dB at 2 corners, 1 listed miss"
 
 
 def test_stale_row_fails():
@@ -142,9 +182,12 @@ def test_rows_of_other_checks_are_ignored(cases):
     rows = [Row("howsize:sizer:ota", "not built"), Row("ota:spec:dc_gain", "not built")]
     assert agree.compare(predicted(), SIMULATED, rows).passed
     assert agree.read_pending(cases / "agree_pending") == []
-    assert agree.read_pending(cases / "agree_pending_listed") == [
+    assert agree.read_pending(cases / "agree_pending_listed_gain") == [
         Row("howsize:agreement:*:M5:id",
-            "the tail prediction of agree_sizes_tail_doubled.toml is twice the mirror current")]
+            "the tail prediction of agree_sizes_tail_doubled.toml is twice the mirror current"),
+        Row("howsize:agreement:tt:dc_gain",
+            "the hand estimate of agree_sizes.toml takes Early voltages of 1 V and 10 V, which leave its DC gain "
+            "2.3 dB above the simulation")]
 
 
 def test_row_without_reason_fails(cases):
@@ -153,7 +196,7 @@ def test_row_without_reason_fails(cases):
 
 
 def test_mismatched_devices_fail():
-    simulated = {"tt": Figures(1.40, 58.0, {"M1": Device(2.00, 40.0)})}
+    simulated = {"tt": Figures(1.40, 58.0, {"M1": Device(2.00, 40.0)}, 70.0)}
     with pytest.raises(AgreementError, match="differ from simulated"):
         agree.compare({"tt": SIMULATED["tt"]}, simulated, [])
 
@@ -178,6 +221,22 @@ def test_bench_follows_port_order(cases):
     assert "xota out ibias 0 vdd inn inp ota" in deck
     assert ".lib cornerMOSlv.lib mos_ss" in deck and ".temp 125" in deck and "vdd vdd 0 1.08" in deck
     assert "print @n.xota.xpair.xm1_2.nsg13_lv_nmos[gm]" in deck
+
+
+def test_bench_measures_as_the_loop_bench(cases):
+    # the probe, the loop gain and its measurements are those of benches/loop.spice
+    netlist = agree.read_netlist(cases / "agree_ota.spice")
+    deck = agree.bench(Corner("tt", "tt", 1.2, 27), netlist, CONDITIONS).splitlines()
+    loop = (ROOT / "benches" / "loop.spice").read_text().lower().split("\n")
+    for line in ("vt inn out dc 0 ac 1", "it 0 inn dc 0 ac 0", "ac dec 40 1 1g", "alter vt ac = 0", "alter it ac = 1",
+                 "let loop = -1/(1 - 1/(2*(ac1.i1*v(inn) - ac1.v1*i(vt)) + ac1.v1 + i(vt)))",
+                 "meas ac dc_gain_db find loop_db at=1", "meas ac ugf_hz when loop_db=0 fall=1",
+                 "meas ac phase_rad find loop_phase when loop_db=0 fall=1",
+                 "let pm_deg = 180 + phase_rad*180/pi"):
+        assert line in deck, line
+        assert line in loop, line
+    assert "vinp inp 0 dc 0.6" in deck and "cl out 0 5p" in deck
+    assert not [line for line in deck if line.startswith(("rfb", "cfb"))]
 
 
 # unreadable inputs
@@ -233,11 +292,16 @@ def test_output_sums_units(passing, cases):
     (lambda text: "\n".join(line for line in text.splitlines()
                             if not line.startswith("@n.xota.xm4_2.nsg13_lv_pmos[gm]")),
      r"lacks @n\.xota\.xm4_2\.nsg13_lv_pmos\[gm\]"),
-    (lambda text: "\n".join(" meas ac ugf_hz when vdb(out)=0 failed!" if line.startswith("ugf_hz")
+    (lambda text: "\n".join(" meas ac ugf_hz when loop_db=0 fall=1 failed!" if line.startswith("ugf_hz")
                             else line for line in text.splitlines()),
      "failed"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ugf_hz")),
      "lacks the measurement ugf_hz"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pm_deg")),
+     "lacks the measurement pm_deg"),
+    (lambda text: "\n".join("dc_gain_db = 2.6.3" if line.startswith("dc_gain_db") else line
+                            for line in text.splitlines()),
+     "holds no number"),
     (lambda text: text.replace("nsg13_lv_nmos[ids] = ", "nsg13_lv_nmos[ids] = 3.1x", 1),
      "holds no number"),
     (lambda text: text.replace("@n.xota.xmb1_1.nsg13_lv_nmos[ids]", "@n.xota.xmb1_1.nsg13_lv_nmos[gm]", 1),
@@ -254,8 +318,9 @@ def test_broken_output_fails(passing, cases, change, message):
 def test_hand_sized_ota_agrees(passing, cases):
     code, lines, folder = passing
     assert code == 0
-    assert lines[-1] == "agreement: PASS, 13 of 13 within 15 % at 1 corner, 0 listed misses"
+    assert lines[-1] == "agreement: PASS, 13 of 14 within 15 % or 0.5 dB at 1 corner, 1 listed miss"
     assert "agreement: tt, running ngspice in" in lines[1]
+    assert "agreement: listed miss tt dc_gain: predicted 28.60 dB, simulated 26.31 dB (+2.29 dB)" in lines
 
     # the simulated currents are the ideal mirror currents within 15 %
     netlist = agree.read_netlist(cases / "agree_ota.spice")
@@ -268,7 +333,18 @@ def test_hand_sized_ota_agrees(passing, cases):
     report = (folder / "agreement.md").read_text()
     assert report.splitlines()[0] == "<!-- generated by `howsize agree` (howsize.reports.agreement), do not edit -->"
     assert "| M5 | 4.50 | 4.46 |" in report
-    assert "| tt | 2.13 | 2.11 | +0.8 | agrees | 28.6 | 26.4 |" in report
+    assert "| tt | 2.13 | 2.04 | +4.2 | 28.60 | 26.31 | +2.29 | listed miss (DC gain) | 88.0 | 88.5 |" in report
+
+
+def test_hand_gain_estimate_misses(cases, tmp_path):
+    # the hand estimate's Early voltages leave its DC gain 2.3 dB above the simulation
+    code, lines = run_check(cases, tmp_path, pending="agree_pending")
+    assert code == 1
+    assert [line for line in lines if line.startswith("agreement: miss")] == [
+        "agreement: miss tt dc_gain: predicted 28.60 dB, simulated 26.31 dB (+2.29 dB)"]
+    assert lines[-1] == f"agreement: FAIL, 1 miss not in {cases / 'agree_pending'}, 0 stale rows"
+    report = (tmp_path / "agreement.md").read_text()
+    assert "| tt | 2.13 | 2.04 | +4.2 | 28.60 | 26.31 | +2.29 | miss (DC gain) | 88.0 | 88.5 |" in report
 
 
 def test_report_is_repeatable(passing, cases, tmp_path):
@@ -282,17 +358,17 @@ def test_doubled_tail_prediction_is_caught(cases, tmp_path):
     assert code == 1
     misses = [line for line in lines if line.startswith("agreement: miss")]
     assert misses == ["agreement: miss tt M5 id: predicted 9.00 uA, simulated 4.46 uA (+101.8 %)"]
-    assert lines[-1] == f"agreement: FAIL, 1 miss not in {cases / 'agree_pending'}, 0 stale rows"
+    assert lines[-1] == f"agreement: FAIL, 1 miss not in {cases / 'agree_pending_gain'}, 0 stale rows"
     report = (tmp_path / "agreement.md").read_text()
     assert "| M5 | 9.00 | 4.46 | +101.8 | 39.1 | 36.4 | +7.3 | miss (ID) |" in report
 
 
 def test_listed_doubled_tail_passes(cases, tmp_path):
     code, lines = run_check(cases, tmp_path, sizes="agree_sizes_tail_doubled.toml",
-                            pending="agree_pending_listed")
+                            pending="agree_pending_listed_gain")
     assert code == 0
     assert lines[-2:] == [f"agreement: wrote {tmp_path / 'agreement.md'}",
-                          "agreement: PASS, 12 of 13 within 15 % at 1 corner, 1 listed miss"]
+                          "agreement: PASS, 12 of 14 within 15 % or 0.5 dB at 1 corner, 2 listed misses"]
     assert "agreement: listed miss tt M5 id: predicted 9.00 uA, simulated 4.46 uA (+101.8 %)" in lines
 
 
@@ -315,7 +391,7 @@ def test_missing_limits_file_fails_before_any_run(cases, tmp_path):
 
 @pytest.mark.parametrize("spec, pending, says", [
     ("specs/ota.toml", "tests/cases/agree_pending_absent", "tests/cases/agree_pending_absent: no pending list"),
-    ("tests/cases/agree_spec_no_limits.toml", "signoff/pending",
+    ("tests/cases/agree_spec_absent_limits.toml", "signoff/pending",
      f"{CASES / 'agree_limits_absent.toml'}: no such limits file"),
 ])
 def test_command_line_fails_on_a_missing_input(howsize, tmp_path, spec, pending, says):
@@ -335,7 +411,7 @@ def test_fresh_predictions_of_the_committed_sizes_agree(howsize, tables, tmp_pat
                      "--folder", tmp_path / "runs")
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    assert result.stdout.splitlines()[-1].startswith("agreement: PASS, 111 of 111 within 15 %")
+    assert result.stdout.splitlines()[-1].startswith("agreement: PASS, 114 of 114 within 15 % or 0.5 dB")
     assert "design/ota/sizes.toml, predicted afresh from the tables," in (tmp_path / "agreement.md").read_text()
 
 
@@ -343,11 +419,13 @@ def test_fresh_predictions_need_every_corner_and_device(cases):
     netlist = agree.read_netlist(cases / "agree_ota.spice")
     corners = agree.read_corners(cases / "agree_limits.toml")
     points = {name: {"id": 1e-6, "gm": 1e-5} for name in netlist.devices}
-    whole = {corner.name: dataclasses.make_dataclass("Prediction", ["points", "ugf_hz", "dc_gain_db"])(
-        dict(points), 1e6, 60.0) for corner in corners}
+    whole = {corner.name: dataclasses.make_dataclass("Prediction", ["points", "ugf_hz", "dc_gain_db",
+                                                                     "phase_margin_deg"])(
+        dict(points), 1e6, 60.0, 70.0) for corner in corners}
     figures = agree.from_predictions(whole, corners, netlist)
     assert figures[corners[0].name].devices[netlist.devices[0]] == Device(1.0, 10.0)
     assert figures[corners[0].name].ugf_mhz == 1.0
+    assert figures[corners[0].name].phase_margin_deg == 70.0
 
     with pytest.raises(AgreementError, match=f"no fresh prediction at {corners[-1].name}"):
         agree.from_predictions({name: value for name, value in whole.items() if name != corners[-1].name},

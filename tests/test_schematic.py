@@ -70,7 +70,9 @@ def test_xschem_netlist_instances(drawn):
     assert ".subckt ota VDD VSS INP INN OUT IBIAS" in lines
     assert "xpair INP INN FOLD1 FOLD2 TAIL VSS ota_input_pair" in lines
     assert "xsources BIASP FOLD1 FOLD2 VDD ota_source_array" in lines
-    assert "XMB7_1 BIASNC BIASNC VSS VSS sg13_lv_nmos w=0.8u l=8u ng=1 m=1" in lines
+    diode = load_devices(SIZES)["MB7"]
+    assert (f"XMB7_1 BIASNC BIASNC VSS VSS sg13_lv_nmos w={diode.unit_width_um:g}u l={diode.length_um:g}u "
+            f"ng={diode.fingers} m=1") in lines
     assert len(flatten(drawn["xschem"])) == sum(device.units for device in load_devices(SIZES).values())
 
 

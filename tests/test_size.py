@@ -15,12 +15,13 @@ from howsize.reports import agreement as agree
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+GOOD = "size_spec_good.toml"
 
 
 @pytest.fixture(scope="module")
 def sized(tables):
     print("sizing the OTA from the built tables")
-    loaded = spec.load(CASES / "ota_spec_good.toml", ROOT)
+    loaded = spec.load(CASES / GOOD, ROOT)
     return size.run(loaded, tables, "ihp-sg13g2", jobs=3)
 
 
@@ -36,6 +37,15 @@ def test_every_corner_meets_its_targets(sized):
         assert 3e3 * prediction.offset_sigma <= 3.5, name
         assert 1e6 * prediction.supply_current <= 25.0, name
         assert prediction.lowest_pole[1] >= 4 * prediction.ugf_wired_hz, name
+        assert prediction.phase_margin_deg >= 70.0, name
+
+
+def test_committed_values_keep_the_tail_at_one(sized):
+    # the pair's gm/ID of about 18 is below 90 % of the tables' peak, so M3 keeps MB1's units
+    print(f"tail {sized.plan.tail_units}:4, gm/ID {sized.need.gm_over_id:.2f} against {sized.need.limit:.2f}")
+    assert sized.plan.tail_units == 4
+    assert sized.devices["M3"].units == sized.devices["MB1"].units == 4
+    assert sized.need.gm_over_id < sized.need.limit
 
 
 def test_tail_halved_crosses_the_limit_at_ss_hot(sized):
@@ -78,7 +88,7 @@ def test_tail_halved_against_simulation(sized, tmp_path):
 
 
 def test_out_of_reach_gain_names_the_larger_branch(tables, cases, tmp_path):
-    text = (cases / "ota_spec_good.toml").read_text().replace("dc_gain_db = 64.0", "dc_gain_db = 90.0")
+    text = (cases / GOOD).read_text().replace("dc_gain_db = 64.0", "dc_gain_db = 90.0")
     path = tmp_path / "ota.toml"
     path.write_text(text)
     result = size.run(spec.load(path, ROOT), tables, "ihp-sg13g2", jobs=3)
@@ -91,7 +101,7 @@ def test_out_of_reach_gain_names_the_larger_branch(tables, cases, tmp_path):
 def prediction_with_branches(folding, mirror):
     corner = SimpleNamespace(name="ss_hot")
     return SimpleNamespace(corner=corner, dc_gain_db=50.0, branches=(folding, mirror), lowest_pole=("MIR", 1e9),
-                           ugf_wired_hz=1e6, offset_sigma=0.0, supply_current=0.0, margins={})
+                           ugf_wired_hz=1e6, phase_margin_deg=80.0, offset_sigma=0.0, supply_current=0.0, margins={})
 
 
 @pytest.mark.parametrize("folding, mirror, boost", [
@@ -99,7 +109,7 @@ def prediction_with_branches(folding, mirror):
     (100e6, 50e6, "boost M9 with M8 first"),
 ])
 def test_boost_picks_the_branch_with_the_larger_conductance(cases, folding, mirror, boost):
-    loaded = spec.load(cases / "ota_spec_good.toml", ROOT)
+    loaded = spec.load(cases / GOOD, ROOT)
     found = size.misses(loaded, {"ss_hot": prediction_with_branches(folding, mirror)})
     assert boost in found[0]
 
@@ -147,9 +157,10 @@ def test_topology_has_every_device_once():
 
 
 def prediction_on_targets(**changes):
-    """A prediction that meets every target of tests/cases/ota_spec_good.toml, on or just inside each"""
+    """A prediction that meets every target of tests/cases/size_spec_good.toml, on or just inside each"""
     figures = dict(dc_gain_db=64.0, branches=(1e-6, 1e-6), lowest_pole=("MIR", 4e6), ugf_wired_hz=1e6,
-                   offset_sigma=3.499e-3 / 3, supply_current=24.99e-6, margins={"M10": 0.03, "M8": 0.0})
+                   phase_margin_deg=70.0, offset_sigma=3.499e-3 / 3, supply_current=24.99e-6,
+                   margins={"M10": 0.03, "M8": 0.0})
     figures.update(changes)
     return SimpleNamespace(**figures)
 
@@ -159,12 +170,13 @@ def prediction_on_targets(**changes):
     ({"dc_gain_db": 63.99}, "DC gain at ss_hot is 64.0 dB, below the 64 dB target"),
     ({"lowest_pole": ("MIR", 3.99e6)}, "the MIR pole at ss_hot is 4.0 times the unity-gain frequency, below 4"),
     ({"lowest_pole": ("FOLD1", 8e6), "ugf_wired_hz": 0.999e6}, "the unity-gain frequency at ss_hot is 1.00 MHz"),
+    ({"phase_margin_deg": 69.99}, "the phase margin at ss_hot is 70.0 degrees, below the 70 degree target"),
     ({"offset_sigma": 3.501e-3 / 3}, "3 sigma offset at ss_hot is 3.50 mV, above 3.5 mV"),
     ({"supply_current": 25.01e-6}, "supply current at ss_hot is 25.0 uA, above 25 uA"),
     ({"margins": {"M10": 0.0299, "M8": 0.0}}, "M10 at ss_hot has 30 mV above VDSAT, below 30 mV"),
 ])
 def test_each_target_just_past_its_limit(cases, changes, says):
-    loaded = spec.load(cases / "ota_spec_good.toml", ROOT)
+    loaded = spec.load(cases / GOOD, ROOT)
     predictions = {corner.name: prediction_on_targets() for corner in loaded.corners}
     predictions["ss_hot"] = prediction_on_targets(**changes)
     found = size.misses(loaded, predictions)
@@ -175,7 +187,7 @@ def test_each_target_just_past_its_limit(cases, changes, says):
 
 @pytest.mark.parametrize("low", ["tt", "ff_cold"])
 def test_a_miss_at_any_corner_is_found(cases, low):
-    loaded = spec.load(cases / "ota_spec_good.toml", ROOT)
+    loaded = spec.load(cases / GOOD, ROOT)
     predictions = {corner.name: prediction_on_targets() for corner in loaded.corners}
     predictions[low] = prediction_on_targets(supply_current=26e-6)
     assert size.misses(loaded, predictions) == [f"supply current at {low} is 26.0 uA, above 25 uA"]

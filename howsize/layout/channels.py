@@ -81,6 +81,18 @@ class Channel:
             for low in below:
                 if index[high.net] != index[low.net] and abs(high.x - low.x) < SEPARATION:
                     after[index[high.net]].add(index[low.net])
+
+        # Keep other nets' columns out of a guarded run, because its shield planes
+        # would short them: a column from above lands over the run, one from below under it.
+        for net in self.guarded:
+            guarded = index[net]
+            left, right = self.span(net)
+            for pin in above + below:
+                if index[pin.net] != guarded and left - SEPARATION < pin.x < right + SEPARATION:
+                    if pin in above:
+                        after[index[pin.net]].add(guarded)
+                    else:
+                        after[guarded].add(index[pin.net])
         ordered, placed = [], set()
         while len(ordered) < len(groups):
             ready = [number for number in range(len(groups))

@@ -74,7 +74,9 @@ def draw(arrays, kit, devices):
 
     _place_columns(sites)
     bus = _bus(sites)
-    edges = (min(bus.values()) - BUS_CLEAR, max(site.outer.right for site in sites.values()) + PORT_REACH)
+    # the port tracks reach past the bus and past any array that stands out further left
+    left = min(min(bus.values()) - BUS_CLEAR, min(site.outer.left for site in sites.values()) - PORT_REACH)
+    edges = (left, max(site.outer.right for site in sites.values()) + PORT_REACH)
 
     # size the channels, then stack the rows around them
     _place_rows(sites, _main_channel(sites, bus, edges), *_lower_channels(sites, bus, edges, {}))

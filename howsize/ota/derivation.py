@@ -25,23 +25,78 @@ def number(value, digits=3):
     return f"{value:.{digits}g}"
 
 
+def units_of(device, other):
+    return f"{device.units} unit{'s' if device.units > 1 else ''} of {other}"
+
+
 def inputs(result):
-    spec = result.spec
-    return [
+    spec, need = result.spec, result.need
+    corner = spec.lowest_supply.name
+    wiring = f"{spec.load_pf:g} pF + {spec.wiring_pf:g} pF wiring"
+    lines = [
         "## Input transconductance",
         "",
-        "gm1 is the larger of two needs at the lowest supply.",
+        "gm1 is the larger of two needs at the lowest supply. In the follower the gate of M2 hangs on OUT "
+        "beside the load, and its source at TAIL follows about half the output swing, so it adds CGG - CGS/2 "
+        f"of M2, read from the {corner} table at the input pair's final size.",
         "",
         *header("Need", "Equation", "gm1 (uS)"),
-        row("follower unity-gain frequency", f"2 pi x {spec.ugf_mhz:g} MHz x ({spec.load_pf:g} pF + "
-            f"{spec.wiring_pf:g} pF wiring)", number(1e6 * result.gm1_ugf)),
+        row("follower unity-gain frequency", f"2 pi x {result.ugf_target:.4g} MHz x ({wiring} + "
+            f"{1e12 * need.gate:.3f} pF of M2's gate)", number(1e6 * need.from_ugf)),
         row("filter loop gain in the 12 dB mode", f"{spec.loop_gain:g} x 2 pi x {spec.f_high_khz:g} kHz x "
-            f"(5 x {spec.load_pf:g} pF + 4 x {spec.c2_pf:g} pF)", number(1e6 * result.gm1_filter)),
+            f"(5 x {spec.load_pf:g} pF + 4 x {spec.c2_pf:g} pF)", number(1e6 * need.from_filter)),
         "",
-        f"The sizer takes gm1 = {number(1e6 * result.gm1)} uS. Each input device carries half of the "
-        f"{spec.bias_ua:g} uA tail, so gm/ID of M1 and M2 is {number(result.gm1 / (0.5e-6 * spec.bias_ua))} 1/V.",
+        f"The sizer takes gm1 = {number(1e6 * need.gm1)} uS.",
         "",
     ]
+    if result.ugf_target != spec.ugf_mhz:
+        lines += [f"The unity-gain target was raised from {spec.ugf_mhz:g} MHz to {result.ugf_target:.4g} MHz "
+                  "because an earlier round predicted it short at a corner.", ""]
+    return lines
+
+
+def tail(result):
+    spec, need, plan = result.spec, result.need, result.plan
+    corner = spec.lowest_supply.name
+    bias = 1e-6 * spec.bias_ua
+    base = design.UNITS["MB1"]
+    bare = need.gm1 / (bias / 2)
+    ratio = plan.tail_units / base
+    devices = result.devices
+    currents = [1e6 * value.supply_current for value in result.predictions.values()]
+    margins = [value.phase_margin_deg for value in result.predictions.values()]
+    lines = [
+        "## Tail current",
+        "",
+        f"The input pair's gm/ID is held at or below {100 * design.PEAK_SHARE:.0f} % of the tables' highest, "
+        f"because near the peak the pair's width grows without bound for little more gm1. At {corner} the NMOS "
+        f"table peaks at gm/ID {need.peak:.2f} at the pair's length and bias, so the limit is {need.limit:.2f}. "
+        f"With the tail equal to IBIAS ({spec.bias_ua:g} uA), each input device carries {spec.bias_ua / 2:g} uA, "
+        f"and gm1 needs gm/ID = {number(1e6 * need.gm1)} uS / {spec.bias_ua / 2:g} uA = {bare:.1f}.",
+        "",
+    ]
+    if plan.tail_units == base:
+        lines += [f"That is within the limit, so M3 keeps MB1's {base} units and the tail stays 1:1.", ""]
+    else:
+        least = need.gm1 / (need.limit * bias / 2)
+        lines += [
+            f"That is above the limit, so the tail is raised by the unit ratio of M3 to MB1: the ratio must be "
+            f"at least gm1 / (limit x IBIAS / 2) = {number(1e6 * need.gm1)} uS / ({need.limit:.2f} x "
+            f"{spec.bias_ua / 2:g} uA) = {least:.3f}. In whole units of MB1's {base} that is "
+            f"{design.tail_ratio(plan.tail_units)} ({ratio:g}), so the tail carries {spec.bias_ua * ratio:g} uA "
+            f"and the pair sits at gm/ID {need.gm_over_id:.1f}. A longer input pair has more gate capacitance on "
+            "OUT and so needs more gm1, which is why the ratio is taken at the pair's final length.",
+            "",
+        ]
+    lines += [
+        f"M4 and M5 carry (1 + {number(design.BRANCH_SHARES[plan.branch_share][0])}) x tail / 2 each, so their units "
+        f"over MB3's are {devices['M4'].units}:{devices['MB3'].units}. The predictions below hold the ratio to the "
+        f"{spec.current_budget_ua:g} uA current budget (highest {max(currents):.2f} uA), the "
+        f"{spec.phase_margin_deg:g} degree phase-margin target (lowest {min(margins):.1f} degrees), the pole ratio "
+        "and the gain.",
+        "",
+    ]
+    return lines
 
 
 def headroom(result):
@@ -82,7 +137,7 @@ def choices(result):
         *header("Devices", "gm/ID (1/V)", "L (um)", "Table point VDS, VSB (V)", "ID/W (uA/um)", "VGS (V)",
                 "Units x width (um)", "Fingers"),
     ]
-    inputs_gm_over_id = result.gm1 / (0.5e-6 * result.spec.bias_ua)
+    inputs_gm_over_id = result.need.gm_over_id
     bias = design.role_biases(result.spec, corner.vdd, result.plan.source_headroom, result.source_voltage)
     for role, names in ROLE_DEVICES.items():
         point = result.roles[role]
@@ -105,23 +160,31 @@ def levers(result):
         "headroom split, then one length step at a time on M4 to M11 (the step that gains most), then a "
         "longer M1, then a lower current in the cascode branches. A step is taken only where the lowest "
         "folding or mirror pole stays at least "
-        f"{result.spec.pole_ratio:g} times above the unity-gain frequency. Then it lengthens the largest "
-        "contributor to the offset until 3 sigma meets its target.",
+        f"{result.spec.pole_ratio:g} times above the unity-gain frequency and the estimated phase margin at "
+        f"{result.spec.phase_margin_deg:g} degrees or more. Then it lengthens the largest "
+        "contributor to the offset until 3 sigma meets its target. Each step takes the fewest tail units "
+        "that keep the input pair within its gm/ID limit.",
         "",
         *header("Step", "Lever", "VSD(M5) (V)", "L of M1, M4, M6, M8, M10 (um)", "Branch current share",
-                "Estimated gain (dB)", "Estimated 3 sigma offset (mV)"),
+                "Tail units", "Estimated gain (dB)", "Estimated 3 sigma offset (mV)"),
     ]
     for index, step in enumerate(result.steps, start=1):
         lengths = ", ".join(f"{step.lengths[role]:g}" for role in ("input", "source", "pcascode", "ncascode",
                                                                    "mirror"))
         lines.append(row(index, step.lever, f"{step.source_headroom:g}", lengths, number(step.branch_share),
-                         f"{step.gain_db:.2f}", f"{step.offset_mv:.2f}"))
+                         design.tail_ratio(step.tail_units), f"{step.gain_db:.2f}", f"{step.offset_mv:.2f}"))
     lines += ["", "The estimate assumes ideal mirror currents. The sizer then predicts every corner with its "
-              "own bias network and raises its targets by any shortfall for another round.", "",
-              *header("Round", "Gain target (dB)", "Offset target (mV)", "Predicted gain at the lowest supply (dB)",
-                      "Largest predicted 3 sigma offset (mV)")]
-    for number_, gain_target, offset_target, gain, offset in result.rounds:
-        lines.append(row(number_, f"{gain_target:.2f}", f"{offset_target:.2f}", f"{gain:.2f}", f"{offset:.2f}"))
+              "own bias network and raises its targets, the pole ratio and the phase margin among them, by any "
+              "shortfall for another round. Where the raised targets would leave the devices unchanged, the "
+              "round moves the next lever instead, a lower branch-current share and then a longer length. A "
+              "supply current above the budget moves the branch-current share alone.", "",
+              *header("Round", "Forced lever", "Gain target (dB)", "Offset target (mV)", "Unity-gain target (MHz)",
+                      "Tail units", "Predicted gain at the lowest supply (dB)",
+                      "Largest predicted 3 sigma offset (mV)", "Targets missed")]
+    for entry in result.rounds:
+        lines.append(row(entry.number, entry.lever or "none", f"{entry.gain_target:.2f}",
+                         f"{entry.offset_target:.2f}", f"{entry.ugf_target:.4g}", design.tail_ratio(entry.tail_units),
+                         f"{entry.gain_db:.2f}", f"{entry.offset_mv:.2f}", entry.misses))
     return lines + [""]
 
 
@@ -137,7 +200,8 @@ def bias_network(result):
         "## Bias network",
         "",
         f"IBIAS ({bias:g} uA) enters the diode MB1. The tail M3 and the sinks MB2 and MB4 share MB1's unit, so "
-        "their currents follow from unit counts. MB3 is a diode of the folding source's unit and sets the gate "
+        "their currents follow from unit counts, and the tail's ratio is the one chosen above. MB3 is a diode "
+        "of the folding source's unit and sets the gate "
         "of M4 and M5, and MB6 shares that unit. The cascode gates come from long diodes "
         f"(L = {design.DIODE_LENGTH:g} um), each sized at the lowest supply so that the device below its "
         "cascode gets its allocated headroom. Each diode is of the same type as the cascodes it biases, "
@@ -150,14 +214,14 @@ def bias_network(result):
             f"{devices['M3'].unit_width_um:g}", f"{devices['M3'].length_um:g}"),
         row("MB2", "sink into MB3", f"{devices['MB2'].units} units of MB1", f"{devices['MB2'].units} x "
             f"{devices['MB2'].unit_width_um:g}", f"{devices['MB2'].length_um:g}"),
-        row("MB3", "diode for M4, M5", f"M4 has {devices['M4'].units} of its {devices['MB3'].units} units",
+        row("MB3", "diode for M4, M5", f"{devices['MB3'].units} units of M4's, which has {devices['M4'].units}",
             f"{devices['MB3'].units} x {devices['MB3'].unit_width_um:g}", f"{devices['MB3'].length_um:g}"),
-        row("MB4", "sink into MB5", f"{devices['MB4'].units} unit of MB1", f"{devices['MB4'].units} x "
+        row("MB4", "sink into MB5", units_of(devices['MB4'], "MB1"), f"{devices['MB4'].units} x "
             f"{devices['MB4'].unit_width_um:g}", f"{devices['MB4'].length_um:g}"),
         row("MB5", "diode for M6, M7", f"VSG = VSG(M7) + VSD(M5) = {result.roles['pcascode']['vgs']:.3f} + "
             f"{result.plan.source_headroom:g} = {cascode_p:.3f} V", f"1 x {devices['MB5'].unit_width_um:g}",
             f"{devices['MB5'].length_um:g}"),
-        row("MB6", "source into MB7", f"{devices['MB6'].units} unit of MB3", f"{devices['MB6'].units} x "
+        row("MB6", "source into MB7", units_of(devices['MB6'], "MB3"), f"{devices['MB6'].units} x "
             f"{devices['MB6'].unit_width_um:g}", f"{devices['MB6'].length_um:g}"),
         row("MB7", "diode for M8, M9", f"VGS = VGS(M9) + VDS(M11) = {result.roles['ncascode']['vgs']:.3f} + "
             f"{spec.output_v / 2:g} = {cascode_n:.3f} V", f"1 x {devices['MB7'].unit_width_um:g}",
@@ -180,7 +244,11 @@ def predictions(result):
         "",
         "Each corner is predicted from an operating point of the whole OTA as a unity-gain follower at "
         f"{result.spec.output_v:g} V, solved node by node with the tables and the bias network above. The "
-        "unity-gain frequency is given with the load alone, as the agreement bench has it, and with the "
+        "tables hold one 2 um finger, so every device's table values are scaled by the kit's ratio of the "
+        "drawn device to that finger at the solved bias, from an ngspice operating point of the devices alone, "
+        "which also gives the drain and source junction conductances that load OUT at 125 C. The unity-gain "
+        "frequency and the phase margin are those of the follower's loop gain, with the gate of M2 on OUT, as "
+        "the loop bench measures them. The unity-gain frequency is given with the load alone and with the "
         "wiring allowance. The phase margin and the poles include the wiring allowance.",
         "",
         *header("Figure", *corners),
@@ -262,7 +330,7 @@ def text(result, spec_path, kit):
         "each ID/W below is the table current over that width.",
         "",
     ]
-    for part in (inputs, headroom, choices, levers, bias_network, predictions, targets):
+    for part in (inputs, tail, headroom, choices, levers, bias_network, predictions, targets):
         lines += part(result)
     return "\n".join(lines)
 

@@ -1,13 +1,15 @@
 """OTA operating point from the tables"""
 
 import math
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from howsize.tables import grid
+from howsize.ota.small_signal import reciprocal_capacitances
+from howsize.tables import grid, spice
 from howsize.tables.lookup import open_table
 from howsize.tables.store import TablesError
 
@@ -19,10 +21,29 @@ ROUNDS = 200
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd",
               "thermal_noise", "flicker_noise_1k")
 SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "thermal_noise", "flicker_noise_1k")
+SHIFTED = ("vth", "vdsat")
+
+# drain and source junction conductances, which the tables do not hold
+JUNCTIONS = ("gjd", "gjs")
+
+# the kit's capacitance matrix over drain, gate, source and bulk, and its overlap and junction parts
+TERMINALS = "dgsb"
+MATRIX = tuple(f"c{first}{second}" for first in TERMINALS for second in TERMINALS)
+LINEAR = {"cgsol": (1, 2), "cgdol": (1, 0), "cjd": (0, 3), "cjs": (2, 3)}
+PRINTED = re.compile(r"^@n\.x(\w+)_(drawn|reference)\.n\w+\[(\w+)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class OperatingPointError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """The drawn device against the tables' reference device at one bias, from the kit's models"""
+    factors: dict = field(default_factory=dict)
+    shifts: dict = field(default_factory=dict)
+    junctions: dict = field(default_factory=dict)
+    remainder: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -40,12 +61,15 @@ class Models:
         self.corner = corner
         self.tables = {kind: open_table(kind, corner.process, corner.temperature, folder, kit)
                        for kind in grid.DEVICES}
+        self.geometries = {}
 
     def table(self, device):
         return self.tables[device.kind]
 
-    def scale(self, device):
-        return device.width_um / self.table(device).width
+    def scale(self, device, quantity="id"):
+        """Width over the table's width, times the drawn geometry's factor where one is known"""
+        geometry = self.geometries.get(device.name, Geometry())
+        return device.width_um / self.table(device).width * geometry.factors.get(quantity, 1.0)
 
     def current(self, device, vgs, vds, vsb):
         return self.table(device).value("id", device.length_um, vgs, vds, vsb) * self.scale(device)
@@ -79,12 +103,20 @@ class Models:
         return brentq(excess, low, high, xtol=1e-7)
 
     def point(self, device, bias):
-        """Every table quantity of a device, scaled to its width"""
+        """Every table quantity of a device at its drawn width and geometry, with the junction conductances
+        and the capacitance remainder once the geometry run has given them"""
         table = self.table(device)
+        geometry = self.geometries.get(device.name, Geometry())
         values = {quantity: table.value(quantity, device.length_um, bias.vgs, bias.vds, bias.vsb)
                   for quantity in QUANTITIES}
         for quantity in SCALED:
-            values[quantity] *= self.scale(device)
+            values[quantity] *= self.scale(device, quantity)
+        for quantity in SHIFTED:
+            values[quantity] += geometry.shifts.get(quantity, 0.0)
+        for quantity in JUNCTIONS:
+            values[quantity] = geometry.junctions.get(quantity, 0.0)
+        if geometry.remainder:
+            values["remainder"] = geometry.remainder
         return values
 
 
@@ -110,8 +142,9 @@ def _sink_into_diode(models, sink, sink_vgs, diode, vdd):
     return state["diode"], models.current(sink, sink_vgs, vdd - state["diode"], 0.0)
 
 
-def solve(devices, models, vdd, common_mode, output, bias_current):
-    """Node voltages and device biases of the OTA as a unity-gain follower"""
+def solve(devices, models, vdd, common_mode, output, bias_current, start=None):
+    """Node voltages and device biases of the OTA as a unity-gain follower, the signal path's search
+    begun from the nodes of `start` where given"""
     d = devices
     nodes = {"VDD": vdd, "INP": common_mode, "OUT": output}
     try:
@@ -158,8 +191,10 @@ def solve(devices, models, vdd, common_mode, output, bias_current):
                                                      state["TAIL"])
             return {"TAIL": tail, "FOLD1": fold1, "FOLD2": fold2, "MIR": mir, "X1": x1, "X2": x2}
 
-        start = {"TAIL": 0.35, "FOLD1": vdd - 0.25, "FOLD2": vdd - 0.25, "MIR": 0.45, "X1": 0.3, "X2": 0.3}
-        nodes.update(_settle(update, start, "signal path", models.corner.name))
+        first = {"TAIL": 0.35, "FOLD1": vdd - 0.25, "FOLD2": vdd - 0.25, "MIR": 0.45, "X1": 0.3, "X2": 0.3}
+        if start is not None:
+            first = {net: start[net] for net in first}
+        nodes.update(_settle(update, first, "signal path", models.corner.name))
         flows = currents(nodes)
         nodes["INN"] = nodes["TAIL"] + models.gate_voltage(d["M2"], flows["M2"], nodes["FOLD2"] - nodes["TAIL"],
                                                            nodes["TAIL"])
@@ -177,3 +212,98 @@ def biases(devices, nodes):
         sign = 1 if device.kind == "nmos" else -1
         result[name] = Bias(sign * (gate - source), sign * (drain - source), sign * (source - bulk))
     return result
+
+
+def geometry_deck(devices, nodes, corner):
+    """ngspice deck of every device as drawn and as the tables' reference device, both at the solved nets"""
+    lines = [f"* drawn devices against the reference device, {corner.name}",
+             f".lib cornerMOSlv.lib mos_{corner.process}",
+             f".temp {corner.temperature:g}"]
+    for net, voltage in sorted(nodes.items()):
+        lines.append(f"v{net.lower()} {net.lower()} 0 {voltage:.9g}")
+    names = printed_names()
+    printed = []
+    for name, device in devices.items():
+        nets = " ".join(net.lower() for net in device.nets)
+        drawn = f"x{name.lower()}_drawn"
+        reference = f"x{name.lower()}_reference"
+        lines.append(f"{drawn} {nets} {device.model} w={device.unit_width_um:g}u l={device.length_um:g}u "
+                     f"ng={device.fingers}")
+        lines.append(f"{reference} {nets} {device.model} w={grid.WIDTH:g}u l={device.length_um:g}u ng=1")
+        for instance in (drawn, reference):
+            printed += [f"print @n.{instance}.n{device.model}[{value}]" for value in names]
+    lines += [".control", "op", *printed, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def printed_names():
+    """Every kit value that the geometry deck prints of each instance"""
+    table = {name for names, _ in (grid.QUANTITIES[quantity] for quantity in QUANTITIES) for name in names}
+    return sorted(table | set(JUNCTIONS) | set(MATRIX) | set(LINEAR))
+
+
+def remainder(values, units):
+    """The kit's whole capacitance matrix less the reciprocal one that the tables' four values give"""
+    whole = np.array([[values[f"c{first}{second}"] * (1 if first == second else -1) for second in TERMINALS]
+                      for first in TERMINALS])
+    for name, (first, second) in LINEAR.items():
+        whole[first, first] += values[name]
+        whole[second, second] += values[name]
+        whole[first, second] -= values[name]
+        whole[second, first] -= values[name]
+    table = {quantity: _quantity(values, quantity) for quantity in ("cgg", "cgs", "cgd", "cdd")}
+    difference = units * (whole - reciprocal_capacitances(table))
+    return tuple(tuple(float(value) for value in row) for row in difference)
+
+
+def _quantity(values, quantity):
+    names, _ = grid.QUANTITIES[quantity]
+    return sum(values[name] for name in names)
+
+
+def read_geometries(output, devices):
+    """Factors, shifts and junctions of every device from the printed values of the geometry deck"""
+    values = {}
+    for line in output.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            name, kind, quantity, text = match.groups()
+            try:
+                values[(name.lower(), kind.lower(), quantity.lower())] = float(text)
+            except ValueError:
+                raise OperatingPointError(f"ngspice printed no number for {name} {kind} {quantity}: {line!r}")
+
+    names = printed_names()
+    geometries = {}
+    for name, device in devices.items():
+        own = {}
+        for kind in ("drawn", "reference"):
+            own[kind] = {}
+            for value in names:
+                key = (name.lower(), kind, value)
+                if key not in values or not math.isfinite(values[key]):
+                    raise OperatingPointError(f"ngspice printed no {value} of {name} {kind}")
+                own[kind][value] = values[key]
+
+        # a device of many units is that many drawn units, the reference scaled to the same width
+        units = device.units
+        width = device.width_um / grid.WIDTH
+        factors, shifts = {}, {}
+        for quantity in SCALED:
+            drawn = units * _quantity(own["drawn"], quantity)
+            reference = width * _quantity(own["reference"], quantity)
+            factors[quantity] = drawn / reference if reference != 0 else 1.0
+        for quantity in SHIFTED:
+            shifts[quantity] = abs(_quantity(own["drawn"], quantity)) - abs(_quantity(own["reference"], quantity))
+        junctions = {quantity: units * abs(own["drawn"][quantity]) for quantity in JUNCTIONS}
+        geometries[name] = Geometry(factors, shifts, junctions, remainder(own["drawn"], units))
+    return geometries
+
+
+def measure_geometries(devices, nodes, corner, folder, kit):
+    """Run the geometry deck in its own folder and read it"""
+    try:
+        output = spice.run(folder, geometry_deck(devices, nodes, corner), kit=kit, name="geometry.cir")
+    except spice.SpiceError as error:
+        raise OperatingPointError(f"the geometry run failed ({corner.name}): {error}") from None
+    return read_geometries(output, devices)

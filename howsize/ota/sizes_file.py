@@ -64,6 +64,7 @@ def prediction_section(prediction):
         "ugf_mhz": round(1e-6 * prediction.ugf_hz, 4),
         "ugf_wired_mhz": round(1e-6 * prediction.ugf_wired_hz, 4),
         "phase_margin_deg": round(prediction.phase_margin_deg, 1),
+        "phase_margin_unwired_deg": round(prediction.phase_margin_unwired_deg, 1),
         "supply_current_ua": round(1e6 * prediction.supply_current, 3),
         "offset_3sigma_mv": round(3e3 * prediction.offset_sigma, 3),
         "ugf_tail_halved_mhz": round(1e-6 * prediction.ugf_tail_halved_hz, 4),

@@ -1,6 +1,7 @@
 """OTA gain, poles and offset from device operating points"""
 
 import math
+from functools import cached_property
 
 import numpy as np
 from scipy.optimize import brentq
@@ -13,10 +14,15 @@ def cascode_resistance(cascode, below):
     return own + lower + (cascode["gm"] + cascode["gmb"]) * own * lower
 
 
+def drain_junction(point):
+    return point.get("gjd", 0.0)
+
+
 def output_branches(points):
-    """Output resistance of the folding side and of the mirror side"""
-    folding = cascode_resistance(points["M7"], points["M5"]["gds"] + points["M2"]["gds"])
-    mirror = cascode_resistance(points["M9"], points["M11"]["gds"])
+    """Output resistance of the folding side and of the mirror side, each with its drain junction on OUT"""
+    below = points["M5"]["gds"] + points["M2"]["gds"]
+    folding = 1 / (1 / cascode_resistance(points["M7"], below) + drain_junction(points["M7"]))
+    mirror = 1 / (1 / cascode_resistance(points["M9"], points["M11"]["gds"]) + drain_junction(points["M9"]))
     return folding, mirror
 
 
@@ -42,77 +48,164 @@ def node_poles(points):
     }
 
 
-def output_capacitance(points, load):
-    return load + points["M7"]["cdd"] + points["M9"]["cdd"]
+def reciprocal_capacitances(point):
+    """Terminal capacitance matrix (drain, gate, source, bulk) from the tables' cgg, cgs, cgd and cdd.
+
+    The gate's rest goes to the bulk, and the source junction is taken equal to the drain junction.
+    """
+    junction = point["cdd"] - point["cgd"]
+    branches = (((1, 2), point["cgs"]), ((1, 0), point["cgd"]),
+                ((1, 3), max(point["cgg"] - point["cgs"] - point["cgd"], 0.0)), ((0, 3), junction), ((2, 3), junction))
+    matrix = np.zeros((4, 4))
+    for (first, second), value in branches:
+        matrix[first, first] += value
+        matrix[second, second] += value
+        matrix[first, second] -= value
+        matrix[second, first] -= value
+    return matrix
 
 
-# small-signal nodes; the supplies, the bias nodes and INN are AC ground in the open-loop response
-NODES = ("INP", "TAIL", "FOLD1", "FOLD2", "MIR", "X1", "X2", "OUT")
+def capacitances(point):
+    """The reciprocal matrix plus the remainder, which holds the kit's transcapacitances where known"""
+    matrix = reciprocal_capacitances(point)
+    if "remainder" in point:
+        matrix = matrix + np.asarray(point["remainder"])
+    return matrix
+
+
+# Small-signal nodes. The supplies, the bias nodes and INP are AC ground in the follower's loop.
+NODES = ("INN", "TAIL", "FOLD1", "FOLD2", "MIR", "X1", "X2", "OUT")
+
+# the loop bench reads the DC gain at 1 Hz
+DC_HZ = 1.0
+
+# search grid for the crossover, points per decade and highest frequency
+POINTS_PER_DECADE = 10
+HIGHEST_HZ = 1e11
+
+
+class ResponseError(Exception):
+    pass
 
 
 class Response:
-    """Open-loop response from INP to OUT of the linearised OTA, with INN held at AC ground"""
+    """Loop gain of the OTA as a unity-gain follower, broken between OUT and INN by Tian's probe.
+
+    The probe is that of benches/loop.spice: a voltage source from OUT to INN and a current source into
+    INN, each driven in its own run. M2's gate, with its capacitances, hangs on INN, so the loop gain
+    carries it, and INP is AC ground. A device's point may hold its drain and source junction
+    conductances (gjd, gjs) and the remainder of its capacitance matrix beyond the reciprocal one
+    (remainder), which the tables do not.
+    """
 
     def __init__(self, points, load, devices):
-        folding, mirror = output_branches(points)
-        self.resistance = 1 / (1 / folding + 1 / mirror)
-        self.capacitance = output_capacitance(points, load)
-        self.poles = node_poles(points)
         self.load = load
         self.points = points
         self.devices = devices
-        self.dc_gain = abs(self.at(0.0))
+        self._crossing = None
 
-    def at(self, frequency):
-        index = {node: number for number, node in enumerate(NODES)}
-        size = len(NODES)
-        matrix = np.zeros((size, size), dtype=complex)
-        omega = 2j * math.pi * frequency
+        # the probe's nodes and every other node that a device reaches
+        used = {net for device in devices.values() for net in device.nets}
+        self.nodes = tuple(node for node in NODES if node in used or node in ("INN", "OUT"))
+        self.conductance, self.capacitance = self.matrices()
+        self.dc_gain = abs(self.at(DC_HZ))
 
-        def stamp(node_a, node_b, admittance):
-            # a two-terminal admittance; nodes outside the list are AC ground
+    def matrices(self):
+        """Conductance and capacitance matrices over the nodes and the probe's branch current"""
+        index = {node: number for number, node in enumerate(self.nodes)}
+        branch = len(self.nodes)
+        conductance = np.zeros((branch + 1, branch + 1))
+        capacitance = np.zeros((branch + 1, branch + 1))
+
+        def add(matrix, row, column, value):
+            # nodes outside the list are AC ground
+            if row in index and column in index:
+                matrix[index[row], index[column]] += value
+
+        def stamp(matrix, node_a, node_b, value):
             for first, second, sign in ((node_a, node_a, 1), (node_b, node_b, 1), (node_a, node_b, -1),
                                         (node_b, node_a, -1)):
-                if first in index and second in index:
-                    matrix[index[first], index[second]] += sign * admittance
-
-        def source(drain, source_node, control_plus, control_minus, transconductance):
-            # a current from drain to source controlled by v(control_plus) - v(control_minus)
-            for node, sign in ((drain, 1), (source_node, -1)):
-                if node not in index:
-                    continue
-                for control, polarity in ((control_plus, 1), (control_minus, -1)):
-                    if control in index:
-                        matrix[index[node], index[control]] += sign * polarity * transconductance
+                add(matrix, first, second, sign * value)
 
         for name, device in self.devices.items():
             point = self.points[name]
-            drain, gate, source_node, bulk = device.nets
-            source(drain, source_node, gate, source_node, point["gm"])
-            source(drain, source_node, bulk, source_node, point["gmb"])
-            stamp(drain, source_node, point["gds"])
-            stamp(gate, source_node, omega * point["cgs"])
-            stamp(gate, drain, omega * point["cgd"])
-            stamp(drain, bulk, omega * (point["cdd"] - point["cgd"]))
-            stamp(source_node, bulk, omega * (point["cdd"] - point["cgd"]))
-        stamp("OUT", "VSS", omega * self.load)
+            drain, gate, source, bulk = device.nets
 
-        # drive INP with 1 V through a unit conductance row
-        matrix[index["INP"], :] = 0
-        matrix[index["INP"], index["INP"]] = 1
-        excitation = np.zeros(size, dtype=complex)
-        excitation[index["INP"]] = 1
-        return np.linalg.solve(matrix, excitation)[index["OUT"]]
+            # currents from drain to source controlled by VGS and VBS
+            for control, value in ((gate, point["gm"]), (bulk, point["gmb"])):
+                for node, sign in ((drain, 1), (source, -1)):
+                    add(conductance, node, control, sign * value)
+                    add(conductance, node, source, -sign * value)
+            stamp(conductance, drain, source, point["gds"])
+            stamp(conductance, drain, bulk, point.get("gjd", 0.0))
+            stamp(conductance, source, bulk, point.get("gjs", 0.0))
+
+            terminal = capacitances(point)
+            for row, first in enumerate(device.nets):
+                for column, second in enumerate(device.nets):
+                    add(capacitance, first, second, terminal[row, column])
+        stamp(capacitance, "OUT", "VSS", self.load)
+
+        # V(INN) - V(OUT) is the probe voltage, and its branch current leaves INN
+        conductance[index["INN"], branch] += 1
+        conductance[index["OUT"], branch] -= 1
+        conductance[branch, index["INN"]] = 1
+        conductance[branch, index["OUT"]] = -1
+        return conductance, capacitance
+
+    def at(self, frequency):
+        """Tian's loop gain, written as benches/loop.spice writes it"""
+        branch = len(self.nodes)
+        inn = self.nodes.index("INN")
+
+        # first the probe's voltage source drives, then the current source into INN
+        drives = np.zeros((branch + 1, 2), dtype=complex)
+        drives[branch, 0] = 1
+        drives[inn, 1] = 1
+        solution = np.linalg.solve(self.conductance + 2j * math.pi * frequency * self.capacitance, drives)
+        v1, i1 = solution[inn, 0], solution[branch, 0]
+        v2, i2 = solution[inn, 1], solution[branch, 1]
+        return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+    def _sweep(self):
+        """The search grid from 1 Hz up to the first point where the loop gain has fallen below 1"""
+        count = int(round(POINTS_PER_DECADE * math.log10(HIGHEST_HZ / DC_HZ))) + 1
+        frequencies = DC_HZ * 10 ** (np.arange(count) / POINTS_PER_DECADE)
+        values = []
+        for frequency in frequencies:
+            values.append(self.at(frequency))
+            if abs(values[-1]) < 1:
+                break
+        return frequencies[:len(values)], np.array(values)
 
     def unity_gain_frequency(self):
-        if self.dc_gain <= 1:
-            return 0.0
-        dominant = 1 / (2 * math.pi * self.resistance * self.capacitance)
-        return math.exp(brentq(lambda logf: abs(self.at(math.exp(logf))) - 1,
-                               math.log(dominant / 10), math.log(1e11)))
+        """The first frequency where the loop gain falls through 1, as the bench's fall=1 finds it, or 0
+        when the loop gain starts below 1"""
+        if self._crossing is None:
+            if self.dc_gain <= 1:
+                self._crossing = (0.0, None)
+                return 0.0
+            frequencies, values = self._sweep()
+            if abs(values[-1]) >= 1:
+                raise ResponseError(f"the loop gain stays above 1 up to {HIGHEST_HZ:g} Hz")
+            low, high = math.log(frequencies[-2]), math.log(frequencies[-1])
+            crossing = math.exp(brentq(lambda logf: abs(self.at(math.exp(logf))) - 1, low, high, xtol=1e-9))
+
+            # phase continued from 1 Hz, as ngspice's cph gives it
+            phases = np.unwrap(np.angle(np.append(values[:-1], self.at(crossing))))
+            self._crossing = (crossing, math.degrees(phases[-1]))
+        return self._crossing[0]
 
     def phase_margin(self):
-        return 180 + math.degrees(np.angle(self.at(self.unity_gain_frequency())))
+        """180 degrees plus the loop gain's phase at the crossover"""
+        self.unity_gain_frequency()
+        if self._crossing[1] is None:
+            raise ResponseError(f"the loop gain of {self.dc_gain:.3g} at {DC_HZ:g} Hz never crosses 1")
+        return 180 + self._crossing[1]
+
+    @cached_property
+    def poles(self):
+        return node_poles(self.points)
 
     def lowest_pole(self):
         """The lowest of the folding and mirror poles, which the sizer places above the crossover"""

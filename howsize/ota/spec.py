@@ -14,8 +14,8 @@ KEYS = {
     "input": {"common_mode_v": "V"},
     "bias": {"current_ua": "uA"},
     "load": {"capacitance_pf": "pF", "wiring_pf": "pF"},
-    "targets": {"ugf_mhz": "MHz", "dc_gain_db": "dB", "pole_ratio": "", "offset_3sigma_mv": "mV",
-                "current_budget_ua": "uA"},
+    "targets": {"ugf_mhz": "MHz", "dc_gain_db": "dB", "phase_margin_deg": "degrees", "pole_ratio": "",
+                "offset_3sigma_mv": "mV", "current_budget_ua": "uA"},
     "margins": {"vdsat_v": "V"},
     "filter": {"f_high_khz": "kHz", "c2_pf": "pF", "loop_gain": ""},
 }
@@ -24,6 +24,7 @@ KEYS = {
 AGAINST_LIMITS = (
     ("ugf_mhz", "unity_gain_frequency", "min"),
     ("dc_gain_db", "dc_gain", "min"),
+    ("phase_margin_deg", "phase_margin", "min"),
     ("current_budget_ua", "supply_current", "max"),
     ("offset_3sigma_mv", "offset", "max"),
 )
@@ -54,6 +55,7 @@ class Spec:
     wiring_pf: float
     ugf_mhz: float
     dc_gain_db: float
+    phase_margin_deg: float
     pole_ratio: float
     offset_3sigma_mv: float
     current_budget_ua: float
@@ -174,6 +176,7 @@ def load(path, root="."):
         wiring_pf=values["load.wiring_pf"],
         ugf_mhz=values["targets.ugf_mhz"],
         dc_gain_db=values["targets.dc_gain_db"],
+        phase_margin_deg=values["targets.phase_margin_deg"],
         pole_ratio=values["targets.pole_ratio"],
         offset_3sigma_mv=values["targets.offset_3sigma_mv"],
         current_budget_ua=values["targets.current_budget_ua"],

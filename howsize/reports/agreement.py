@@ -18,6 +18,7 @@ from howsize.tables import spice
 
 PREFIX = "howsize:agreement:"
 LIMIT = 0.15
+GAIN_LIMIT_DB = 0.5
 TOP = "ota"
 INSTANCE = "xota"
 
@@ -26,7 +27,10 @@ PORTS = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "inn", "OUT": "out", "IB
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVES = ("cap_cmim", "cap_rfcmim", "rhigh", "rppd", "rsil", "ntap1", "ptap1", "dantenna", "dpantenna")
 QUANTITIES = ("ids", "gm")
-MEASURES = ("dc_gain_db", "ugf_hz")
+MEASURES = ("dc_gain_db", "ugf_hz", "pm_deg")
+
+# figures of the whole OTA, each judged once per corner
+WHOLE = ("ugf", "dc_gain")
 
 PRINTED = re.compile(r"^(@n\.[\w.]+\[\w+\])\s*=\s*(\S+)\s*$")
 MEASURED = re.compile(rf"^({'|'.join(MEASURES)})\s*=\s*(\S+)\s*$")
@@ -71,6 +75,7 @@ class Figures:
     ugf_mhz: float
     dc_gain_db: float
     devices: dict
+    phase_margin_deg: float
 
 
 @dataclass(frozen=True)
@@ -96,17 +101,21 @@ class Item:
 
     @property
     def key(self):
-        if self.quantity == "ugf":
-            return f"{PREFIX}{self.corner}:ugf"
+        if self.quantity in WHOLE:
+            return f"{PREFIX}{self.corner}:{self.quantity}"
         return f"{PREFIX}{self.corner}:{self.device}:{self.quantity}"
 
     @property
     def difference(self):
+        """Relative difference, or for the DC gain the difference in dB"""
+        if self.quantity == "dc_gain":
+            return self.predicted - self.simulated
         return difference(self.predicted, self.simulated)
 
     @property
     def miss(self):
-        return not abs(self.difference) <= LIMIT
+        limit = GAIN_LIMIT_DB if self.quantity == "dc_gain" else LIMIT
+        return not abs(self.difference) <= limit
 
 
 @dataclass(frozen=True)
@@ -269,7 +278,8 @@ def read_predictions(path, corners, netlist, kit=KIT):
             figures[name] = Device(_number(path, devices[name], "id_ua", f"{where}.devices.{name}"),
                                    _number(path, devices[name], "gm_us", f"{where}.devices.{name}"))
         predicted[corner.name] = Figures(_number(path, table, "ugf_mhz", where),
-                                         _number(path, table, "dc_gain_db", where, positive=False), figures)
+                                         _number(path, table, "dc_gain_db", where, positive=False), figures,
+                                         _number(path, table, "phase_margin_deg", where, positive=False))
     return predicted
 
 
@@ -282,7 +292,7 @@ def read_pending(path):
 
 
 def bench(corner, netlist, conditions):
-    """ngspice deck of the follower bench at one corner"""
+    """ngspice deck of the follower bench at one corner, its loop broken at INN by Tian's probe"""
     nets = " ".join(PORTS[port.upper()] for port in netlist.ports)
     lines = [
         f"* ota agreement bench, {corner.name}",
@@ -290,13 +300,13 @@ def bench(corner, netlist, conditions):
         f".temp {corner.temperature:g}",
         f".include {Path(netlist.path).resolve()}",
         f"vdd vdd 0 {corner.vdd:g}",
-        f"vinp inp 0 dc {conditions.input_v:g} ac 1",
+        f"vinp inp 0 dc {conditions.input_v:g}",
         f"ib vdd ibias {conditions.bias_ua:g}u",
         f"{INSTANCE} {nets} {TOP}",
         f"cl out 0 {conditions.load_pf:g}p",
-        "* DC feedback closes the follower, and the capacitor opens the loop for AC",
-        "rfb out inn 1g",
-        "cfb inn 0 1",
+        "* the probe closes the follower at DC, as in benches/loop.spice",
+        "vt inn out dc 0 ac 1",
+        "it 0 inn dc 0 ac 0",
         ".control",
         "op",
         "* print every unit's operating point",
@@ -305,10 +315,22 @@ def bench(corner, netlist, conditions):
         for quantity in QUANTITIES:
             lines.append(f"print {unit.vector(quantity)}")
     lines += [
-        "* measure the open loop",
-        "ac dec 20 1 1g",
-        "meas ac dc_gain_db find vdb(out) at=1",
-        "meas ac ugf_hz when vdb(out)=0",
+        "* inject a voltage, then a current, at the break between OUT and INN",
+        "ac dec 40 1 1g",
+        "let v1 = v(inn)",
+        "let i1 = i(vt)",
+        "alter vt ac = 0",
+        "alter it ac = 1",
+        "ac dec 40 1 1g",
+        "* Tian's loop gain from the two runs",
+        "let loop = -1/(1 - 1/(2*(ac1.i1*v(inn) - ac1.v1*i(vt)) + ac1.v1 + i(vt)))",
+        "let loop_db = vdb(loop)",
+        "let loop_phase = cph(loop)",
+        "meas ac dc_gain_db find loop_db at=1",
+        "meas ac ugf_hz when loop_db=0 fall=1",
+        "meas ac phase_rad find loop_phase when loop_db=0 fall=1",
+        "let pm_deg = 180 + phase_rad*180/pi",
+        "print pm_deg",
         ".endc",
         ".end",
         "",
@@ -327,7 +349,7 @@ def _value(number, line, text):
 
 
 def read_output(output, netlist):
-    """Simulated figures from the printed unit values and the two measurements"""
+    """Simulated figures from the printed unit values and the loop's measurements"""
     vectors = {unit.vector(quantity) for unit in netlist.units for quantity in QUANTITIES}
     values = {}
     measured = {}
@@ -366,7 +388,7 @@ def read_output(output, netlist):
         current = abs(sum(values[unit.vector("ids")] for unit in own))
         gm = abs(sum(values[unit.vector("gm")] for unit in own))
         devices[device] = Device(1e6 * current, 1e6 * gm)
-    return Figures(measured["ugf_hz"] / 1e6, measured["dc_gain_db"], devices)
+    return Figures(measured["ugf_hz"] / 1e6, measured["dc_gain_db"], devices, measured["pm_deg"])
 
 
 def simulate(corner, netlist, folder, conditions, kit=KIT):
@@ -389,6 +411,7 @@ def compare(predicted, simulated, rows):
             items.append(Item(corner, name, "id", figures.devices[name].id_ua, devices[name].id_ua))
             items.append(Item(corner, name, "gm", figures.devices[name].gm_us, devices[name].gm_us))
         items.append(Item(corner, "", "ugf", figures.ugf_mhz, simulated[corner].ugf_mhz))
+        items.append(Item(corner, "", "dc_gain", figures.dc_gain_db, simulated[corner].dc_gain_db))
 
     # match every miss to its first row
     listed = {}
@@ -412,7 +435,7 @@ def result_lines(result, pending):
     if result.passed:
         within = sum(not item.miss for item in result.items)
         lines.append(f"agreement: PASS, {within} of {len(result.items)} within {100 * LIMIT:g} % "
-                     f"at {plural(len(result.predicted), 'corner', 'corners')}, "
+                     f"or {GAIN_LIMIT_DB:g} dB at {plural(len(result.predicted), 'corner', 'corners')}, "
                      f"{plural(len(result.listed_misses), 'listed miss', 'listed misses')}")
     else:
         lines.append(f"agreement: FAIL, {plural(len(result.misses), 'miss', 'misses')} not in {pending}, "
@@ -432,7 +455,8 @@ def from_predictions(predictions, corners, netlist):
             raise AgreementError(f"{corner.name}: no fresh prediction of {', '.join(missing)}")
         devices = {name: Device(1e6 * prediction.points[name]["id"], 1e6 * prediction.points[name]["gm"])
                    for name in netlist.devices}
-        figures[corner.name] = Figures(1e-6 * prediction.ugf_hz, prediction.dc_gain_db, devices)
+        figures[corner.name] = Figures(1e-6 * prediction.ugf_hz, prediction.dc_gain_db, devices,
+                                       prediction.phase_margin_deg)
     return figures
 
 
@@ -466,7 +490,8 @@ def check(sizes_path, netlist_path, limits_path, pending_path, report_path, fold
         print(f"agreement: {corner.name}, running ngspice in {folder / corner.name}", flush=True)
         figures = simulate(corner, netlist, folder / corner.name, conditions, kit)
         print(f"agreement: {corner.name}, unity-gain frequency {figure(figures.ugf_mhz)} MHz, "
-              f"DC gain {figures.dc_gain_db:.1f} dB", flush=True)
+              f"DC gain {figures.dc_gain_db:.2f} dB, phase margin {figures.phase_margin_deg:.1f} degrees",
+              flush=True)
         return figures
 
     with ThreadPoolExecutor(max_workers=min(jobs, len(corners))) as pool:
@@ -476,8 +501,8 @@ def check(sizes_path, netlist_path, limits_path, pending_path, report_path, fold
     result = compare(predicted, simulated, rows)
     sizes = sizes_path if predictions is None else f"{sizes_path}, predicted afresh from the tables,"
     sources = {"sizes": sizes, "netlist": netlist_path, "limits": limits_path, "pending": pending_path}
-    path = agreement_page.write_report(result, corners, sources, spice.kit_version(kit), conditions, LIMIT,
-                                       report_path)
+    path = agreement_page.write_report(result, corners, sources, spice.kit_version(kit), conditions,
+                                       (LIMIT, GAIN_LIMIT_DB), report_path)
     lines = result_lines(result, pending_path)
     for line in lines[:-1]:
         print(line, flush=True)

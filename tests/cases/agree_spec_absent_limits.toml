@@ -19,6 +19,7 @@ ugf_mhz = 1.0
 dc_gain_db = 64.0
 pole_ratio = 4.0
 offset_3sigma_mv = 3.5
+phase_margin_deg = 70.0
 current_budget_ua = 25.0
 
 [margins]

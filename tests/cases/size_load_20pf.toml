@@ -1,4 +1,4 @@
-# OTA design inputs for the tests: the committed specification's values
+# A 20 pF load, whose tail the current budget caps
 limits = "signoff/ota.limits.toml"
 
 [supply]
@@ -11,12 +11,13 @@ common_mode_v = 0.6
 current_ua = 4.5
 
 [load]
-capacitance_pf = 5.0
+capacitance_pf = 20.0
 wiring_pf = 0.3
 
 [targets]
 ugf_mhz = 1.0
 dc_gain_db = 64.0
+phase_margin_deg = 70.0
 pole_ratio = 4.0
 offset_3sigma_mv = 3.5
 current_budget_ua = 25.0

@@ -1,0 +1,5 @@
+"""Sizer family study"""
+
+
+class StudyError(Exception):
+    pass

@@ -1,0 +1,2 @@
+# Sizer family variant: the OTA's own design inputs
+base = "specs/ota.toml"

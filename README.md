@@ -17,7 +17,7 @@ make test
 
 `make test` first builds the gm/ID tables (`make tables`, below), because the unit tests and the sizer read them.
 
-It then runs the unit tests, the agreement check of the OTA sizer, the CACE datasheet at tt and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
+It then runs the unit tests, the agreement check of the OTA sizer, the sizer family check, the CACE datasheet at tt and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
 
 ## Make targets
 
@@ -33,6 +33,8 @@ It then runs the unit tests, the agreement check of the OTA sizer, the CACE data
 | `make size` | sizes the OTA and writes `design/ota/`, `netlist/` and the agreement report (a developer's target) |
 | `make agree` | holds the committed predictions to ngspice and writes `build/ota/agreement.md` |
 | `make predicted-agreement` | predicts the committed sizes again from the tables and holds those predictions to ngspice, as the planted fault `nmos_table_for_pmos` does |
+| `make family` | sizes every variant of the sizer family in `tests/cases/family/`, checks each one against ngspice and the locked limits, and writes `doc/sizer_family.md` (a developer's target) |
+| `make family-check` | does the same for the two variants that CI checks, one that sizes and one that is refused |
 | `make schematic` | writes the committed schematics, symbols and testbenches (a developer's target) |
 | `make figures` | runs every bench on the schematic at the three corners and writes `design/ota/schematic-figures.md` (a developer's target) |
 | `make cace` | runs the CACE datasheet at the three corners into `build/cace` |
@@ -53,11 +55,15 @@ The sizer reads each device's operating point from gm/ID tables that `howsize ta
 
 ## OTA sizing
 
-`howsize size specs/ota.toml` sizes the folded-cascode OTA from its design inputs in `specs/ota.toml` and the gm/ID tables. It reads every limit from `signoff/ota.limits.toml`. The load, the bias current and the common mode stand only in `specs/ota.toml`, and the agreement bench, the testbenches and the datasheet read them from there, so each limit and each design input is written once. It writes `design/ota/sizes.toml` and the derivation log `design/ota/derivation.md`, which gives every choice with its equation, its numbers and the table point it read, and the predicted figures of every device at the three corners. When a predicted figure misses one of the spec's targets, `howsize size` names each miss, writes nothing and exits with status 1, and it writes both files only after every check has passed. `howsize netlist` then writes `netlist/ota.spice` and the central cells from the same sizes.
+`howsize size specs/ota.toml` sizes the folded-cascode OTA from its design inputs in `specs/ota.toml` and the gm/ID tables. It reads every limit from `signoff/ota.limits.toml`. The load, the bias current and the common mode stand only in `specs/ota.toml`, and the agreement bench, the testbenches and the datasheet read them from there, so each limit and each design input is written once. It writes `design/ota/sizes.toml` and the derivation log `design/ota/derivation.md`, which gives every choice with its equation, its numbers and the table point it read, and the predicted figures of every device at the three corners. When a predicted figure misses one of the spec's targets, `howsize size` prints one line that names the requirement that binds and the figures it would need, writes nothing and exits with status 1, and it writes both files only after every check has passed.
 
-`howsize agree specs/ota.toml` holds the predictions to ngspice. It runs the OTA as a follower at each corner with an ideal bias source and a load capacitor, both taken from the specification file, and a predicted ID, gm or unity-gain frequency that differs from the simulated one by more than 15 % is a miss. A miss fails the check unless `signoff/pending` lists it as a `howsize:agreement:` row, and a listed row that no longer misses fails it too. The report is `design/ota/agreement.md`. With `--predict` the check predicts the sizes' devices again from the tables instead of reading the predictions that the sizes file records, which is how it catches a fault in the table lookup.
+The tail current is a design variable. The input pair's gm/ID is held at or below 90 % of the tables' highest gm/ID at the lowest supply, and where gm1 needs more than that at the given bias, the sizer raises the unit ratio of M3 to MB1, and of M4 and M5 to MB3 with it. A ratio stands only where the predicted supply current at every corner stays within `targets.current_budget_ua` and the predicted phase margin (`targets.phase_margin_deg`), the pole ratio and the gain hold. The unity-gain frequency and the phase margin are predicted from the follower's loop gain, as the loop bench measures them, with the gate of M2 and the wiring allowance on OUT. The tables hold one 2 um finger, so each prediction also runs one ngspice operating point of the devices alone, which scales every device's table values to its drawn fingers and adds the drain junctions' conductance that loads OUT at 125 C. `howsize netlist` then writes `netlist/ota.spice` and the central cells from the same sizes.
 
-`make size` sizes the OTA, writes the netlists and runs the agreement check into the committed files. On an 8-core machine it sized the OTA in 4.5 s, predictions at three corners included (`make size` on the commit that added `howsize/ota`).
+`howsize agree specs/ota.toml` holds the predictions to ngspice. It runs the OTA as a follower at each corner with an ideal bias source and a load capacitor, both taken from the specification file, and breaks the loop between OUT and INN with Tian's probe, as the loop bench does. A predicted ID, gm or unity-gain frequency that differs from the simulated one by more than 15 %, or a DC gain that differs by more than 0.5 dB, is a miss. A miss fails the check unless `signoff/pending` lists it as a `howsize:agreement:` row, and a listed row that no longer misses fails it too. The report is `design/ota/agreement.md`. With `--predict` the check predicts the sizes' devices again from the tables instead of reading the predictions that the sizes file records, which is how it catches a fault in the table lookup.
+
+`make size` sizes the OTA, writes the netlists and runs the agreement check into the committed files. On an 8-core machine it sized the OTA in 12.4 s, predictions at three corners included (`make size` on the commit that made the tail current a design variable).
+
+`doc/sizer_family.md` sizes the OTA for other loads, biases, unity-gain targets and gain targets, and gives the sized variants' predicted and simulated figures at the three corners with their margins against the locked limits, and the refused variants' binding requirement.
 
 ## Schematics and testbenches
 
@@ -119,6 +125,7 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 | `howsize/netlist/` | the sizes file reader, the matched-array patterns and the cell netlists |
 | `howsize/schematic/` | the xschem schematics and testbenches, and the SPICE netlist comparison |
 | `howsize/layout/` | the layout scripts that KLayout runs, with the guard rings, routes and shield |
+| `howsize/study/` | the sizer family study |
 | `howsize/reports/` | the agreement check, the schematic figures, the datasheet, the stretch-row check and the CACE runs, with one reader each for `values.csv` and the pending list |
 | `specs/` | the design inputs of each block |
 | `tests/faults/` | the planted faults, each a patch that a test applies to a copy |
@@ -127,7 +134,7 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 | `xschem/` | the generated xschem schematics and symbols, and the testbench schematics in `xschem/benches/` |
 | `benches/` | the testbench decks, netlisted by xschem |
 | `signoff/` | `signoff` configurations, copies of the locked limits and the pending list |
-| `doc/` | the datasheets and the design review |
+| `doc/` | the datasheets, the design review and the sizer family study |
 | `tests/cases/` | the project's own test inputs |
 | `requirements.txt` | the pinned Python packages that `make` installs into `.venv` |
 

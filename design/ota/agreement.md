@@ -2,9 +2,9 @@
 
 # OTA agreement with ngspice
 
-The OTA sizer predicts the drain current (ID) and transconductance (gm) of every device and the unity-gain frequency (UGF) of the OTA at each corner. This page holds the predictions in `design/ota/sizes.toml` against ngspice runs of `netlist/ota.spice` at the corners of `signoff/ota.limits.toml`, on ihp-sg13g2 [Unreleased] - 2024-10-14, MOS models sha256 bd4c9b46c5c36dc0.
+The OTA sizer predicts the drain current (ID) and transconductance (gm) of every device and the unity-gain frequency (UGF), DC gain and phase margin of the OTA's loop gain at each corner. This page holds the predictions in `design/ota/sizes.toml` against ngspice runs of `netlist/ota.spice` at the corners of `signoff/ota.limits.toml`, on ihp-sg13g2 [Unreleased] - 2024-10-14, MOS models sha256 bd4c9b46c5c36dc0.
 
-The testbench connects the OTA as a unity-gain follower with its input at 0.6 V. An ideal 4.5 uA source feeds IBIAS, and the output drives 5 pF with no wiring, as `specs/ota.toml` gives them. A 1 GOhm resistor from OUT to INN closes the follower for the operating point, and a 1 F capacitor from INN to ground opens the loop for the AC run. The simulated ID and gm of a device are the sums over its units at the operating point. The UGF and the DC gain (at 1 Hz) are read from the open-loop response from INP to OUT. The difference is (predicted - simulated) / |simulated|, and a prediction misses when the difference exceeds 15 % in either direction. A miss is accepted only while a row of `signoff/pending` lists it, and a listed row that no longer misses fails the check. The DC gain is shown for you to compare and is not judged.
+The testbench connects the OTA as a unity-gain follower with its input at 0.6 V. An ideal 4.5 uA source feeds IBIAS, and the output drives 5 pF with no wiring, as `specs/ota.toml` gives them. The loop is broken between OUT and INN by Tian's probe, as in `benches/loop.spice`: a voltage source from OUT to INN closes the follower for the operating point, and the AC runs drive it and then a current source into INN. M2's gate therefore loads OUT, and INP stays at AC ground. The simulated ID and gm of a device are the sums over its units at the operating point. The UGF, the DC gain (at 1 Hz) and the phase margin are read from the loop gain exactly as the loop bench reads them. The difference is (predicted - simulated) / |simulated|, or for the DC gain predicted - simulated in dB. A prediction misses when an ID, gm or UGF differs by more than 15 % in either direction, or the DC gain by more than 0.5 dB. A miss is accepted only while a row of `signoff/pending` lists it, and a listed row that no longer misses fails the check. The phase margin is shown for you to compare and is not judged. The sizer gives it with the wiring allowance on OUT, which the testbench leaves out.
 
 ## tt
 
@@ -12,24 +12,24 @@ The tt corner runs the kit's `mos_tt` models at 1.2 V and 27 C.
 
 | Device | Predicted ID (uA) | Simulated ID (uA) | Difference (%) | Predicted gm (uS) | Simulated gm (uS) | Difference (%) | Result |
 |---|---|---|---|---|---|---|---|
-| M1 | 2.24 | 2.24 | +0.2 | 54.5 | 54.4 | +0.2 | agrees |
-| M2 | 2.23 | 2.23 | +0.1 | 54.4 | 54.3 | +0.2 | agrees |
-| M3 | 4.47 | 4.47 | +0.1 | 48.6 | 48.4 | +0.5 | agrees |
-| M4 | 4.80 | 4.77 | +0.5 | 81.9 | 80.7 | +1.5 | agrees |
-| M5 | 4.80 | 4.77 | +0.5 | 81.9 | 80.7 | +1.5 | agrees |
-| M6 | 2.56 | 2.54 | +0.9 | 57.4 | 56.4 | +1.8 | agrees |
-| M7 | 2.56 | 2.54 | +0.9 | 57.2 | 56.2 | +1.8 | agrees |
-| M8 | 2.56 | 2.54 | +0.8 | 59.9 | 59.7 | +0.3 | agrees |
-| M9 | 2.56 | 2.54 | +0.9 | 60.1 | 60.0 | +0.2 | agrees |
-| M10 | 2.56 | 2.54 | +0.9 | 26.3 | 26.1 | +1.0 | agrees |
-| M11 | 2.56 | 2.54 | +0.9 | 26.4 | 26.1 | +1.0 | agrees |
-| MB1 | 4.50 | 4.50 | +0.0 | 48.8 | 48.7 | +0.4 | agrees |
-| MB2 | 4.94 | 4.92 | +0.5 | 51.8 | 51.5 | +0.6 | agrees |
-| MB3 | 4.94 | 4.92 | +0.5 | 84.9 | 83.7 | +1.5 | agrees |
-| MB4 | 1.20 | 1.20 | +0.5 | 12.7 | 12.7 | +0.6 | agrees |
-| MB5 | 1.20 | 1.20 | +0.5 | 10.2 | 9.98 | +2.4 | agrees |
-| MB6 | 1.26 | 1.25 | +0.5 | 21.6 | 21.3 | +1.5 | agrees |
-| MB7 | 1.26 | 1.25 | +0.5 | 8.94 | 8.86 | +0.8 | agrees |
+| M1 | 2.24 | 2.24 | -0.0 | 54.4 | 54.4 | -0.0 | agrees |
+| M2 | 2.23 | 2.23 | -0.0 | 54.3 | 54.3 | -0.0 | agrees |
+| M3 | 4.47 | 4.47 | +0.0 | 48.4 | 48.4 | +0.0 | agrees |
+| M4 | 3.59 | 3.59 | +0.0 | 61.7 | 61.7 | +0.0 | agrees |
+| M5 | 3.58 | 3.58 | +0.0 | 61.6 | 61.6 | +0.0 | agrees |
+| M6 | 1.35 | 1.35 | +0.0 | 29.6 | 29.6 | +0.0 | agrees |
+| M7 | 1.35 | 1.35 | +0.0 | 29.5 | 29.5 | +0.0 | agrees |
+| M8 | 1.35 | 1.35 | +0.0 | 30.6 | 30.5 | +0.0 | agrees |
+| M9 | 1.35 | 1.35 | +0.0 | 31.3 | 31.3 | +0.0 | agrees |
+| M10 | 1.35 | 1.35 | +0.0 | 17.6 | 17.6 | +0.0 | agrees |
+| M11 | 1.35 | 1.35 | +0.0 | 17.6 | 17.6 | +0.0 | agrees |
+| MB1 | 4.50 | 4.50 | +0.0 | 48.7 | 48.7 | -0.0 | agrees |
+| MB2 | 4.92 | 4.92 | +0.0 | 51.5 | 51.5 | +0.0 | agrees |
+| MB3 | 4.92 | 4.92 | +0.0 | 85.2 | 85.2 | +0.0 | agrees |
+| MB4 | 1.20 | 1.20 | -0.0 | 12.7 | 12.7 | -0.0 | agrees |
+| MB5 | 1.20 | 1.20 | +0.0 | 9.94 | 9.93 | +0.0 | agrees |
+| MB6 | 1.25 | 1.25 | +0.0 | 21.6 | 21.6 | +0.0 | agrees |
+| MB7 | 1.25 | 1.25 | +0.0 | 8.06 | 8.06 | +0.0 | agrees |
 
 ## ss_hot
 
@@ -37,24 +37,24 @@ The ss_hot corner runs the kit's `mos_ss` models at 1.08 V and 125 C.
 
 | Device | Predicted ID (uA) | Simulated ID (uA) | Difference (%) | Predicted gm (uS) | Simulated gm (uS) | Difference (%) | Result |
 |---|---|---|---|---|---|---|---|
-| M1 | 2.25 | 2.25 | +0.2 | 40.6 | 40.6 | +0.2 | agrees |
-| M2 | 2.24 | 2.24 | +0.2 | 40.5 | 40.4 | +0.2 | agrees |
-| M3 | 4.49 | 4.48 | +0.2 | 36.1 | 36.0 | +0.2 | agrees |
-| M4 | 4.68 | 4.67 | +0.4 | 64.7 | 63.9 | +1.2 | agrees |
-| M5 | 4.68 | 4.67 | +0.4 | 64.7 | 63.9 | +1.2 | agrees |
-| M6 | 2.43 | 2.42 | +0.5 | 43.3 | 42.7 | +1.3 | agrees |
-| M7 | 2.44 | 2.43 | +0.5 | 43.1 | 42.6 | +1.3 | agrees |
-| M8 | 2.43 | 2.42 | +0.4 | 40.7 | 39.9 | +2.0 | agrees |
-| M9 | 2.44 | 2.43 | +0.4 | 43.2 | 43.2 | -0.0 | agrees |
-| M10 | 2.43 | 2.42 | +0.4 | 18.9 | 18.9 | +0.1 | agrees |
-| M11 | 2.44 | 2.43 | +0.4 | 18.9 | 18.9 | +0.1 | agrees |
+| M1 | 2.25 | 2.25 | -0.0 | 40.6 | 40.6 | -0.0 | agrees |
+| M2 | 2.23 | 2.23 | +0.0 | 40.4 | 40.4 | +0.0 | agrees |
+| M3 | 4.48 | 4.48 | -0.0 | 36.0 | 36.0 | -0.0 | agrees |
+| M4 | 3.50 | 3.50 | +0.0 | 48.7 | 48.7 | +0.0 | agrees |
+| M5 | 3.50 | 3.50 | +0.0 | 48.7 | 48.7 | +0.0 | agrees |
+| M6 | 1.26 | 1.26 | +0.0 | 22.0 | 22.0 | +0.0 | agrees |
+| M7 | 1.27 | 1.27 | +0.0 | 22.0 | 22.0 | -0.0 | agrees |
+| M8 | 1.26 | 1.26 | -0.1 | 16.9 | 16.9 | +0.0 | agrees |
+| M9 | 1.27 | 1.27 | -0.1 | 22.3 | 22.3 | -0.1 | agrees |
+| M10 | 1.26 | 1.26 | -0.1 | 12.6 | 12.6 | -0.1 | agrees |
+| M11 | 1.27 | 1.27 | -0.1 | 12.6 | 12.7 | -0.0 | agrees |
 | MB1 | 4.50 | 4.50 | +0.0 | 36.1 | 36.1 | +0.0 | agrees |
-| MB2 | 4.77 | 4.75 | +0.4 | 37.5 | 37.4 | +0.2 | agrees |
-| MB3 | 4.77 | 4.75 | +0.4 | 66.4 | 65.5 | +1.3 | agrees |
-| MB4 | 1.16 | 1.15 | +0.3 | 9.18 | 9.16 | +0.2 | agrees |
-| MB5 | 1.16 | 1.15 | +0.4 | 8.27 | 8.10 | +2.1 | agrees |
-| MB6 | 1.20 | 1.20 | +0.4 | 16.7 | 16.5 | +1.3 | agrees |
-| MB7 | 1.20 | 1.20 | +0.4 | 6.41 | 6.40 | +0.3 | agrees |
+| MB2 | 4.76 | 4.76 | -0.0 | 37.4 | 37.4 | -0.0 | agrees |
+| MB3 | 4.76 | 4.76 | +0.0 | 66.6 | 66.6 | +0.0 | agrees |
+| MB4 | 1.15 | 1.15 | -0.0 | 9.16 | 9.16 | +0.0 | agrees |
+| MB5 | 1.15 | 1.15 | +0.0 | 8.06 | 8.06 | +0.0 | agrees |
+| MB6 | 1.20 | 1.20 | +0.0 | 16.8 | 16.8 | +0.0 | agrees |
+| MB7 | 1.20 | 1.20 | +0.0 | 5.82 | 5.82 | -0.0 | agrees |
 
 ## ff_cold
 
@@ -62,33 +62,33 @@ The ff_cold corner runs the kit's `mos_ff` models at 1.32 V and -40 C.
 
 | Device | Predicted ID (uA) | Simulated ID (uA) | Difference (%) | Predicted gm (uS) | Simulated gm (uS) | Difference (%) | Result |
 |---|---|---|---|---|---|---|---|
-| M1 | 2.25 | 2.25 | +0.1 | 70.3 | 70.2 | +0.2 | agrees |
-| M2 | 2.25 | 2.24 | +0.1 | 70.2 | 70.1 | +0.2 | agrees |
-| M3 | 4.50 | 4.49 | +0.1 | 61.4 | 60.9 | +0.9 | agrees |
-| M4 | 4.98 | 4.95 | +0.7 | 100 | 98.4 | +1.7 | agrees |
-| M5 | 4.98 | 4.94 | +0.7 | 100 | 98.4 | +1.7 | agrees |
-| M6 | 2.73 | 2.70 | +1.3 | 73.6 | 72.1 | +2.2 | agrees |
-| M7 | 2.73 | 2.70 | +1.3 | 73.4 | 71.8 | +2.2 | agrees |
-| M8 | 2.73 | 2.70 | +1.3 | 79.6 | 79.3 | +0.4 | agrees |
-| M9 | 2.73 | 2.70 | +1.3 | 80.3 | 80.1 | +0.3 | agrees |
-| M10 | 2.73 | 2.70 | +1.3 | 34.4 | 33.7 | +2.1 | agrees |
-| M11 | 2.74 | 2.70 | +1.3 | 34.5 | 33.8 | +2.1 | agrees |
-| MB1 | 4.50 | 4.50 | +0.0 | 61.5 | 60.9 | +0.8 | agrees |
-| MB2 | 5.18 | 5.15 | +0.7 | 67.4 | 66.6 | +1.2 | agrees |
-| MB3 | 5.18 | 5.15 | +0.7 | 105 | 103 | +1.7 | agrees |
-| MB4 | 1.26 | 1.26 | +0.7 | 16.6 | 16.4 | +1.2 | agrees |
-| MB5 | 1.26 | 1.26 | +0.7 | 12.2 | 11.8 | +2.7 | agrees |
-| MB6 | 1.33 | 1.32 | +0.7 | 27.0 | 26.5 | +1.7 | agrees |
-| MB7 | 1.33 | 1.32 | +0.7 | 11.7 | 11.5 | +1.6 | agrees |
+| M1 | 2.25 | 2.25 | +0.0 | 70.2 | 70.2 | -0.0 | agrees |
+| M2 | 2.24 | 2.24 | +0.0 | 70.1 | 70.1 | -0.0 | agrees |
+| M3 | 4.49 | 4.49 | +0.0 | 60.9 | 60.9 | +0.0 | agrees |
+| M4 | 3.71 | 3.71 | +0.0 | 75.3 | 75.3 | +0.0 | agrees |
+| M5 | 3.71 | 3.71 | +0.0 | 75.3 | 75.3 | +0.0 | agrees |
+| M6 | 1.46 | 1.46 | +0.0 | 38.4 | 38.4 | -0.0 | agrees |
+| M7 | 1.47 | 1.47 | +0.0 | 38.3 | 38.3 | -0.0 | agrees |
+| M8 | 1.46 | 1.46 | +0.0 | 41.5 | 41.5 | +0.0 | agrees |
+| M9 | 1.47 | 1.47 | +0.0 | 42.3 | 42.3 | +0.0 | agrees |
+| M10 | 1.47 | 1.46 | +0.0 | 22.9 | 22.9 | +0.0 | agrees |
+| M11 | 1.47 | 1.47 | +0.0 | 23.0 | 23.0 | +0.0 | agrees |
+| MB1 | 4.50 | 4.50 | +0.0 | 60.9 | 60.9 | +0.0 | agrees |
+| MB2 | 5.15 | 5.15 | +0.0 | 66.6 | 66.6 | +0.0 | agrees |
+| MB3 | 5.15 | 5.15 | +0.0 | 105 | 105 | +0.0 | agrees |
+| MB4 | 1.26 | 1.26 | -0.0 | 16.4 | 16.4 | +0.0 | agrees |
+| MB5 | 1.26 | 1.26 | +0.0 | 11.8 | 11.8 | +0.0 | agrees |
+| MB6 | 1.32 | 1.32 | +0.0 | 27.0 | 27.0 | +0.0 | agrees |
+| MB7 | 1.32 | 1.32 | +0.0 | 10.5 | 10.5 | +0.0 | agrees |
 
-## Unity-gain frequency and DC gain
+## Loop gain
 
-| Corner | Predicted UGF (MHz) | Simulated UGF (MHz) | Difference (%) | Result | Predicted DC gain (dB) | Simulated DC gain (dB) |
-|---|---|---|---|---|---|---|
-| tt | 1.64 | 1.66 | -1.0 | agrees | 68.4 | 68.6 |
-| ss_hot | 1.18 | 1.18 | +0.7 | agrees | 65.0 | 63.3 |
-| ff_cold | 2.13 | 2.15 | -1.1 | agrees | 70.6 | 70.9 |
+| Corner | Predicted UGF (MHz) | Simulated UGF (MHz) | Difference (%) | Predicted DC gain (dB) | Simulated DC gain (dB) | Difference (dB) | Result | Predicted phase margin (degrees) | Simulated phase margin (degrees) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.54 | 1.54 | -0.1 | 68.95 | 68.90 | +0.05 | agrees | 84.0 | 83.7 |
+| ss_hot | 1.12 | 1.12 | +0.0 | 64.48 | 64.52 | -0.04 | agrees | 83.8 | 83.4 |
+| ff_cold | 2.00 | 2.00 | -0.0 | 71.35 | 71.24 | +0.11 | agrees | 83.5 | 83.1 |
 
 ## Result
 
-The check passes, with 111 of 111 predictions within 15 %.
+The check passes, with 114 of 114 predictions within their limits.

@@ -6,14 +6,22 @@ The OTA is a folded cascode with an NMOS input pair, a PMOS folding stage and a 
 
 ## Input transconductance
 
-gm1 is the larger of two needs at the lowest supply.
+gm1 is the larger of two needs at the lowest supply. In the follower the gate of M2 hangs on OUT beside the load, and its source at TAIL follows about half the output swing, so it adds CGG - CGS/2 of M2, read from the ss_hot table at the input pair's final size.
 
 | Need | Equation | gm1 (uS) |
 |---|---|---|
-| follower unity-gain frequency | 2 pi x 1 MHz x (5 pF + 0.3 pF wiring) | 33.3 |
+| follower unity-gain frequency | 2 pi x 1 MHz x (5 pF + 0.3 pF wiring + 0.251 pF of M2's gate) | 34.9 |
 | filter loop gain in the 12 dB mode | 3.5 x 2 pi x 50 kHz x (5 x 5 pF + 4 x 3 pF) | 40.7 |
 
-The sizer takes gm1 = 40.7 uS. Each input device carries half of the 4.5 uA tail, so gm/ID of M1 and M2 is 18.1 1/V.
+The sizer takes gm1 = 40.7 uS.
+
+## Tail current
+
+The input pair's gm/ID is held at or below 90 % of the tables' highest, because near the peak the pair's width grows without bound for little more gm1. At ss_hot the NMOS table peaks at gm/ID 24.58 at the pair's length and bias, so the limit is 22.12. With the tail equal to IBIAS (4.5 uA), each input device carries 2.25 uA, and gm1 needs gm/ID = 40.7 uS / 2.25 uA = 18.1.
+
+That is within the limit, so M3 keeps MB1's 4 units and the tail stays 1:1.
+
+M4 and M5 carry (1 + 0.5) x tail / 2 each, so their units over MB3's are 6:8. The predictions below hold the ratio to the 25 uA current budget (highest 19.66 uA), the 70 degree phase-margin target (lowest 83.5 degrees), the pole ratio and the gain.
 
 ## Headroom at 1.08 V
 
@@ -33,75 +41,70 @@ Each width is the branch current over ID/W, read from the ss, 125 C table at the
 |---|---|---|---|---|---|---|---|
 | M1, M2 | 18.1 | 4 | 0.501, 0.379 | 0.0847 | 0.221 | 8 x 3.3 | 2 |
 | M3 | 8 | 4 | 0.379, 0.000 | 1.13 | 0.387 | 4 x 1 | 1 |
-| M4, M5 | 14 | 2 | 0.200, 0.000 | 0.153 | 0.390 | 4 x 7.3 | 2 |
-| M6, M7 | 18 | 2.8 | 0.280, 0.200 | 0.0425 | 0.368 | 2 x 26.4 | 6 |
-| M8, M9 | 18 | 8 | 0.300, 0.300 | 0.0435 | 0.203 | 2 x 25.8 | 6 |
-| M10, M11 | 8 | 5.6 | 0.300, 0.000 | 0.805 | 0.380 | 4 x 0.7 | 1 |
+| M4, M5 | 14 | 2 | 0.200, 0.000 | 0.153 | 0.390 | 6 x 3.7 | 2 |
+| M6, M7 | 18 | 2 | 0.280, 0.200 | 0.0595 | 0.369 | 2 x 9.5 | 2 |
+| M8, M9 | 18 | 2 | 0.300, 0.300 | 0.169 | 0.237 | 2 x 3.3 | 1 |
+| M10, M11 | 8 | 4 | 0.300, 0.000 | 1.12 | 0.388 | 4 x 0.5 | 1 |
 
 ## Gain and offset levers
 
-The sizer estimates the gain at the lowest supply as gm1 times the parallel output resistance of the folding branch and the mirror branch, each a cascode over the devices below it, with the tables' gds at each device's own VDS. It moves the levers in order until the estimate meets the target: the headroom split, then one length step at a time on M4 to M11 (the step that gains most), then a longer M1, then a lower current in the cascode branches. A step is taken only where the lowest folding or mirror pole stays at least 4 times above the unity-gain frequency. Then it lengthens the largest contributor to the offset until 3 sigma meets its target.
+The sizer estimates the gain at the lowest supply as gm1 times the parallel output resistance of the folding branch and the mirror branch, each a cascode over the devices below it, with the tables' gds at each device's own VDS. It moves the levers in order until the estimate meets the target: the headroom split, then one length step at a time on M4 to M11 (the step that gains most), then a longer M1, then a lower current in the cascode branches. A step is taken only where the lowest folding or mirror pole stays at least 4 times above the unity-gain frequency and the estimated phase margin at 70 degrees or more. Then it lengthens the largest contributor to the offset until 3 sigma meets its target. Each step takes the fewest tail units that keep the input pair within its gm/ID limit.
 
-| Step | Lever | VSD(M5) (V) | L of M1, M4, M6, M8, M10 (um) | Branch current share | Estimated gain (dB) | Estimated 3 sigma offset (mV) |
-|---|---|---|---|---|---|---|
-| 1 | headroom | 0.2 | 1, 2, 0.7, 0.7, 2 | 1 | 56.36 | 8.69 |
-| 2 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1, 2 | 1 | 57.04 | 8.69 |
-| 3 | lengths: ncascode | 0.2 | 1, 2, 0.7, 1.4, 2 | 1 | 57.65 | 8.69 |
-| 4 | lengths: pcascode | 0.2 | 1, 2, 1, 1.4, 2 | 1 | 58.30 | 8.69 |
-| 5 | lengths: ncascode | 0.2 | 1, 2, 1, 2, 2 | 1 | 58.96 | 8.69 |
-| 6 | lengths: mirror | 0.2 | 1, 2, 1, 2, 2.8 | 1 | 59.56 | 7.82 |
-| 7 | lengths: mirror | 0.2 | 1, 2, 1, 2, 4 | 1 | 60.16 | 7.31 |
-| 8 | lengths: pcascode | 0.2 | 1, 2, 1.4, 2, 4 | 1 | 60.77 | 7.31 |
-| 9 | lengths: ncascode | 0.2 | 1, 2, 1.4, 2.8, 4 | 1 | 61.37 | 7.31 |
-| 10 | lengths: ncascode | 0.2 | 1, 2, 1.4, 4, 4 | 1 | 61.97 | 7.31 |
-| 11 | lengths: pcascode | 0.2 | 1, 2, 2, 4, 4 | 1 | 62.58 | 7.31 |
-| 12 | lengths: ncascode | 0.2 | 1, 2, 2, 5.6, 4 | 1 | 63.17 | 7.31 |
-| 13 | lengths: ncascode | 0.2 | 1, 2, 2, 8, 4 | 1 | 63.76 | 7.31 |
-| 14 | lengths: pcascode | 0.2 | 1, 2, 2.8, 8, 4 | 1 | 64.30 | 7.31 |
-| 15 | offset: input | 0.2 | 1.4, 2, 2.8, 8, 4 | 1 | 64.46 | 5.76 |
-| 16 | offset: input | 0.2 | 2, 2, 2.8, 8, 4 | 1 | 64.61 | 4.72 |
-| 17 | offset: input | 0.2 | 2.8, 2, 2.8, 8, 4 | 1 | 64.75 | 4.14 |
-| 18 | offset: mirror | 0.2 | 2.8, 2, 2.8, 8, 5.6 | 1 | 65.34 | 3.67 |
-| 19 | offset: input | 0.2 | 4, 2, 2.8, 8, 5.6 | 1 | 65.49 | 3.28 |
+| Step | Lever | VSD(M5) (V) | L of M1, M4, M6, M8, M10 (um) | Branch current share | Tail units | Estimated gain (dB) | Estimated 3 sigma offset (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | headroom | 0.2 | 1, 2, 0.7, 0.7, 2 | 0.5 | 4:4 | 60.31 | 7.73 |
+| 2 | lengths: pcascode | 0.2 | 1, 2, 1, 0.7, 2 | 0.5 | 4:4 | 61.13 | 7.73 |
+| 3 | lengths: pcascode | 0.2 | 1, 2, 1.4, 0.7, 2 | 0.5 | 4:4 | 61.76 | 7.73 |
+| 4 | lengths: ncascode | 0.2 | 1, 2, 1.4, 1, 2 | 0.5 | 4:4 | 62.42 | 7.73 |
+| 5 | lengths: ncascode | 0.2 | 1, 2, 1.4, 1.4, 2 | 0.5 | 4:4 | 63.01 | 7.73 |
+| 6 | lengths: pcascode | 0.2 | 1, 2, 2, 1.4, 2 | 0.5 | 4:4 | 63.64 | 7.73 |
+| 7 | lengths: ncascode | 0.2 | 1, 2, 2, 2, 2 | 0.5 | 4:4 | 64.27 | 7.73 |
+| 8 | lengths: mirror | 0.2 | 1, 2, 2, 2, 2.8 | 0.5 | 4:4 | 64.85 | 7.25 |
+| 9 | offset: input | 0.2 | 1.4, 2, 2, 2, 2.8 | 0.5 | 4:4 | 65.06 | 5.67 |
+| 10 | offset: input | 0.2 | 2, 2, 2, 2, 2.8 | 0.5 | 4:4 | 65.27 | 4.62 |
+| 11 | offset: input | 0.2 | 2.8, 2, 2, 2, 2.8 | 0.5 | 4:4 | 65.47 | 4.02 |
+| 12 | offset: mirror | 0.2 | 2.8, 2, 2, 2, 4 | 0.5 | 4:4 | 66.07 | 3.51 |
+| 13 | offset: input | 0.2 | 4, 2, 2, 2, 4 | 0.5 | 4:4 | 66.27 | 3.09 |
 
-The estimate assumes ideal mirror currents. The sizer then predicts every corner with its own bias network and raises its targets by any shortfall for another round.
+The estimate assumes ideal mirror currents. The sizer then predicts every corner with its own bias network and raises its targets, the pole ratio and the phase margin among them, by any shortfall for another round. Where the raised targets would leave the devices unchanged, the round moves the next lever instead, a lower branch-current share and then a longer length. A supply current above the budget moves the branch-current share alone.
 
-| Round | Gain target (dB) | Offset target (mV) | Predicted gain at the lowest supply (dB) | Largest predicted 3 sigma offset (mV) |
-|---|---|---|---|---|
-| 1 | 64.00 | 3.50 | 64.97 | 3.38 |
+| Round | Forced lever | Gain target (dB) | Offset target (mV) | Unity-gain target (MHz) | Tail units | Predicted gain at the lowest supply (dB) | Largest predicted 3 sigma offset (mV) | Targets missed |
+|---|---|---|---|---|---|---|---|---|
+| 1 | none | 64.00 | 3.50 | 1 | 4:4 | 63.60 | 3.37 | 1 |
+| 2 | branch current share 0.5 | 64.50 | 3.50 | 1 | 4:4 | 64.48 | 3.10 | 0 |
 
 ## Bias network
 
-IBIAS (4.5 uA) enters the diode MB1. The tail M3 and the sinks MB2 and MB4 share MB1's unit, so their currents follow from unit counts. MB3 is a diode of the folding source's unit and sets the gate of M4 and M5, and MB6 shares that unit. The cascode gates come from long diodes (L = 8 um), each sized at the lowest supply so that the device below its cascode gets its allocated headroom. Each diode is of the same type as the cascodes it biases, so its voltage tracks theirs over process, supply and temperature.
+IBIAS (4.5 uA) enters the diode MB1. The tail M3 and the sinks MB2 and MB4 share MB1's unit, so their currents follow from unit counts, and the tail's ratio is the one chosen above. MB3 is a diode of the folding source's unit and sets the gate of M4 and M5, and MB6 shares that unit. The cascode gates come from long diodes (L = 8 um), each sized at the lowest supply so that the device below its cascode gets its allocated headroom. Each diode is of the same type as the cascodes it biases, so its voltage tracks theirs over process, supply and temperature.
 
 | Device | Role | Rule | Units x width (um) | L (um) |
 |---|---|---|---|---|
 | MB1 | IBIAS diode | 4 units of 1.125 uA | 4 x 1 | 4 |
 | M3 | tail | 4 units of MB1 | 4 x 1 | 4 |
 | MB2 | sink into MB3 | 4 units of MB1 | 4 x 1 | 4 |
-| MB3 | diode for M4, M5 | M4 has 4 of its 4 units | 4 x 7.3 | 2 |
+| MB3 | diode for M4, M5 | 8 units of M4's, which has 6 | 8 x 3.7 | 2 |
 | MB4 | sink into MB5 | 1 unit of MB1 | 1 x 1 | 4 |
-| MB5 | diode for M6, M7 | VSG = VSG(M7) + VSD(M5) = 0.368 + 0.2 = 0.568 V | 1 x 4.6 | 8 |
-| MB6 | source into MB7 | 1 unit of MB3 | 1 x 7.3 | 2 |
-| MB7 | diode for M8, M9 | VGS = VGS(M9) + VDS(M11) = 0.203 + 0.3 = 0.503 V | 1 x 0.8 | 8 |
+| MB5 | diode for M6, M7 | VSG = VSG(M7) + VSD(M5) = 0.369 + 0.2 = 0.569 V | 1 x 4.55 | 8 |
+| MB6 | source into MB7 | 2 units of MB3 | 2 x 3.7 | 2 |
+| MB7 | diode for M8, M9 | VGS = VGS(M9) + VDS(M11) = 0.237 + 0.3 = 0.537 V | 1 x 0.65 | 8 |
 
-At ss_hot the sink MB2 carries 4.77 uA against 4.50 uA in MB1, because its drain sits at 0.687 V against 0.386 V. The predictions below include this and every other mirror error.
+At ss_hot the sink MB2 carries 4.76 uA against 4.50 uA in MB1, because its drain sits at 0.688 V against 0.392 V. The predictions below include this and every other mirror error.
 
 ## Predictions
 
-Each corner is predicted from an operating point of the whole OTA as a unity-gain follower at 0.6 V, solved node by node with the tables and the bias network above. The unity-gain frequency is given with the load alone, as the agreement bench has it, and with the wiring allowance. The phase margin and the poles include the wiring allowance.
+Each corner is predicted from an operating point of the whole OTA as a unity-gain follower at 0.6 V, solved node by node with the tables and the bias network above. The tables hold one 2 um finger, so every device's table values are scaled by the kit's ratio of the drawn device to that finger at the solved bias, from an ngspice operating point of the devices alone, which also gives the drain and source junction conductances that load OUT at 125 C. The unity-gain frequency and the phase margin are those of the follower's loop gain, with the gate of M2 on OUT, as the loop bench measures them. The unity-gain frequency is given with the load alone and with the wiring allowance. The phase margin and the poles include the wiring allowance.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DC gain (dB) | 68.4 | 65.0 | 70.6 |
-| unity-gain frequency, 5 pF (MHz) | 1.640 | 1.185 | 2.126 |
-| unity-gain frequency with wiring (MHz) | 1.549 | 1.121 | 2.008 |
-| phase margin (degrees) | 81.4 | 78.3 | 80.6 |
-| lowest folding or mirror pole / unity-gain frequency | 8.4 (MIR) | 5.6 (MIR) | 8.2 (MIR) |
-| supply current (uA) | 21.50 | 21.00 | 22.25 |
-| 3 sigma offset (mV) | 3.32 | 3.38 | 3.26 |
-| output range (V) | 0.35 to 0.92 | 0.46 to 0.73 | 0.29 to 1.08 |
-| unity-gain frequency with the tail halved (MHz) | 0.876 | 0.637 | 1.135 |
+| DC gain (dB) | 68.9 | 64.5 | 71.4 |
+| unity-gain frequency, 5 pF (MHz) | 1.542 | 1.122 | 2.004 |
+| unity-gain frequency with wiring (MHz) | 1.460 | 1.062 | 1.897 |
+| phase margin (degrees) | 84.0 | 83.8 | 83.5 |
+| lowest folding or mirror pole / unity-gain frequency | 14.7 (MIR) | 13.3 (MIR) | 14.2 (MIR) |
+| supply current (uA) | 19.04 | 18.61 | 19.66 |
+| 3 sigma offset (mV) | 3.07 | 3.10 | 3.02 |
+| output range (V) | 0.36 to 0.92 | 0.48 to 0.73 | 0.29 to 1.08 |
+| unity-gain frequency with the tail halved (MHz) | 0.828 | 0.605 | 1.075 |
 
 The offset sigma is the root sum of squares of the input pair, the folding sources scaled by gm4/gm1 and the mirror scaled by gm10/gm1, each with its threshold and current-factor terms from the Pelgrom fit in `build/tables/mismatch.json`, each coefficient taken at its fit plus 2 of the fit's standard uncertainties. The output range is the output voltage at which M9 or M7 reaches its VDSAT. With the tail halved, each input device carries half the current at its own bias, and the unity-gain frequency scales with its gm.
 
@@ -109,8 +112,8 @@ The offset sigma is the root sum of squares of the input pair, the folding sourc
 
 | Branch | Devices | Resistance (MOhm) | Conductance (nS) | Share of the output conductance |
 |---|---|---|---|---|
-| folding | M7 over M5 and M2 | 163.1 | 6.13 | 28 % |
-| mirror | M9 over M11 | 63.5 | 15.75 | 72 % |
+| folding | M7 over M5 and M2 | 118.1 | 8.46 | 38 % |
+| mirror | M9 over M11 | 71.9 | 13.90 | 62 % |
 
 If the gain target is ever out of reach, the branch with the larger share is the one to boost first.
 
@@ -118,70 +121,70 @@ If the gain target is ever out of reach, the branch with the larger share is the
 
 | Device | Role | ID (uA) | gm (uS) | VGS (V) | VDS (V) | VDS - VDSAT (mV) |
 |---|---|---|---|---|---|---|
-| M1 | input pair | 2.239 | 54.52 | 0.249 | 0.683 | 569 |
-| M2 | input pair | 2.235 | 54.43 | 0.249 | 0.683 | 570 |
-| M3 | tail current source | 4.474 | 48.65 | 0.371 | 0.351 | 172 |
-| M4 | folding current source | 4.800 | 81.91 | 0.408 | 0.166 | 36 |
-| M5 | folding current source | 4.799 | 81.89 | 0.408 | 0.166 | 35 |
-| M6 | folding cascode | 2.560 | 57.36 | 0.389 | 0.654 | 538 |
-| M7 | folding cascode | 2.564 | 57.20 | 0.389 | 0.434 | 319 |
-| M8 | mirror cascode | 2.560 | 59.86 | 0.242 | 0.150 | 32 |
-| M9 | mirror cascode | 2.564 | 60.08 | 0.238 | 0.365 | 248 |
-| M10 | mirror | 2.560 | 26.32 | 0.380 | 0.230 | 43 |
-| M11 | mirror | 2.564 | 26.36 | 0.380 | 0.235 | 47 |
-| MB1 | IBIAS diode | 4.500 | 48.84 | 0.371 | 0.371 | 192 |
-| MB2 | PMOS bias sink | 4.943 | 51.85 | 0.371 | 0.792 | 614 |
-| MB3 | PMOS bias diode | 4.943 | 84.93 | 0.408 | 0.408 | 277 |
-| MB4 | PMOS cascode bias sink | 1.202 | 12.74 | 0.371 | 0.645 | 466 |
-| MB5 | PMOS cascode bias diode | 1.202 | 10.22 | 0.555 | 0.555 | 345 |
-| MB6 | NMOS cascode bias source | 1.256 | 21.60 | 0.408 | 0.727 | 597 |
-| MB7 | NMOS cascode bias diode | 1.256 | 8.94 | 0.473 | 0.473 | 224 |
+| M1 | input pair | 2.236 | 54.41 | 0.251 | 0.684 | 570 |
+| M2 | input pair | 2.231 | 54.32 | 0.251 | 0.685 | 571 |
+| M3 | tail current source | 4.468 | 48.42 | 0.375 | 0.349 | 170 |
+| M4 | folding current source | 3.586 | 61.66 | 0.406 | 0.167 | 37 |
+| M5 | folding current source | 3.585 | 61.64 | 0.406 | 0.166 | 36 |
+| M6 | folding cascode | 1.349 | 29.62 | 0.396 | 0.700 | 583 |
+| M7 | folding cascode | 1.354 | 29.52 | 0.397 | 0.434 | 317 |
+| M8 | mirror cascode | 1.349 | 30.55 | 0.270 | 0.098 | -22 |
+| M9 | mirror cascode | 1.354 | 31.27 | 0.261 | 0.355 | 238 |
+| M10 | mirror | 1.349 | 17.57 | 0.334 | 0.236 | 77 |
+| M11 | mirror | 1.354 | 17.61 | 0.334 | 0.245 | 86 |
+| MB1 | IBIAS diode | 4.500 | 48.66 | 0.375 | 0.375 | 196 |
+| MB2 | PMOS bias sink | 4.921 | 51.55 | 0.375 | 0.794 | 615 |
+| MB3 | PMOS bias diode | 4.921 | 85.20 | 0.406 | 0.406 | 276 |
+| MB4 | PMOS cascode bias sink | 1.196 | 12.66 | 0.375 | 0.637 | 458 |
+| MB5 | PMOS cascode bias diode | 1.196 | 9.94 | 0.563 | 0.563 | 349 |
+| MB6 | NMOS cascode bias source | 1.249 | 21.64 | 0.406 | 0.694 | 563 |
+| MB7 | NMOS cascode bias diode | 1.249 | 8.06 | 0.506 | 0.506 | 237 |
 
 ### Devices at ss_hot (ss, 1.08 V, 125 C)
 
 | Device | Role | ID (uA) | gm (uS) | VGS (V) | VDS (V) | VDS - VDSAT (mV) |
 |---|---|---|---|---|---|---|
-| M1 | input pair | 2.250 | 40.63 | 0.221 | 0.501 | 352 |
-| M2 | input pair | 2.243 | 40.53 | 0.221 | 0.502 | 352 |
-| M3 | tail current source | 4.492 | 36.05 | 0.386 | 0.379 | 143 |
-| M4 | folding current source | 4.684 | 64.70 | 0.393 | 0.200 | 35 |
-| M5 | folding current source | 4.683 | 64.69 | 0.393 | 0.199 | 34 |
-| M6 | folding cascode | 2.434 | 43.25 | 0.372 | 0.490 | 342 |
-| M7 | folding cascode | 2.440 | 43.15 | 0.372 | 0.281 | 132 |
-| M8 | mirror cascode | 2.434 | 40.73 | 0.219 | 0.092 | -63 |
-| M9 | mirror cascode | 2.440 | 43.17 | 0.209 | 0.292 | 140 |
-| M10 | mirror | 2.434 | 18.87 | 0.390 | 0.298 | 55 |
-| M11 | mirror | 2.440 | 18.92 | 0.390 | 0.308 | 65 |
-| MB1 | IBIAS diode | 4.500 | 36.09 | 0.386 | 0.386 | 150 |
-| MB2 | PMOS bias sink | 4.772 | 37.46 | 0.386 | 0.687 | 451 |
-| MB3 | PMOS bias diode | 4.772 | 66.35 | 0.393 | 0.393 | 228 |
-| MB4 | PMOS cascode bias sink | 1.155 | 9.18 | 0.386 | 0.508 | 273 |
-| MB5 | PMOS cascode bias diode | 1.155 | 8.27 | 0.572 | 0.572 | 319 |
-| MB6 | NMOS cascode bias source | 1.202 | 16.74 | 0.393 | 0.564 | 399 |
-| MB7 | NMOS cascode bias diode | 1.202 | 6.41 | 0.516 | 0.516 | 191 |
+| M1 | input pair | 2.249 | 40.60 | 0.223 | 0.502 | 352 |
+| M2 | input pair | 2.235 | 40.41 | 0.223 | 0.503 | 354 |
+| M3 | tail current source | 4.484 | 36.00 | 0.392 | 0.377 | 141 |
+| M4 | folding current source | 3.504 | 48.74 | 0.392 | 0.201 | 37 |
+| M5 | folding current source | 3.503 | 48.72 | 0.392 | 0.200 | 36 |
+| M6 | folding cascode | 1.256 | 22.03 | 0.378 | 0.546 | 396 |
+| M7 | folding cascode | 1.268 | 22.05 | 0.379 | 0.280 | 130 |
+| M8 | mirror cascode | 1.256 | 16.92 | 0.275 | 0.045 | -118 |
+| M9 | mirror cascode | 1.269 | 22.28 | 0.240 | 0.276 | 124 |
+| M10 | mirror | 1.256 | 12.55 | 0.333 | 0.288 | 85 |
+| M11 | mirror | 1.268 | 12.65 | 0.333 | 0.324 | 120 |
+| MB1 | IBIAS diode | 4.500 | 36.09 | 0.392 | 0.392 | 157 |
+| MB2 | PMOS bias sink | 4.758 | 37.40 | 0.392 | 0.688 | 453 |
+| MB3 | PMOS bias diode | 4.758 | 66.58 | 0.392 | 0.392 | 227 |
+| MB4 | PMOS cascode bias sink | 1.151 | 9.16 | 0.392 | 0.501 | 265 |
+| MB5 | PMOS cascode bias diode | 1.151 | 8.06 | 0.579 | 0.579 | 323 |
+| MB6 | NMOS cascode bias source | 1.197 | 16.76 | 0.392 | 0.516 | 352 |
+| MB7 | NMOS cascode bias diode | 1.197 | 5.82 | 0.564 | 0.564 | 213 |
 
 ### Devices at ff_cold (ff, 1.32 V, -40 C)
 
 | Device | Role | ID (uA) | gm (uS) | VGS (V) | VDS (V) | VDS - VDSAT (mV) |
 |---|---|---|---|---|---|---|
-| M1 | input pair | 2.251 | 70.34 | 0.254 | 0.830 | 740 |
-| M2 | input pair | 2.246 | 70.22 | 0.254 | 0.830 | 740 |
-| M3 | tail current source | 4.496 | 61.42 | 0.348 | 0.346 | 202 |
-| M4 | folding current source | 4.981 | 100.12 | 0.389 | 0.144 | 37 |
-| M5 | folding current source | 4.981 | 100.10 | 0.389 | 0.144 | 37 |
-| M6 | folding cascode | 2.730 | 73.61 | 0.372 | 0.814 | 721 |
-| M7 | folding cascode | 2.735 | 73.40 | 0.372 | 0.576 | 483 |
-| M8 | mirror cascode | 2.730 | 79.59 | 0.248 | 0.174 | 80 |
-| M9 | mirror cascode | 2.735 | 80.32 | 0.243 | 0.408 | 315 |
-| M10 | mirror | 2.731 | 34.43 | 0.362 | 0.188 | 34 |
-| M11 | mirror | 2.735 | 34.49 | 0.362 | 0.192 | 38 |
-| MB1 | IBIAS diode | 4.500 | 61.45 | 0.348 | 0.348 | 204 |
-| MB2 | PMOS bias sink | 5.184 | 67.40 | 0.348 | 0.931 | 788 |
-| MB3 | PMOS bias diode | 5.184 | 104.81 | 0.389 | 0.389 | 281 |
-| MB4 | PMOS cascode bias sink | 1.265 | 16.59 | 0.348 | 0.804 | 660 |
-| MB5 | PMOS cascode bias diode | 1.265 | 12.16 | 0.516 | 0.516 | 336 |
-| MB6 | NMOS cascode bias source | 1.334 | 26.98 | 0.389 | 0.884 | 777 |
-| MB7 | NMOS cascode bias diode | 1.334 | 11.71 | 0.436 | 0.436 | 232 |
+| M1 | input pair | 2.249 | 70.19 | 0.255 | 0.831 | 741 |
+| M2 | input pair | 2.244 | 70.06 | 0.255 | 0.832 | 742 |
+| M3 | tail current source | 4.493 | 60.87 | 0.349 | 0.345 | 200 |
+| M4 | folding current source | 3.714 | 75.31 | 0.387 | 0.144 | 37 |
+| M5 | folding current source | 3.713 | 75.29 | 0.387 | 0.144 | 37 |
+| M6 | folding cascode | 1.465 | 38.42 | 0.380 | 0.859 | 764 |
+| M7 | folding cascode | 1.469 | 38.27 | 0.381 | 0.576 | 482 |
+| M8 | mirror cascode | 1.465 | 41.54 | 0.268 | 0.126 | 30 |
+| M9 | mirror cascode | 1.470 | 42.29 | 0.261 | 0.401 | 308 |
+| M10 | mirror | 1.465 | 22.95 | 0.317 | 0.191 | 59 |
+| M11 | mirror | 1.470 | 23.00 | 0.317 | 0.199 | 66 |
+| MB1 | IBIAS diode | 4.500 | 60.94 | 0.349 | 0.349 | 205 |
+| MB2 | PMOS bias sink | 5.152 | 66.62 | 0.349 | 0.933 | 788 |
+| MB3 | PMOS bias diode | 5.152 | 105.09 | 0.387 | 0.387 | 280 |
+| MB4 | PMOS cascode bias sink | 1.256 | 16.39 | 0.349 | 0.796 | 651 |
+| MB5 | PMOS cascode bias diode | 1.256 | 11.79 | 0.524 | 0.524 | 340 |
+| MB6 | NMOS cascode bias source | 1.324 | 27.03 | 0.387 | 0.861 | 754 |
+| MB7 | NMOS cascode bias diode | 1.324 | 10.48 | 0.459 | 0.459 | 236 |
 
 PMOS voltages are given as magnitudes. M8 is the diode-side cascode, and its VDS is VGS(M10) minus VDS(M10), so it may sit below VDSAT without moving the output resistance.
 

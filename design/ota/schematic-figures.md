@@ -6,16 +6,16 @@ These are the OTA's figures on its schematic netlist, before layout, from the pr
 
 | Row | Figure | Limit | Unit | tt | ss_hot | ff_cold | Kind | Result |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain | `loop.dc_gain_db` | at least 60 | dB | 68.97 | 63.65 | 71.17 | binding | met |
-| unity_gain_frequency | `loop.ugf_mhz` | at least 0.8 | MHz | 1.572 | 1.12 | 2.038 | binding | met |
-| phase_margin | `loop.pm_deg` | at least 55 | degrees | 79.62 | 74.2 | 78.65 | binding | met |
-| psrr_1k | `psrr.psrr_1k_db` | at least 50 | dB | 90.48 | 78.38 | 96.7 | binding | met |
-| supply_current | `op.idd_ua` | at most 30 | uA | 21.41 | 20.94 | 22.12 | binding | met |
-| offset | `offset.vos_mv` | -5 to 5 | mV | -3.73 to 2.95 | -3.93 to 2.88 | -3.65 to 2.9 | binding | met |
-| cmrr | `cmrr.cmrr_db` | at least 65 | dB | 89.75 | 97.35 | 89.25 | stretch | met |
-| psrr_1m | `psrr.psrr_1m_db` | at least 30 | dB | 50.59 | 42.38 | 53.32 | stretch | met |
-| noise_1k | `noise.out_noise_1k_nv` | printed | nV/sqrt(Hz) | 240.9 | 306.3 | 193.4 | stretch | printed |
-| supply_ripple | `ripple.out_ripple_mv` | printed | mV | 0.8266 | 0.8921 | 0.8115 | stretch | printed |
+| dc_gain | `loop.dc_gain_db` | at least 60 | dB | 68.9 | 64.52 | 71.24 | binding | met |
+| unity_gain_frequency | `loop.ugf_mhz` | at least 0.8 | MHz | 1.543 | 1.122 | 2.005 | binding | met |
+| phase_margin | `loop.pm_deg` | at least 55 | degrees | 83.65 | 83.44 | 83.14 | binding | met |
+| psrr_1k | `psrr.psrr_1k_db` | at least 50 | dB | 89.17 | 76.27 | 98.01 | binding | met |
+| supply_current | `op.idd_ua` | at most 30 | uA | 19.04 | 18.61 | 19.66 | binding | met |
+| offset | `offset.vos_mv` | -5 to 5 | mV | -2.69 to 2.75 | -2.99 to 2.5 | -2.63 to 2.74 | binding | met |
+| cmrr | `cmrr.cmrr_db` | at least 65 | dB | 90.79 | 81.22 | 87.3 | stretch | met |
+| psrr_1m | `psrr.psrr_1m_db` | at least 30 | dB | 52.69 | 49.47 | 55.15 | stretch | met |
+| noise_1k | `noise.out_noise_1k_nv` | printed | nV/sqrt(Hz) | 215.1 | 272.9 | 173.3 | stretch | printed |
+| supply_ripple | `ripple.out_ripple_mv` | printed | mV | 0.4766 | 0.4668 | 0.4747 | stretch | printed |
 
 ## Commands
 
