@@ -3,9 +3,9 @@ Design review
 
 The plan of the OTA, the shelf filter and the constant-gm reference was reviewed in two rounds against the requirements and the locked limits. The first round came before any design work, and the second after the OTA was built and measured. Each failing case was worked with short ngspice probes on the kit's models or by arithmetic, and the plan was fixed for each one. No requirement or limit was eased.
 
-The tables below give every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer, its agreement check and the whole OTA layout are built, and the OTA is signed off after extraction. The filter, the passive sizer and the reference are not built yet, so several tests still belong to a later part of the project. Each of those parts stands in ``signoff/pending`` until it is built.
+The tables below give every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer with its family study, its agreement check and the whole OTA layout are built, and the OTA is signed off after extraction. The filter, the passive sizer and the reference are not built yet, so several tests still belong to a later part of the project. Each of those parts stands in ``signoff/pending`` until it is built.
 
-Every figure below names the run that made it. The sign-off run is ``signoff run signoff/ota.toml`` as ``.ci/run`` ran it on a clean clone of commit 8942fa3, which ended in SIGNOFF PASS.
+Every figure below names the run that made it. The sign-off run is ``signoff run signoff/ota.toml`` as ``.ci/run`` ran it on a clean clone of commit a02a0d2, which ended in SIGNOFF PASS.
 
 First round
 -----------
@@ -23,7 +23,7 @@ First round
      - The DC gain at ss_hot came to 48 dB to 55 dB against the 60 dB limit. The NMOS mirror had only 0.15 V of VDS, where the low-voltage NMOS reaches an intrinsic gain of about 14 at ss and 125 C.
      - serious, binding row
      - The mirror stack gets 0.30 V per device, with lengths up to 8 um, a longer M1 and a lower current in the cascode branches. The sizer predicts the gain at every corner from the tables' gds at the real VDS and sizes for 64 dB at ss_hot. Gain boosting is added before layout if the tables show 64 dB out of reach.
-     - ``test_gain_at_ss_hot_meets_64_db`` in ``tests/test_size.py`` holds the predicted ss_hot gain at 64 dB or more. ``design/ota/agreement.md`` (``howsize agree specs/ota.toml``) lists the predicted against the simulated gain at each corner. ``spec:dc_gain`` passes at every corner after extraction, with 63.65 dB at ss_hot in the sign-off run, the same as on the schematic (``design/ota/schematic-figures.md``, from ``howsize datasheet``).
+     - ``test_gain_at_ss_hot_meets_64_db`` in ``tests/test_size.py`` holds the predicted ss_hot gain at 64 dB or more. ``design/ota/agreement.md`` (``howsize agree specs/ota.toml``) lists the predicted against the simulated gain at each corner. ``spec:dc_gain`` passes at every corner after extraction, with 64.49 dB at ss_hot in the sign-off run against 64.52 dB on the schematic (``design/ota/schematic-figures.md``, from ``howsize datasheet``).
    * - 2
      - The ``rppd`` strings carry about 185 fF per MOhm, 2.6 times C2 at 1.5 pF. With an ideal OTA no C2 from 1.5 pF to 3 pF met all three shelf rows.
      - serious for the filter, stretch rows
@@ -93,12 +93,12 @@ The plan was changed after the OTA was built and measured. The tail current beca
      - The tail-ratio check started from the plan's 20.25 uA table, but the built OTA draws 21.0 uA, so a 2:1 ratio passed the table and landed on the 30 uA limit.
      - serious, binding row
      - The ratio is checked against the sizer's predicted current at every corner, within the design input's budget (``targets.current_budget_ua``).
-     - The sizer holds its predicted current at every corner to the budget and refuses a design above it, and ``test_each_target_just_past_its_limit`` in ``tests/test_size.py`` holds that check just inside and just past the budget. ``spec:supply_current`` passes after extraction in the sign-off run, with 22.11 uA at ff_cold as the largest. The tail ratio as a design variable and the family study come with the sizer for other loads, which is not built yet.
+     - The sizer holds its predicted current at every corner to the budget and refuses a design above it, and ``test_each_target_just_past_its_limit`` in ``tests/test_size.py`` holds that check just inside and just past the budget. The tail ratio is a design variable that stands only where the predicted current at every corner stays within the budget, and the refusal names the ratio that fits (``test_tail_ratio.py``). The current column of ``doc/sizer_family.md`` (``make family`` on commit a02a0d2) gives predicted against simulated current at the three corners for every sized variant, with 23.80 uA at ff_cold as the largest (``ugf_2mhz``, tail at 7:4), and ``load_20pf`` refused at 34.5 uA with the tail at 12:4. ``spec:supply_current`` passes after extraction in the sign-off run, with 19.67 uA at ff_cold as the largest.
    * - 13
      - A larger tail raises the unity-gain frequency while the folding and mirror poles stay put, so a ratio of 2 from a design on the 4x pole rule leaves about 48 degrees after extraction.
      - serious, binding row
      - A ratio is accepted only where the predicted phase margin, pole ratio and gain still hold, and the pair's gm/ID stays below about 90 % of the tables' peak before the ratio rises.
-     - The sizer refuses a design whose lowest pole falls below ``targets.pole_ratio`` times the unity-gain frequency at any corner (``test_each_target_just_past_its_limit`` in ``tests/test_size.py``). ``spec:phase_margin`` passes after extraction, with 72.3 degrees at ss_hot as the lowest in the sign-off run. The ratio search and the family study's phase-margin column come with the sizer for other loads, which is not built yet.
+     - The sizer refuses a design whose lowest pole falls below ``targets.pole_ratio`` times the unity-gain frequency at any corner (``test_each_target_just_past_its_limit`` in ``tests/test_size.py``). The phase margin is predicted from the follower's loop gain with the gate of M2 on OUT and held to ``targets.phase_margin_deg`` (70 degrees, the 55 degree limit with room for extraction) at every corner. The phase-margin column of ``doc/sizer_family.md`` (``make family`` on commit a02a0d2) gives the sized variants at the three corners, with the raised tails of ``load_10pf`` (6:4), ``bias_3ua`` (5:4) and ``ugf_2mhz`` (7:4) at 75.2 degrees or more on the schematic, and 69.3 degrees at ss_hot as the lowest of all (``load_4pf``). ``spec:phase_margin`` passes after extraction, with 80.58 degrees at ff_cold as the lowest in the sign-off run.
    * - 14
      - The passive sizer was to read a model of the OTA from its predicted gm1, 21 % above what the extracted unity-gain frequency implies, so a candidate with 0.05 dB of worst error read 0.29 dB.
      - serious for the filter, stretch rows
@@ -108,12 +108,12 @@ The plan was changed after the OTA was built and measured. The tail current beca
      - The footprint goal asked for a 3x shrink, and cutting the long devices' gate area by 3 would cost about 9.5 dB of gain.
      - wrong as stated; the note on the order kept
      - The footprint comes from the floorplan, the dummies and the rings, never from shorter devices. The area is a project goal, not a row, so no size moves for it.
-     - The ``ota.area_um2`` goal in ``signoff/ota.toml`` comes with the compact floorplan, which is not built yet. The sign-off run gives the area today as 19,662 um2.
+     - The ``ota.area_um2`` goal in ``signoff/ota.toml`` comes with the compact floorplan, which is not built yet. The sign-off run gives the area today as 13,828 um2, after the sizer's new rules moved the cascode branches to half the input current.
 
 Further cases
 -------------
 
-Three more cases came up while the OTA was built. A case whose part is not built yet is carried by a row of ``signoff/pending``.
+Five more cases came up while the OTA was built. A case whose part is not built yet is carried by a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,16 @@ Three more cases came up while the OTA was built. A case whose part is not built
      - The sizer reports each output branch's conductance at ss_hot, with the cascodes' own gain, and the fallback boosts the larger branch first.
      - none
      - ``design/ota/derivation.md`` reports both branches at ss_hot. ``test_boost_picks_the_branch_with_the_larger_conductance`` in ``tests/test_size.py`` holds the order in both directions, and ``test_out_of_reach_gain_names_the_larger_branch`` names the branch when 90 dB is asked for.
+   * - The sizer predicted 65.0 dB of DC gain at ss_hot where the loop bench measured 63.65 dB, so its 64 dB target stood on a figure 1.4 dB too high. The PMOS drain junction of M7 conducts about 4.9 nS at 125 C, a quarter of the channel conductance on OUT, and the tables' single 2 um finger put the narrow and wide fingers' thresholds off by up to 10 mV.
+     - fixed
+     - Each prediction runs one ngspice operating point of the devices alone, which scales every device's table values to its drawn fingers and adds the junction conductances. The agreement check judges the DC gain at 0.5 dB. Sized again under this rule, the OTA moved to half the branch current and predicts 64.48 dB at ss_hot against 64.52 dB in ngspice.
+     - none
+     - ``design/ota/agreement.md`` (``make size`` on commit a02a0d2), ``tests/test_small_signal.py`` and the DC-gain cases in ``tests/test_agree.py``
+   * - With the smaller PMOS cascodes the Metal4 column of FOLD2 fell inside OUT's shielded run and shorted FOLD2 to the grounded Metal4 plane, which LVS caught.
+     - fixed
+     - The channel router places every other net's track on the side of the guarded run from which its column comes, so no column crosses the shield planes.
+     - none
+     - ``tests/test_layout_channels.py`` and ``lvs`` in the sign-off run
 
 The spot check ``design/ota/checks/output_branch_gds.spice`` gives the split of the output conductance at ss_hot with the sized central cells and stand-ins for M11, M7 and M9 (M11 at 8 um by 8 um, both cascodes at 8 um by 2 um, each at 2.25 uA with the output at 0.6 V). The figures below come from ``python3 design/ota/checks/run.py`` with the sizes of commit 8942fa3.
 
@@ -163,13 +173,13 @@ The spot check ``design/ota/checks/output_branch_gds.spice`` gives the split of 
    * - folding side's share, with the stand-in cascodes
      - 0.43
 
-The stand-in PMOS cascode has almost five times the gain of the NMOS one, so with it the folding side holds less than half of the output conductance. The fallback therefore follows the sizer's branch report rather than a fixed order. With the sizer's own devices the mirror branch holds 72 % of the output conductance at ss_hot (``design/ota/derivation.md``, from ``howsize size specs/ota.toml``), so a gain boost would start on M9 with M8. The gain target is met without one.
+The stand-in PMOS cascode has almost five times the gain of the NMOS one, so with it the folding side holds less than half of the output conductance. The fallback therefore follows the sizer's branch report rather than a fixed order. With the sizer's own devices the mirror branch holds 62 % of the output conductance at ss_hot (``design/ota/derivation.md``, from ``howsize size specs/ota.toml``), so a gain boost would start on M9 with M8. The gain target is met without one.
 
-The agreement check puts every predicted ID and gm within 2.7 % of ngspice at the three corners (``design/ota/agreement.md``, from ``howsize agree specs/ota.toml``). The DC gain at ss_hot is predicted 65.0 dB against 63.3 dB on the agreement bench. The linearised circuit built from ngspice's own operating-point values gives the same high figure, so the gap lies outside the devices' gm, gmb and gds and is not found yet.
+The agreement check puts every predicted ID and gm within 0.1 % of ngspice at the three corners, and the DC gain within 0.11 dB (``design/ota/agreement.md``, from ``make size`` on commit a02a0d2).
 
 Sign-off after extraction
 -------------------------
 
-The sign-off run covered DRC, LVS, extraction with wire resistance and every binding row at the three corners on the extracted netlist, and caught its five faults. ``doc/datasheets/ota.md`` (``make datasheet`` after that run) gives the schematic and extracted figures side by side. The tail fault (``tail_mirror_halved``, M3 at half its units) still crosses the limit after extraction. Its unity-gain frequency falls to 0.648 MHz at ss_hot against 0.8 MHz, so ``spec:unity_gain_frequency`` catches it. The table fault (``nmos_table_for_pmos``) is caught by the agreement check on predictions made again from the tables (``make predicted-agreement``). A new sizing under that fault misses its own gain target and writes nothing, so the check holds the committed sizes' devices, predicted again, to ngspice.
+The sign-off run covered DRC, LVS, extraction with wire resistance and every binding row at the three corners on the extracted netlist, and caught its five faults. ``doc/datasheets/ota.md`` (``make datasheet`` after that run) gives the schematic and extracted figures side by side. The tail fault (``tail_mirror_halved``, M3 at half its units) still crosses the limit after extraction. Its unity-gain frequency falls to 0.653 MHz at ss_hot against 0.8 MHz, so ``spec:unity_gain_frequency`` catches it. The table fault (``nmos_table_for_pmos``) is caught by the agreement check on predictions made again from the tables (``make predicted-agreement``). A new sizing under that fault misses its own gain target and writes nothing, so the check holds the committed sizes' devices, predicted again, to ngspice.
 
-The two inputs couple 31.6 fF and 31.7 fF to the tail in the extracted netlist of the sign-off run. The gate tracks of the input pair trade places from row to row, and the tail's track runs between the inputs' tracks in the channel under the pair. ``test_gates_run_beside_the_tail_for_equal_lengths`` in ``tests/test_routes.py`` and ``test_inputs_run_beside_the_tail_for_equal_lengths`` in ``tests/test_layout_ota.py`` hold the two lengths equal.
+The two inputs couple 32.2 fF and 31.5 fF to the tail in the extracted netlist of the sign-off run. The gate tracks of the input pair trade places from row to row, and the tail's track runs between the inputs' tracks in the channel under the pair. ``test_gates_run_beside_the_tail_for_equal_lengths`` in ``tests/test_routes.py`` and ``test_inputs_run_beside_the_tail_for_equal_lengths`` in ``tests/test_layout_ota.py`` hold the two lengths equal.

@@ -6,7 +6,7 @@ The folded-cascode OTA is sized here for its own design inputs and for others ar
 
 A sized variant gets its netlist, the agreement check (`howsize agree`) at its own load and bias, and the loop, op and psrr benches on its schematic netlist at the corners of `signoff/ota.limits.toml` (tt, ss_hot, ff_cold), at its own load, bias and common mode. A refused variant is given with the line by which the sizer names the requirement that it cannot meet.
 
-You can make this page again with `howsize family --cases tests/cases/family/cases.toml --out build/family --page doc/sizer_family.md` (commit 772b99f with uncommitted changes). Each variant's folder under the output folder keeps the log of every run.
+You can make this page again with `howsize family --cases tests/cases/family/cases.toml --out build/family --page doc/sizer_family.md` (commit a02a0d2). Each variant's folder under the output folder keeps the log of every run.
 
 ## Results
 

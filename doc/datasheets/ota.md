@@ -21,17 +21,17 @@ Each row gives the figure on the schematic netlist, from `howsize datasheet` (`s
 
 | Row | Limit | Unit | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted | Kind |
 |---|---|---|---|---|---|---|---|---|---|
-| dc_gain | at least 60 | dB | 68.97 | 68.97 | 63.65 | 63.65 | 71.17 | 71.17 | binding |
-| unity_gain_frequency | at least 0.8 | MHz | 1.572 | 1.515 | 1.12 | 1.072 | 2.038 | 1.964 | binding |
-| phase_margin | at least 55 | degrees | 79.62 | 77.15 | 74.2 | 72.25 | 78.65 | 76.17 | binding |
-| psrr_1k | at least 50 | dB | 90.48 | 90.28 | 78.38 | 78.26 | 96.7 | 96.45 | binding |
-| supply_current | at most 30 | uA | 21.41 | 21.41 | 20.94 | 20.94 | 22.12 | 22.11 | binding |
-| offset | -5 to 5 | mV | -3.73 to 2.95 | -3.54 to 3.6 | -3.93 to 2.88 | -3.79 to 3.56 | -3.65 to 2.9 | -3.43 to 3.52 | binding |
-| cmrr | at least 65 | dB | 89.75 | 90.05 | 97.35 | 96.1 | 89.25 | 89.4 | stretch |
-| psrr_1m | at least 30 | dB | 50.59 | 51.87 | 42.38 | 43.48 | 53.32 | 55.35 | stretch |
-| noise_1k | printed | nV/sqrt(Hz) | 240.9 | 240.8 | 306.3 | 306.3 | 193.4 | 193.4 | stretch |
-| supply_ripple | printed | mV | 0.8266 | 1.53 | 0.8921 | 1.562 | 0.8115 | 1.516 | stretch |
+| dc_gain | at least 60 | dB | 68.9 | 68.87 | 64.52 | 64.49 | 71.24 | 71.21 | binding |
+| unity_gain_frequency | at least 0.8 | MHz | 1.543 | 1.508 | 1.122 | 1.096 | 2.005 | 1.96 | binding |
+| phase_margin | at least 55 | degrees | 83.65 | 81.09 | 83.44 | 80.79 | 83.14 | 80.58 | binding |
+| psrr_1k | at least 50 | dB | 89.17 | 89.18 | 76.27 | 76.26 | 98.01 | 98.07 | binding |
+| supply_current | at most 30 | uA | 19.04 | 19.04 | 18.61 | 18.62 | 19.66 | 19.67 | binding |
+| offset | -5 to 5 | mV | -2.69 to 2.75 | -3.38 to 2.81 | -2.99 to 2.5 | -3.74 to 2.57 | -2.63 to 2.74 | -3.27 to 2.79 | binding |
+| cmrr | at least 65 | dB | 90.79 | 90.69 | 81.22 | 81.3 | 87.3 | 87.26 | stretch |
+| psrr_1m | at least 30 | dB | 52.69 | 55.95 | 49.47 | 52.11 | 55.15 | 59.18 | stretch |
+| noise_1k | printed | nV/sqrt(Hz) | 215.1 | 215.3 | 272.9 | 273.1 | 173.3 | 173.5 | stretch |
+| supply_ripple | printed | mV | 0.4766 | 0.8644 | 0.4668 | 0.8596 | 0.4747 | 0.8624 | stretch |
 
 ## Layout
 
-The layout covers 19662 um2 and carries 1011 fF of wiring capacitance in its extracted netlist (`signoff run signoff/ota.toml`, whose verdict was PASS).
+The layout covers 13828 um2 and carries 659 fF of wiring capacitance in its extracted netlist (`signoff run signoff/ota.toml`, whose verdict was PASS).
