@@ -7,12 +7,14 @@ TABLE_SOURCES := $(wildcard howsize/tables/*.py)
 OTA_SOURCES := $(wildcard howsize/ota/*.py)
 SCHEMATIC_SOURCES := $(wildcard howsize/schematic/*.py)
 SPEC := specs/ota.toml
+FILTER_SPEC := specs/shelf_filter.toml
+FILTER_SOURCES := $(wildcard howsize/filter/*.py)
 JOBS ?= $(shell nproc)
 
 # the project's environment, unless PYTHON names another
 ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 
-.PHONY: all venv gds netlist tables design-tables size agree predicted-agreement family family-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
+.PHONY: all venv gds netlist tables design-tables size agree predicted-agreement filter-size filter-agree family family-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
 
 all: gds netlist
 
@@ -76,6 +78,19 @@ agree: tables | $(ENVIRONMENT)
 predicted-agreement: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize agree $(SPEC) --predict --report build/predicted/agreement.md --folder build/predicted/agree
 
+# developer's target: size the shelf filter's passives around the committed OTA and write its committed views
+filter-size: tables | $(ENVIRONMENT)
+	$(PYTHON) -m howsize size $(FILTER_SPEC) --out design/shelf_filter --netlist netlist/shelf_filter.spice --folder build/shelf_filter-runs
+	$(PYTHON) -m howsize agree-filter --report design/shelf_filter/agreement.md --folder build/shelf_filter-agree
+
+# size the filter again from scratch, for the committed views to be compared with
+build/shelf_filter/sizes.toml: $(FILTER_SPEC) $(FILTER_SOURCES) netlist/ota.spice design/ota/sizes.toml | $(ENVIRONMENT)
+	$(PYTHON) -m howsize size $(FILTER_SPEC) --out build/shelf_filter --netlist build/shelf_filter-netlist/shelf_filter.spice --folder build/shelf_filter-runs
+
+# hold the committed filter predictions to ngspice
+filter-agree: | $(ENVIRONMENT)
+	$(PYTHON) -m howsize agree-filter --report build/shelf_filter/agreement.md --folder build/shelf_filter-agree
+
 # developer's target: size and simulate every variant of the sizer family and write its page
 family: tables | $(ENVIRONMENT)
 	$(PYTHON) -m howsize family --out build/family --page doc/sizer_family.md
@@ -119,7 +134,7 @@ build-datasheet: signoff | $(ENVIRONMENT)
 unit: tables | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q
 
-signoff: gds build/netlist tables build/ota/sizes.toml agree build/xschem build/ota/schematic-figures.md
+signoff: gds build/netlist tables build/ota/sizes.toml agree build/shelf_filter/sizes.toml filter-agree build/xschem build/ota/schematic-figures.md
 	signoff run signoff/ota.toml
 
 test: tables unit agree family-check cace-typical signoff build-datasheet

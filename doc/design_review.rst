@@ -3,7 +3,7 @@ Design review
 
 The plan of the OTA, the shelf filter and the constant-gm reference was reviewed in two rounds against the requirements and the locked limits. The first round came before any design work, and the second after the OTA was built and measured. Each failing case was worked with short ngspice probes on the kit's models or by arithmetic, and the plan was fixed for each one. No requirement or limit was eased.
 
-The tables below give every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer with its family study, its agreement check and the whole OTA layout are built, and the OTA is signed off after extraction. The filter, the passive sizer and the reference are not built yet, so several tests still belong to a later part of the project. Each of those parts stands in ``signoff/pending`` until it is built.
+The tables below give every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer with its family study, its agreement check, the whole OTA layout and the filter's passive sizer are built, and the OTA is signed off after extraction. The filter's schematic, benches and layout and the reference are not built yet, so several tests still belong to a later part of the project. Each of those parts stands in ``signoff/pending`` until it is built.
 
 Every figure below names the run that made it. The sign-off run is ``signoff run signoff/ota.toml`` as ``.ci/run`` ran it on a clean clone of commit a02a0d2, which ended in SIGNOFF PASS.
 
@@ -28,12 +28,12 @@ First round
      - The ``rppd`` strings carry about 185 fF per MOhm, 2.6 times C2 at 1.5 pF. With an ideal OTA no C2 from 1.5 pF to 3 pF met all three shelf rows.
      - serious for the filter, stretch rows
      - The passive sizer evaluates each candidate (pole, C2 up to 6 pF, unit sizes) with the real unit ladder, the switches and the OTA at each corner, and ranks by the worst shelf error first and by area second.
-     - The passive sizer's prediction against the filter bench at one point, and the ``modes`` rows in ``signoff run signoff/shelf_filter.toml``. Not built yet (``howsize:sizer:passives``, ``shelf_filter:spec:*``).
+     - ``howsize size specs/shelf_filter.toml`` runs every candidate with the kit's ``rppd`` units, the switches and ``netlist/ota.spice`` at the three corners. ``design/shelf_filter/derivation.md`` lists 29 candidates, of which one meets every shelf row (C2 = 5.92 pF, f_p = 2.77 kHz, worst error 0.295 dB in the flat mode at ff_cold). ``test_distributed_capacitance_is_minus_a_sixth`` in ``tests/test_filter_hand.py`` holds the first-order error to a hand calculation. The ``modes`` rows in ``signoff run signoff/shelf_filter.toml`` are not built yet (``shelf_filter:spec:*``).
    * - 3
      - The loop-gain loss at f_high was budgeted with the follower's load, but in the filter the OTA also drives C2 in series with C1. The 12 dB mode read 11.59 dB at C2 = 3 pF and gm1 = 40 uS.
      - serious for the filter, stretch rows
      - gm1 is set at ss_hot from the filter's loop gain, gm1 / (2 pi f_high (5 C_L + 4 C2)). The sizer predicts each mode at each corner and may choose the unit counts to centre the windows.
-     - The OTA sizer sets gm1 from this loop gain (``design/ota/derivation.md``, input transconductance), and ``test_gm1_from_load_and_filter`` in ``tests/test_ota_spec.py`` holds it to a hand calculation. The table of predicted mode gains per corner against the filter bench belongs to the filter. Not built yet (``howsize:sizer:passives``).
+     - The OTA sizer sets gm1 from this loop gain (``design/ota/derivation.md``, input transconductance), and ``test_gm1_from_load_and_filter`` in ``tests/test_ota_spec.py`` holds it to a hand calculation. The passive sizer predicts each mode at each corner with the OTA's transistor netlist, so the loop-gain loss is in its figures (11.88 dB at ss_hot in the 12 dB mode, ``design/shelf_filter/derivation.md``), and ``howsize agree-filter`` holds those predictions to an independent AC bench within 0.05 dB (``design/shelf_filter/agreement.md``).
    * - 4
      - The constant-gm loop without cascodes moved its current by 6.4 % to 10.3 % from 1.08 V to 1.32 V against +/-5 %, and its nearly PTAT current reached 5.76 uA at ss_hot against the 5.85 uA limit.
      - serious, binding rows
@@ -58,7 +58,7 @@ First round
      - The switches were sized at ss_hot, but at ss and -40 C their on-resistance is 4.7 times higher, which would move the 12 dB mode about 0.8 dB low.
      - minor
      - The switches are sized at ss, -40 C and 1.08 V.
-     - A passive-sizer test at that corner and the crossing study. Not built yet (``howsize:sizer:passives``, ``howsize:study:crossings``).
+     - The passive sizer measures the gate's on-resistance at ss, -40 C and 1.08 V and takes the fewest units that keep the zero above 500 kHz (655 kHz for both switches, ``design/shelf_filter/derivation.md``). ``test_switch_zero_from_its_on_resistance`` in ``tests/test_filter_hand.py`` holds the zero to its on-resistance. The crossing study is not run yet (``howsize:study:crossings``).
    * - 9
      - The CI time table left out the reference's sign-off run, and its 2-core total was already 56 minutes.
      - minor
@@ -88,7 +88,7 @@ The plan was changed after the OTA was built and measured. The tail current beca
      - The filter sizer wrote f_high and C2 into the OTA's design inputs while reading the OTA's gm1, so the two sizings formed a loop, and a second ``make`` run would change the OTA again and break ``[[rebuilt]]``.
      - serious, flow
      - The flow is one-way. The OTA's design inputs hold the filter's requirement (``[filter]`` in ``specs/ota.toml``) as values set by hand, the passive sizer searches only candidates that the signed-off OTA serves, and f_p goes into the filter's sizes.
-     - ``[[rebuilt]]`` in the sign-off run holds every committed OTA view equal to the one built again from a clean clone. The passive sizer's refusal test is not built yet (``howsize:sizer:passives``).
+     - ``[[rebuilt]]`` in the sign-off run holds every committed OTA view and the filter's sizes, derivation log, agreement report and netlist equal to the ones built again from a clean clone, so two ``make`` runs give identical views. The passive sizer reads the OTA's netlist and sizes and writes only under ``design/shelf_filter/`` and ``netlist/shelf_filter.spice``. ``test_a_candidate_that_misses_is_refused_and_nothing_written`` in ``tests/test_filter_size.py`` holds the refusal, which names the loop gain and the gm1 that it would need.
    * - 12
      - The tail-ratio check started from the plan's 20.25 uA table, but the built OTA draws 21.0 uA, so a 2:1 ratio passed the table and landed on the 30 uA limit.
      - serious, binding row
@@ -103,7 +103,7 @@ The plan was changed after the OTA was built and measured. The tail current beca
      - The passive sizer was to read a model of the OTA from its predicted gm1, 21 % above what the extracted unity-gain frequency implies, so a candidate with 0.05 dB of worst error read 0.29 dB.
      - serious for the filter, stretch rows
      - Each candidate is evaluated with the signed-off OTA's transistor netlist.
-     - The passive sizer's agreement with the filter's netlist at every corner and mode. Not built yet (``howsize:sizer:passives``).
+     - ``howsize agree-filter`` runs the written netlist with ``netlist/ota.spice`` in its own AC bench at every corner and mode and finds all 18 gains within 0.05 dB of the predictions (``design/shelf_filter/agreement.md``). The predictions are themselves AC runs of the same netlist, so the check holds the recorded sizes, the netlist and an independent bench together; the hand case in ``tests/test_filter_agreement.py`` holds the bench to hand-computed gains.
    * - 15
      - The footprint goal asked for a 3x shrink, and cutting the long devices' gate area by 3 would cost about 9.5 dB of gain.
      - wrong as stated; the note on the order kept

@@ -93,6 +93,17 @@ def tables(args):
 
 
 def size(args):
+    from howsize.filter.spec import is_filter
+
+    if is_filter(args.spec):
+        return size_filter(args)
+    args.out = args.out or "design/ota"
+    if args.netlist:
+        from howsize.ota import spec
+
+        spec.load(args.spec, ROOT)
+        raise SpecError(f"{args.spec}: --netlist is written only for the shelf filter; use howsize netlist")
+
     from howsize.ota import derivation, sizes_file, spec
     from howsize.ota import size as sizer
     from howsize.ota.design import Refusal
@@ -118,6 +129,34 @@ def size(args):
     return 0
 
 
+def size_filter(args):
+    from howsize.filter import derivation, netlist, sizes_file, spec
+    from howsize.filter import size as sizer
+    from howsize.filter.switches import SwitchError
+    from howsize.ota.sizes_file import replace
+
+    start = time.perf_counter()
+    out = Path(args.out or "design/shelf_filter")
+    netlist_path = Path(args.netlist or "netlist/shelf_filter.spice")
+    limit = (lambda found: found[:args.candidates]) if args.candidates else None
+    try:
+        design = spec.load(args.spec, ROOT)
+        result = sizer.run(design, args.folder, min(args.jobs or 3, 3), args.kit, limit,
+                           report=lambda line: print(line, flush=True))
+    except (sizer.Refusal, SwitchError) as refusal:
+        print(sizer.refusal(refusal, out))
+        return 1
+
+    # make every text before any file is replaced
+    texts = {out / "sizes.toml": sizes_file.text(result, args.spec),
+             out / "derivation.md": derivation.text(result, args.spec, args.kit),
+             netlist_path: netlist.text(result.design, f"howsize size {args.spec}")}
+    for path, text in texts.items():
+        print(f"wrote {replace(path, text)}")
+    print(f"size: sized in {time.perf_counter() - start:.1f} s")
+    return 0
+
+
 def agree(args):
     from howsize.ota import spec
     from howsize.reports import agreement
@@ -136,6 +175,14 @@ def agree(args):
                                          args.jobs)
     return agreement.check(args.sizes, args.netlist, limits, args.pending, args.report, args.folder,
                            agreement.Conditions.of(design), args.kit, args.jobs, predictions)
+
+
+def agree_filter(args):
+    from howsize.filter import agreement
+
+    conditions = agreement.read_conditions(args.spec, os.path.relpath(ROOT))
+    return agreement.check(args.sizes, args.netlist, args.limits, args.pending, args.report, args.folder,
+                           conditions, args.kit, args.jobs)
 
 
 def schematic(args):
@@ -230,12 +277,17 @@ def main(argv=None):
     sweep.add_argument("--tables-only", action="store_true", help="skip the mismatch fit and the summary")
     sweep.set_defaults(run=tables)
 
-    sizing = commands.add_parser("size", help="size the OTA from its specification file and the tables")
+    sizing = commands.add_parser("size", help="size the OTA or the shelf filter from its specification file")
     sizing.add_argument("spec")
     sizing.add_argument("--tables", default="build/tables")
-    sizing.add_argument("--out", default="design/ota", help="folder of sizes.toml and derivation.md")
+    sizing.add_argument("--out", help="folder of sizes.toml and derivation.md (default: design/ota, or "
+                                      "design/shelf_filter for the shelf filter)")
     sizing.add_argument("-j", "--jobs", type=int, default=0, help="corners predicted in parallel")
     sizing.add_argument("--kit", default=KIT)
+    sizing.add_argument("--netlist", help="the shelf filter's netlist (default: netlist/shelf_filter.spice)")
+    sizing.add_argument("--folder", default="build/shelf_filter", help="the shelf filter's ngspice run folders")
+    sizing.add_argument("--candidates", type=int, default=0,
+                        help="evaluate only the shelf filter's first N candidates, for a quick check")
     sizing.set_defaults(run=size)
 
     check = commands.add_parser("agree", help="hold the sizer's predictions to ngspice")
@@ -251,6 +303,18 @@ def main(argv=None):
                        help="predict the sizes' devices again from the tables instead of reading the sizes' predictions")
     check.add_argument("--tables", default="build/tables", help="the tables that --predict reads")
     check.set_defaults(run=agree)
+
+    shelf = commands.add_parser("agree-filter", help="hold the passive sizer's gain predictions to ngspice")
+    shelf.add_argument("--spec", default="specs/shelf_filter.toml", help="the common mode, load and logic level")
+    shelf.add_argument("--sizes", default="design/shelf_filter/sizes.toml")
+    shelf.add_argument("--netlist", default="netlist/shelf_filter.spice")
+    shelf.add_argument("--limits", default="signoff/shelf_filter.limits.toml")
+    shelf.add_argument("--pending", default="signoff/pending")
+    shelf.add_argument("--report", default="design/shelf_filter/agreement.md")
+    shelf.add_argument("--folder", default="build/agree-filter", help="ngspice run folders, one per corner")
+    shelf.add_argument("-j", "--jobs", type=int, default=3, help="corners run in parallel, at most 3")
+    shelf.add_argument("--kit", default=KIT)
+    shelf.set_defaults(run=agree_filter)
 
     drawing = commands.add_parser("schematic", help="write the xschem schematics, the symbol and the testbenches")
     drawing.add_argument("--spec", default="specs/ota.toml", help="the bench's bias, common mode and load")

@@ -11,6 +11,9 @@ from howsize.netlist.sizes import DEVICES
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = sorted((ROOT / "netlist").glob("*.spice"))
 
+# the kit's devices that the netlists use: the MOS models and the filter's resistor and capacitor
+KIT_DEVICES = (*DEVICES, "rppd", "cap_cmim")
+
 
 @dataclass(frozen=True)
 class Instance:
@@ -80,7 +83,7 @@ def multiplier_faults(paths):
                 if instance.model in project:
                     if multiplier is not None:
                         faults.append(f"{where}: project subcircuit {instance.model} carries m={multiplier}")
-                elif instance.model in DEVICES:
+                elif instance.model in KIT_DEVICES:
                     if multiplier not in (None, "1"):
                         faults.append(f"{where}: {instance.model} carries m={multiplier}")
                 else:

@@ -17,6 +17,8 @@ from howsize.schematic import compare as netlists
 from howsize.tables import spice
 
 PREFIX = "howsize:agreement:"
+# rows of the shelf filter's own agreement check, which this check leaves alone
+OTHERS = ("howsize:agreement:shelf_filter:",)
 LIMIT = 0.15
 GAIN_LIMIT_DB = 0.5
 TOP = "ota"
@@ -283,12 +285,17 @@ def read_predictions(path, corners, netlist, kit=KIT):
     return predicted
 
 
+def own(row):
+    return row.key.startswith(PREFIX) and not row.key.startswith(OTHERS)
+
+
 def read_pending(path):
-    """The agreement rows of the pending list"""
+    """The OTA's agreement rows of the pending list"""
     try:
-        return read_pending_rows(path, PREFIX)
+        rows = read_pending_rows(path, PREFIX)
     except PendingError as error:
         raise AgreementError(str(error)) from None
+    return [row for row in rows if own(row)]
 
 
 def bench(corner, netlist, conditions):
@@ -420,10 +427,10 @@ def compare(predicted, simulated, rows):
         if not item.miss:
             continue
         for row in rows:
-            if row.key.startswith(PREFIX) and fnmatch.fnmatchcase(item.key, row.key):
+            if own(row) and fnmatch.fnmatchcase(item.key, row.key):
                 listed.setdefault(item.key, row.key)
                 used.add(row.key)
-    stale = tuple(row.key for row in rows if row.key.startswith(PREFIX) and row.key not in used)
+    stale = tuple(row.key for row in rows if own(row) and row.key not in used)
     return Result(dict(predicted), dict(simulated), tuple(items), listed, stale)
 
 

@@ -1,0 +1,24 @@
+* filter_agree_hand.spice with VCM renamed VREF
+* The gain is -(R2/R1)(1 + s R1 C1)/(1 + s R2 C2) with R1 = 1 Mohm, R2 = 2 Mohm, C2 = 10 pF and C1 = 10 pF,
+* 20 pF or 40 pF in the modes open, s1 and s12. Behavioural conductances of 1 S and 1 pS stand in for the
+* switches, because ngspice's sw element stays open in an AC run.
+.subckt ota VDD VSS INP INN OUT IBIAS
+eamp OUT VSS INP INN 1e6
+rbias IBIAS VSS 100k
+.ends ota
+
+.subckt shelf_filter VDD VSS VIN VOUT S1 S2 IBIAS VREF
+xamp VDD VSS VREF INN VOUT IBIAS ota
+r1 VIN INN 1meg
+r2 INN VOUT 2meg
+c1a VIN INN 10p
+c2 INN VOUT 10p
+* C1b joins C1a when S1 is high, else its plate sits at VREF
+c1b VIN PLATE1 10p
+bs1 PLATE1 INN i = v(PLATE1,INN) * (v(S1,VSS) > 0.6 ? 1 : 1e-12)
+bk1 PLATE1 VREF i = v(PLATE1,VREF) * (v(S1,VSS) > 0.6 ? 1e-12 : 1)
+* C1c joins when S2 is high
+c1c VIN PLATE2 20p
+bs2 PLATE2 INN i = v(PLATE2,INN) * (v(S2,VSS) > 0.6 ? 1 : 1e-12)
+bk2 PLATE2 VREF i = v(PLATE2,VREF) * (v(S2,VSS) > 0.6 ? 1e-12 : 1)
+.ends shelf_filter

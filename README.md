@@ -33,6 +33,8 @@ It then runs the unit tests, the agreement check of the OTA sizer, the sizer fam
 | `make size` | sizes the OTA and writes `design/ota/`, `netlist/` and the agreement report (a developer's target) |
 | `make agree` | holds the committed predictions to ngspice and writes `build/ota/agreement.md` |
 | `make predicted-agreement` | predicts the committed sizes again from the tables and holds those predictions to ngspice, as the planted fault `nmos_table_for_pmos` does |
+| `make filter-size` | sizes the shelf filter's resistors, capacitors and switches around the committed OTA and writes `design/shelf_filter/`, `netlist/shelf_filter.spice` and the filter's agreement report (a developer's target) |
+| `make filter-agree` | holds the filter's committed gain predictions to ngspice and writes `build/shelf_filter/agreement.md` |
 | `make family` | sizes every variant of the sizer family in `tests/cases/family/`, checks each one against ngspice and the locked limits, and writes `doc/sizer_family.md` (a developer's target) |
 | `make family-check` | does the same for the two variants that CI checks, one that sizes and one that is refused |
 | `make schematic` | writes the committed schematics, symbols and testbenches (a developer's target) |
@@ -64,6 +66,12 @@ The tail current is a design variable. The input pair's gm/ID is held at or belo
 `make size` sizes the OTA, writes the netlists and runs the agreement check into the committed files. On an 8-core machine it sized the OTA in 12.4 s, predictions at three corners included (`make size` on the commit that made the tail current a design variable).
 
 `doc/sizer_family.md` sizes the OTA for other loads, biases, unity-gain targets and gain targets, and gives the sized variants' predicted and simulated figures at the three corners with their margins against the locked limits, and the refused variants' binding requirement.
+
+## Shelf filter sizing
+
+`howsize size specs/shelf_filter.toml` sizes the passives of the switchable-shelf filter around the signed-off OTA. R1 and R2 are series strings of one `rppd` unit (0.4 um by 93.6 um), R2 with twice R1's units and two dummy units at each end, and C1a, C1b, C2 and C1c are built from one `cap_cmim` unit (22.1 um by 22.2 um), C1c with twice the units of the others, in an array with a ring of dummy units. The sizer first measures one resistor unit, its own capacitance and one capacitor unit at each corner with ngspice. Each candidate, a C2 unit count from 1.5 pF to 6 pF and an R1 unit count that puts f_p from 2 kHz to 10 kHz, is then run as an AC analysis of the real unit ladder, the switches and `netlist/ota.spice` at the three corners in the three switch modes. Candidates are ranked by their worst shelf or passband error and then by area. The transmission gates are sized at ss, -40 C and 1.08 V for a zero above 500 kHz. The sizer never writes the OTA's design inputs. Where no candidate meets the shelf rows, it prints one line with the loop gain and C2 that it would need, writes nothing and exits with status 1. It writes `design/shelf_filter/sizes.toml`, with f_p and the read-out frequencies, `design/shelf_filter/derivation.md` and `netlist/shelf_filter.spice`.
+
+`howsize agree-filter` runs the written netlist with the OTA in its own AC bench at every corner and mode and holds each predicted gain to it within 0.05 dB, with the same pending-row rules as the OTA's agreement check. The report is `design/shelf_filter/agreement.md`. The sign-off run checks that the filter's committed views equal the ones sized again from a clean clone.
 
 ## Schematics and testbenches
 
@@ -125,11 +133,12 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 | `howsize/netlist/` | the sizes file reader, the matched-array patterns and the cell netlists |
 | `howsize/schematic/` | the xschem schematics and testbenches, and the SPICE netlist comparison |
 | `howsize/layout/` | the layout scripts that KLayout runs, with the guard rings, routes and shield |
+| `howsize/filter/` | the shelf filter's specification reader, unit measurements, switch sizing, candidate search, netlist, derivation log and agreement check |
 | `howsize/study/` | the sizer family study |
 | `howsize/reports/` | the agreement check, the schematic figures, the datasheet, the stretch-row check and the CACE runs, with one reader each for `values.csv` and the pending list |
 | `specs/` | the design inputs of each block |
 | `tests/faults/` | the planted faults, each a patch that a test applies to a copy |
-| `design/` | sizes, derivation logs and agreement reports |
+| `design/` | sizes, derivation logs and agreement reports of the OTA and the shelf filter |
 | `netlist/` | SPICE netlists of the cells, generated from the sizes |
 | `xschem/` | the generated xschem schematics and symbols, and the testbench schematics in `xschem/benches/` |
 | `benches/` | the testbench decks, netlisted by xschem |
