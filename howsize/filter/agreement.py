@@ -11,6 +11,7 @@ from pathlib import Path
 from howsize import KIT
 from howsize.filter import agreement_page
 from howsize.filter.agreement_page import describe, plural
+from howsize.filter.spec import Corner
 from howsize.reports.agreement import AgreementError
 from howsize.reports.pending import PendingError, read_pending as read_pending_rows
 from howsize.schematic import compare as netlists
@@ -52,16 +53,6 @@ NAME = re.compile(r"^\w+$")
 
 class FilterAgreementError(AgreementError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temperature: float
-    res: str
-    cap: str
 
 
 @dataclass(frozen=True)

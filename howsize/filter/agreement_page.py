@@ -2,12 +2,10 @@
 
 from pathlib import Path
 
+from howsize.reports.agreement_page import cell, closing, plural
+
 COMMAND = "howsize agree-filter"
 SWITCHES = {"open": ("low", "low"), "s1": ("high", "low"), "s12": ("high", "high")}
-
-
-def plural(count, word, words):
-    return f"{count} {word if count == 1 else words}"
 
 
 def gain(value):
@@ -30,12 +28,7 @@ def verdict(items, result):
     names = {"lf_gain_db": "LF", "hf_gain_db": "HF"}
     misses = [names[item.figure] for item in items if item.miss and item.key not in result.listed]
     listed = [names[item.figure] for item in items if item.miss and item.key in result.listed]
-    parts = []
-    if misses:
-        parts.append(f"miss ({', '.join(misses)})")
-    if listed:
-        parts.append(f"listed miss ({', '.join(listed)})")
-    return ", ".join(parts) or "agrees"
+    return cell(misses, listed)
 
 
 def write_report(result, corners, frequencies, sources, version, conditions, path, limit_db=0.05):
@@ -99,36 +92,8 @@ def write_report(result, corners, frequencies, sources, version, conditions, pat
                          f"| {decibels(high.difference)} | {verdict((low, high), result)} |")
     lines.append("")
 
-    # list the pending rows of the check
-    used = sorted(set(result.listed.values()))
-    if used or result.stale:
-        lines += [
-            "## Pending rows",
-            "",
-            "| Row | Result |",
-            "|---|---|",
-        ]
-        for key in used:
-            count = sum(1 for row in result.listed.values() if row == key)
-            lines.append(f"| `{key}` | lists {plural(count, 'miss', 'misses')} |")
-        for key in result.stale:
-            lines.append(f"| `{key}` | stale, lists no miss |")
-        lines.append("")
-
-    # state the verdict
-    lines += ["## Result", ""]
-    if result.passed:
-        within = sum(not item.miss for item in result.items)
-        text = f"The check passes, with {within} of {len(result.items)} gains within {limit_db:g} dB."
-        listed = len(result.listed_misses)
-        if listed:
-            text += f" The other {listed} {'is' if listed == 1 else 'are'} listed in `{sources['pending']}`."
-        lines.append(text)
-    else:
-        lines.append(f"The check fails on {plural(len(result.misses), 'miss', 'misses')} that "
-                     f"`{sources['pending']}` does not list and on "
-                     f"{plural(len(result.stale), 'stale row', 'stale rows')}.")
-    lines.append("")
+    # list the pending rows of the check and state the verdict
+    lines += closing(result, sources["pending"], f"gains within {limit_db:g} dB")
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

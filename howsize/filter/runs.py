@@ -1,5 +1,6 @@
 """Filter ngspice runs"""
 
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,10 +31,15 @@ def values(output, names, folder):
     for line in output.splitlines():
         match = VALUE.match(line.strip())
         if match and match.group(1) in names:
+            name = match.group(1)
+            if name in found:
+                raise SpiceError(f"{folder}: ngspice printed {name} twice")
             try:
-                found[match.group(1)] = float(match.group(2))
+                found[name] = float(match.group(2))
             except ValueError:
-                raise SpiceError(f"{folder}: {match.group(1)} is not a number ({match.group(2)})") from None
+                raise SpiceError(f"{folder}: {name} is not a number ({match.group(2)})") from None
+            if not math.isfinite(found[name]):
+                raise SpiceError(f"{folder}: {name} is not finite ({match.group(2)})")
     missing = [name for name in names if name not in found]
     if missing:
         raise SpiceError(f"{folder}: ngspice printed no {missing[0]}")

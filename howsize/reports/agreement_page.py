@@ -42,12 +42,52 @@ def verdict(items, result):
     """Result cell of the items of one table row"""
     misses = [NAMES[item.quantity] for item in items if item.miss and item.key not in result.listed]
     listed = [NAMES[item.quantity] for item in items if item.miss and item.key in result.listed]
+    return cell(misses, listed)
+
+
+def cell(misses, listed):
+    """Result cell from the names of its misses and listed misses"""
     parts = []
     if misses:
         parts.append(f"miss ({', '.join(misses)})")
     if listed:
         parts.append(f"listed miss ({', '.join(listed)})")
     return ", ".join(parts) or "agrees"
+
+
+def closing(result, pending, within):
+    """The pending rows that the check used and its verdict, `within` naming what agreed"""
+    lines = []
+    used = sorted(set(result.listed.values()))
+    if used or result.stale:
+        lines += [
+            "## Pending rows",
+            "",
+            "| Row | Result |",
+            "|---|---|",
+        ]
+        for key in used:
+            count = sum(1 for row in result.listed.values() if row == key)
+            lines.append(f"| `{key}` | lists {plural(count, 'miss', 'misses')} |")
+        for key in result.stale:
+            lines.append(f"| `{key}` | stale, lists no miss |")
+        lines.append("")
+
+    # state the verdict
+    lines += ["## Result", ""]
+    if result.passed:
+        agreed = sum(not item.miss for item in result.items)
+        text = f"The check passes, with {agreed} of {len(result.items)} {within}."
+        listed = len(result.listed_misses)
+        if listed:
+            text += f" The other {listed} {'is' if listed == 1 else 'are'} listed in `{pending}`."
+        lines.append(text)
+    else:
+        lines.append(f"The check fails on {plural(len(result.misses), 'miss', 'misses')} that "
+                     f"`{pending}` does not list and on "
+                     f"{plural(len(result.stale), 'stale row', 'stale rows')}.")
+    lines.append("")
+    return lines
 
 
 def write_report(result, corners, sources, version, conditions, limits, path):
@@ -122,36 +162,8 @@ def write_report(result, corners, sources, version, conditions, limits, path):
                      f"| {result.simulated[corner.name].phase_margin_deg:.1f} |")
     lines.append("")
 
-    # list the pending rows of the check
-    used = sorted(set(result.listed.values()))
-    if used or result.stale:
-        lines += [
-            "## Pending rows",
-            "",
-            "| Row | Result |",
-            "|---|---|",
-        ]
-        for key in used:
-            count = sum(1 for row in result.listed.values() if row == key)
-            lines.append(f"| `{key}` | lists {plural(count, 'miss', 'misses')} |")
-        for key in result.stale:
-            lines.append(f"| `{key}` | stale, lists no miss |")
-        lines.append("")
-
-    # state the verdict
-    lines += ["## Result", ""]
-    if result.passed:
-        within = sum(not item.miss for item in result.items)
-        text = f"The check passes, with {within} of {len(result.items)} predictions within their limits."
-        listed = len(result.listed_misses)
-        if listed:
-            text += f" The other {listed} {'is' if listed == 1 else 'are'} listed in `{sources['pending']}`."
-        lines.append(text)
-    else:
-        lines.append(f"The check fails on {plural(len(result.misses), 'miss', 'misses')} that "
-                     f"`{sources['pending']}` does not list and on "
-                     f"{plural(len(result.stale), 'stale row', 'stale rows')}.")
-    lines.append("")
+    # list the pending rows of the check and state the verdict
+    lines += closing(result, sources["pending"], "predictions within their limits")
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
