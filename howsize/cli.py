@@ -226,6 +226,17 @@ def datasheet(args):
     return 0
 
 
+def layout_record(args):
+    from howsize.reports import coupling
+    from howsize.reports import layout_record as record
+
+    path, found = record.write(args.report, args.values, args.netlist, args.commit, args.out)
+    for line in coupling.table(found.coupling):
+        print(f"layout-record: {line}")
+    print(f"wrote {path}")
+    return 0
+
+
 def cace(args):
     from howsize.reports import cace as runner
 
@@ -330,6 +341,15 @@ def main(argv=None):
     sheet.add_argument("--ota", metavar="PATH", help="write the OTA datasheet from the last sign-off run instead")
     sheet.add_argument("--spec", default="specs/ota.toml", help="the design inputs that the OTA datasheet quotes")
     sheet.set_defaults(run=datasheet)
+
+    recorded = commands.add_parser("layout-record",
+                                   help="record a sign-off run's area, wiring, OUT's coupling and rows")
+    recorded.add_argument("--report", default="build/signoff/ota/report.json")
+    recorded.add_argument("--values", default="build/signoff/ota/spec/values.csv")
+    recorded.add_argument("--netlist", default="build/signoff/ota/netlists/ota.spice")
+    recorded.add_argument("--commit", required=True, help="the commit that the run signed off")
+    recorded.add_argument("--out", required=True)
+    recorded.set_defaults(run=layout_record)
 
     characterise = commands.add_parser("cace", help="run the OTA's CACE datasheet at its corners")
     characterise.add_argument("datasheet", nargs="?", default="cace/ota.yaml")

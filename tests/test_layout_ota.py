@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from howsize.layout import batch, routes, shield
+from howsize.layout import batch, routes, shield_check
 from howsize.layout.array import DEVICE_PROPERTY, TRACK_PITCH, UNIT_PROPERTY
 from howsize.layout.draw import LAYERS, METALS, TEXT_TYPE, nm
 from howsize.ota.circuit import PORTS
@@ -14,6 +14,8 @@ from test_routes import beside
 SIZES = ROOT / "design" / "ota" / "sizes.toml"
 PARTNERS = [("FOLD1", "FOLD2"), ("X1", "X2"), ("INP", "INN")]
 CENTRAL = {"ota_input_pair": ("M1", "M2"), "ota_source_array": ("M4", "M5")}
+# the arrays that carry the signal; the bias arrays fill the corners
+SIGNAL_PATH = ("ota_input_pair", "ota_source_array", "cascodes_p", "cascodes_n", "mirror")
 # the shield plates run along OUT, across the metal directions
 PLATE_HEIGHT = nm(1.5)
 
@@ -63,8 +65,8 @@ def test_floorplan_follows_the_signal(ota):
         assert found[port][1] - box.left < nm(1), f"{port} is not on the left edge"
     assert box.right - found["OUT"][1] < nm(1), "OUT is not on the right edge"
 
-    # check the PMOS row over the NMOS arrays
-    placed = arrays(layout, top)
+    # check the signal path's PMOS row over its NMOS arrays
+    placed = [item for item in arrays(layout, top) if item[0].name in SIGNAL_PATH]
     lowest_pmos = min(box.bottom for _, box, pmos in placed if pmos)
     highest_nmos = max(box.top for _, box, pmos in placed if not pmos)
     print(f"{top.name}: {box.width() / 1000} by {box.height() / 1000} um, PMOS from {lowest_pmos / 1000} um, "
@@ -116,10 +118,15 @@ def test_every_dummy_on_its_body(ota):
 
 
 def test_output_shielded(ota):
-    pieces = shield.check(ota)
+    # the runs drawn in the top cell itself; tests/test_layout_output_shield.py judges the whole route
+    layout, top = routes.read(ota)
+    own = db.Region(top.shapes(layout.layer(*LAYERS["Metal3"])))
+    report = shield_check.measure(ota)
+    pieces = [piece for piece in report.pieces if (db.Region(piece.box) - own).is_empty()]
     for piece in pieces:
         print(piece.describe())
     assert sum(piece.length for piece in pieces) > nm(10)
+    assert all(piece.shielded == piece.length for piece in pieces)
 
 
 @pytest.mark.parametrize("first, second", PARTNERS)
@@ -152,3 +159,47 @@ def test_routing_directions(ota):
                 wrong.append((metal, str(box)))
     print(f"{len(wrong)} wires across their metal's direction")
     assert not wrong, wrong[:5]
+
+
+def grid_of(cell):
+    """The letters of an array's units, row by row from the bottom, read from the placed instances."""
+    units = sorted(((instance.bbox().center().y, instance.bbox().center().x, instance.property(UNIT_PROPERTY))
+                    for instance in cell.each_inst() if instance.property(UNIT_PROPERTY) is not None))
+    rows = {}
+    for y, x, letter in units:
+        rows.setdefault(y, []).append((x, letter))
+    return ["".join(letter for _, letter in sorted(row)) for _, row in sorted(rows.items())]
+
+
+# the arrays whose matching reaches the offset directly keep a full ring of dummies
+FULL_RING = ("ota_input_pair", "ota_source_array", "mirror")
+
+
+def test_dummies_where_matching_is_claimed(ota):
+    layout, top = routes.read(ota)
+    for cell, _, _ in arrays(layout, top):
+        grid = grid_of(cell)
+        print(f"{cell.name}: {' / '.join(grid)}")
+        assert all(row[0] == row[-1] == "D" for row in grid), cell.name
+        dummy_rows = [row for row in grid if set(row) == {"D"}]
+        if cell.name in FULL_RING:
+            assert grid[0] == grid[-1] == "D" * len(grid[0]) and len(dummy_rows) == 2, cell.name
+        else:
+            assert not dummy_rows, f"{cell.name} has rows of dummies"
+
+
+def test_bias_nets_clear_of_the_input_pair(ota):
+    layout, top = routes.read(ota)
+    pair = next(instance.bbox() for instance in top.each_inst() if instance.cell.name == "ota_input_pair")
+    top.flatten(-1, True)
+    extractor, layers = routes.extract(layout, top)
+    found = routes.labelled(ota, extractor, top)
+    over = {}
+    for net in ("BIASP", "BIASPC", "BIASNC", "IBIAS"):
+        signal = routes.net_of(ota, found, net)
+        for metal in METALS[1:]:
+            inside = extractor.shapes_of_net(signal, layers[metal], True) & db.Region(pair)
+            if not inside.is_empty():
+                over[(net, metal)] = inside.area() / 1e6
+    print(f"bias metal over the pair: {over or 'none'}")
+    assert not over

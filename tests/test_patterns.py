@@ -180,3 +180,8 @@ def test_dummy_ring():
     assert patterns.with_dummy_ring(["AB", "BA"]) == ["DDDD", "DABD", "DBAD", "DDDD"]
     assert patterns.dummy_count(2, 2) == 12
     assert patterns.dummy_count(8, 2) == 24
+
+
+def test_end_dummies():
+    assert patterns.with_end_dummies(["ABBA", "BAAB"]) == ["DABBAD", "DBAABD"]
+    assert patterns.with_end_dummies(["AB"]) == ["DABD"]

@@ -31,9 +31,10 @@ class ArrayError(ValueError):
 class Plan:
     """Nets of each unit letter, and the trunks beside the array, nearest first.
 
-    `grid` gives the letters row by row inside the dummy ring (bottom row first) where the array's
-    own pattern does not. `end_fingers` narrows the dummies at both ends of every row to that many
-    fingers.
+    `grid` gives the letters row by row (bottom row first) where the array's own pattern does not.
+    `dummies` is "ring" for a full ring of dummy units or "ends" for one at both ends of every row.
+    The dummies at the ends of the rows have `end_fingers` fingers. The drains of `external` nets
+    get no track: their straps run up out of the ring, for the caller to join.
     """
     nets: dict
     left: list
@@ -42,8 +43,10 @@ class Plan:
     tap: str
     well: bool = False
     grid: list = None
-    end_fingers: int = 0
+    end_fingers: int = 1
     names: dict = None
+    dummies: str = "ring"
+    external: tuple = ()
 
 
 @dataclass
@@ -58,12 +61,16 @@ class Placed:
 
 @dataclass
 class Built:
-    """The units, the ring's outer box, the units' centre line, and each net's trunk columns and span."""
+    """The units, the ring's outer box, the units' centre line, and each net's trunk columns and span.
+
+    `external` holds the x of every strap of each external net; the straps end at the ring's top.
+    """
     placed: list
     outer: db.Box
     centre: int
     trunks: dict
     spans: dict
+    external: dict = None
 
 
 def _unique(names):
@@ -89,11 +96,58 @@ def draw_cell(cell, arrays, kit, **plan):
     return layout, top, built.placed
 
 
+def _grid(array, plan):
+    inner = plan.grid or patterns.rows_for(array.pattern, array.units, array.rows)
+    if plan.dummies == "ring":
+        return inner, patterns.with_dummy_ring(inner)
+    if plan.dummies == "ends":
+        return inner, patterns.with_end_dummies(inner)
+    raise ArrayError(f"{array.name}: dummies must be ring or ends, got {plan.dummies!r}")
+
+
+def _rows(grid, unit, gates, sources, drains):
+    """Origin and tracks of every row from the bottom.
+
+    Each real row lies between its own tracks, and the gate tracks swap places from row to row, so
+    that each gate runs beside the source track for equal lengths.
+    """
+    origins, tracks = [], []
+    cursor = None
+    for row, letters in enumerate(grid):
+        if set(letters) == {"D"}:
+            origins.append(0 if cursor is None else cursor + CLEAR - unit.bottom)
+            tracks.append({})
+            cursor = origins[-1] + unit.top
+            continue
+        first = 0 if cursor is None else cursor + (CLEAR if not tracks[-1] else TRACK_PITCH)
+        below = _unique((gates if row % 2 else gates[::-1]) + sources)
+        under = {("below", net): first + index * TRACK_PITCH for index, net in enumerate(reversed(below))}
+        origin = max(under.values()) + CLEAR - unit.bottom
+        over = {("above", net): origin + unit.top + CLEAR + index * TRACK_PITCH for index, net in enumerate(drains)}
+        origins.append(origin)
+        tracks.append({**under, **over})
+        cursor = max(over.values()) if over else origin + unit.top
+    return origins, tracks
+
+
+def _strip_net(letter, side, cell, plan):
+    """The net of a unit's first or last strip: a dummy's are all on the body."""
+    if letter == "D":
+        return plan.body
+    if side == "first" or len(cell.strips) % 2:
+        return plan.nets[letter]["S"]
+    return plan.nets[letter]["D"]
+
+
+def _shares(left, right, before, plan):
+    """Whether two neighbouring units can share the strip between them."""
+    return _strip_net(left, "last", before, plan) == _strip_net(right, "first", before, plan)
+
+
 def build(top, array, plan):
     """Draw `array` in `top` after `plan`; returns what was built."""
     layout = top.layout()
-    inner = plan.grid or patterns.rows_for(array.pattern, array.units, array.rows)
-    grid = patterns.with_dummy_ring(inner)
+    inner, grid = _grid(array, plan)
     letters = [letter for letter in plan.nets if any(letter in row for row in inner)]
     unknown = sorted({letter for row in inner for letter in row} - set(letters) - {"D"})
     if unknown:
@@ -108,28 +162,32 @@ def build(top, array, plan):
 
     gates = _unique([plan.nets[letter]["G"] for letter in letters])
     sources = _unique([plan.nets[letter]["S"] for letter in letters])
-    drains = _unique([plan.nets[letter]["D"] for letter in letters])
+    drains = [net for net in _unique([plan.nets[letter]["D"] for letter in letters]) if net not in plan.external]
+    external = {net: [] for net in plan.external}
 
-    # rows from the bottom: dummy row, then each real row between its own tracks; the gate tracks
-    # swap places from row to row, so that each gate runs beside the source track for equal lengths
+    # external straps leave through the top, so their units must sit in the top real row
+    real_rows = [row for row, letters_in_row in enumerate(grid) if set(letters_in_row) != {"D"}]
+    for net in plan.external:
+        rows = {row for row in real_rows for letter in grid[row] if letter != "D" and plan.nets[letter]["D"] == net}
+        if rows - {real_rows[-1]} or grid[-1] != grid[real_rows[-1]]:
+            raise ArrayError(f"{array.name}: the external net {net} must drain only units of the top row")
+
+    # Abut neighbouring columns on a shared strip where every row allows it, and where the mirrored
+    # pair of columns does too, so that both ends of the array see the same neighbours. Only an array
+    # whose units share one source shares strips, so that partner devices keep equal diffusions.
     columns = len(grid[0])
-    column_x, cursor = [], 0
-    for column in range(columns):
-        cell = end if column in (0, columns - 1) else unit
-        column_x.append(cursor - cell.left)
-        cursor += cell.width + UNIT_GAP
-    origins, tracks = [0], []
-    cursor = unit.top
-    for row in range(1, len(grid) - 1):
-        first = cursor + (CLEAR if row == 1 else TRACK_PITCH)
-        below = _unique((gates if row % 2 else gates[::-1]) + sources)
-        under = {("below", net): first + index * TRACK_PITCH for index, net in enumerate(reversed(below))}
-        origin = max(under.values()) + CLEAR - unit.bottom
-        over = {("above", net): origin + unit.top + CLEAR + index * TRACK_PITCH for index, net in enumerate(drains)}
-        origins.append(origin)
-        tracks.append({**under, **over})
-        cursor = max(over.values())
-    origins.append(cursor + CLEAR - unit.bottom)
+    cells = [end if column in (0, columns - 1) else unit for column in range(columns)]
+    shared = [len(sources) == 1 and all(_shares(row[column - 1], row[column], cells[column - 1], plan) for row in grid)
+              for column in range(1, columns)]
+    shared = [first and second for first, second in zip(shared, reversed(shared))]
+    column_x = [-cells[0].left]
+    for column in range(1, columns):
+        before, cell = cells[column - 1], cells[column]
+        if shared[column - 1]:
+            column_x.append(column_x[-1] + before.strip_x(len(before.strips) - 1) - cell.strip_x(0))
+        else:
+            column_x.append(column_x[-1] + before.right + UNIT_GAP - cell.left)
+    origins, tracks = _rows(grid, unit, gates, sources, drains)
 
     # units, and the stubs of the real ones down or up to their tracks
     placed = []
@@ -143,7 +201,13 @@ def build(top, array, plan):
                 instance.set_property(DEVICE_PROPERTY, plan.names.get(letter, "dummy"))
             placed.append(Placed(column, row, letter, x, y, cell))
             if letter != "D":
-                _stubs(top, unit, plan.nets[letter], tracks[row - 1], gates, sources, drains, x, y)
+                _stubs(top, unit, plan.nets[letter], tracks[row], gates, sources, drains, x, y, external)
+
+    # drop the unit cells that no place took, with their devices
+    used = {item.unit.cell.cell_index() for item in placed}
+    for spare in {unit, dummy, end}:
+        if spare.cell.cell_index() not in used:
+            layout.prune_cell(spare.cell.cell_index(), -1)
 
     # trunks beside the array, mirrored about its centre
     left_edge = column_x[0] + end.left
@@ -167,8 +231,10 @@ def build(top, array, plan):
             for x in xs:
                 via(top, 3, x, y)
 
-    # the array's extent sets the ring; the body trunks then reach down to it
-    extent = db.Box(left_edge, origins[0] + unit.bottom, right_edge, origins[-1] + unit.top)
+    # the units and tracks set the ring; the body trunks then reach down to it
+    ys = [y for row_tracks in tracks for y in row_tracks.values()]
+    extent = db.Box(left_edge, min([origins[0] + unit.bottom] + [y - WIRE for y in ys]),
+                    right_edge, max([origins[-1] + unit.top] + [y + WIRE for y in ys]))
     for xs in trunks.values():
         extent += db.Box(min(xs) - WIRE, extent.bottom, max(xs) + WIRE, extent.top)
     ring = extent.enlarged(RING_CLEAR, RING_CLEAR)
@@ -192,16 +258,20 @@ def build(top, array, plan):
         if net != plan.body:
             label(top, "Metal4", net, xs[0], max(ys))
 
+    # carry the external straps out through the ring's top
+    for net, straps in external.items():
+        for x, bottom in straps:
+            _vline(top, "Metal2", x, bottom, outer.top, STRAP)
     _tie_dummies(top, placed, grid, outer)
     if plan.well:
         _wells(top, placed, grid, outer)
-    return Built(placed, outer, (left_edge + right_edge) // 2, trunks, spans)
+    return Built(placed, outer, (left_edge + right_edge) // 2, trunks, spans,
+                 {net: sorted(x for x, _ in straps) for net, straps in external.items()})
 
 
-def _stubs(top, unit, nets, tracks, gates, sources, drains, x, y):
+def _stubs(top, unit, nets, tracks, gates, sources, drains, x, y, external):
     gate_end = min(tracks[("below", net)] for net in gates) - STUB_END
     source_end = min(tracks[("below", net)] for net in sources) - STUB_END
-    drain_end = max(tracks[("above", net)] for net in drains) + STUB_END
 
     gate_x = x + unit.gate_x
     _vline(top, "Metal2", gate_x, y + unit.gate_via_top + VIA_END, gate_end, STRAP)
@@ -212,6 +282,10 @@ def _stubs(top, unit, nets, tracks, gates, sources, drains, x, y):
         via(top, 2, strip_x, tracks[("below", nets["S"])])
     for index in unit.drains:
         strip_x = x + unit.strip_x(index)
+        if nets["D"] in external:
+            external[nets["D"]].append((strip_x, y + unit.via_bottom))
+            continue
+        drain_end = max(tracks[("above", net)] for net in drains) + STUB_END
         _vline(top, "Metal2", strip_x, y + unit.via_bottom, drain_end, STRAP)
         via(top, 2, strip_x, tracks[("above", nets["D"])])
 
@@ -226,9 +300,10 @@ def _tie_dummies(top, placed, grid, outer):
         cell = item.unit
         left, right = item.x + cell.left, item.x + cell.right
         bottom, top_edge = item.y + cell.bottom, item.y + cell.strip_top
-        if item.row == 0:
+        dummy_row = set(grid[item.row]) == {"D"}
+        if dummy_row and item.row == 0:
             rect(top, "Metal1", left, outer.bottom + RING_REACH, right, bottom + 1)
-        elif item.row == last_row:
+        elif dummy_row and item.row == last_row:
             rect(top, "Metal1", left, top_edge - 1, right, outer.top - RING_REACH)
         elif item.column == 0:
             rect(top, "Metal1", outer.left + RING_REACH, bottom, left + 1, top_edge)

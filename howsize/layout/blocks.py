@@ -12,8 +12,6 @@ from howsize.layout.units import Shape
 
 # letters of the devices in an array; D marks a dummy
 LETTERS = "ABCEFGHJ"
-# units with more fingers than this get one-finger dummies at the ends of each row
-WHOLE_END_FINGERS = 2
 
 
 class BlockError(ValueError):
@@ -22,23 +20,33 @@ class BlockError(ValueError):
 
 @dataclass(frozen=True)
 class Block:
-    """One guard-ringed array: its cell, its devices and its trunk nets on each side, nearest first."""
+    """One guard-ringed array: its cell, its devices and its trunk nets on each side, nearest first.
+
+    `dummies` is "ring" where the array's matching is claimed and "ends" elsewhere. The drains of
+    `external` nets leave the array on Metal2 straps. `rows` fixes the array's rows, so that it
+    fits its place in the floorplan; two matched devices take two rows unless it says otherwise.
+    """
     name: str
     devices: tuple
     left: tuple
     right: tuple
+    dummies: str = "ends"
+    external: tuple = ()
+    rows: int = None
 
 
+# A cascode's mismatch reaches the offset divided by its own gain, and a bias device's only moves
+# a bias voltage, so those arrays keep end dummies and the mirror keeps a full ring.
 BLOCKS = {
     block.name: block
     for block in (
-        Block("cascodes_p", ("M6", "M7"), ("BIASPC", "FOLD1", "MIR"), ("BIASPC", "FOLD2", "OUT")),
-        Block("cascodes_n", ("M8", "M9"), ("BIASNC", "X1", "MIR"), ("BIASNC", "X2", "OUT")),
-        Block("mirror", ("M10", "M11"), ("MIR", "X1", "VSS"), ("MIR", "X2", "VSS")),
-        Block("bias_n", ("MB1", "M3", "MB2", "MB4"), ("IBIAS", "BIASP", "BIASPC", "VSS"), ("TAIL", "VSS")),
-        Block("bias_p", ("MB3", "MB6"), ("BIASP", "BIASNC", "VDD"), ("VDD",)),
+        Block("cascodes_p", ("M6", "M7"), ("BIASPC", "FOLD1", "MIR"), ("BIASPC", "FOLD2"), external=("OUT",), rows=1),
+        Block("cascodes_n", ("M8", "M9"), ("BIASNC", "X1", "MIR"), ("BIASNC", "X2"), external=("OUT",), rows=1),
+        Block("mirror", ("M10", "M11"), ("X1", "MIR", "VSS"), ("X2", "MIR", "VSS"), dummies="ring", rows=4),
+        Block("bias_n", ("MB1", "M3", "MB2", "MB4"), ("IBIAS", "BIASP", "BIASPC", "VSS"), ("TAIL", "VSS"), rows=2),
+        Block("bias_p", ("MB3", "MB6"), ("BIASP", "BIASNC", "VDD"), ("VDD",), rows=2),
         Block("diode_p", ("MB5",), ("BIASPC", "VDD"), ("VDD",)),
-        Block("diode_n", ("MB7",), ("BIASNC", "VSS"), ("VSS",)),
+        Block("diode_n", ("MB7",), ("VSS",), ("BIASNC", "VSS")),
     )
 }
 
@@ -78,10 +86,11 @@ def grid(block, devices):
     members = ordered(block, devices)
     counts = [(LETTERS[index], device.units) for index, device in enumerate(members)]
 
-    # give two matched devices ABAB/BABA rows where their counts allow
+    # give two matched devices ABAB/BABA rows, or one ABBA row, where their counts allow
     if len(members) == 2 and not any(is_diode(device) for device in members) and counts[0][1] == counts[1][1]:
         try:
-            return patterns.rows_for("ABAB", counts[0][1], 2)
+            rows = block.rows or 2
+            return patterns.rows_for("ABBA" if rows == 1 else "ABAB", counts[0][1], rows)
         except PatternError:
             pass
 
@@ -93,11 +102,11 @@ def grid(block, devices):
     nets = {net for device in members for net in device.nets[:3]}
     column, row = _estimate(shape(block, devices), len(nets) + 1)
     best = None
-    for rows in range(1, total + 1):
+    for rows in [block.rows] if block.rows else range(1, total + 1):
         for columns in (math.ceil(total / rows), math.ceil(total / rows) + 1):
             if (rows % 2 == 1 and columns % 2 == 1) != odd:
                 continue
-            area = (columns + 2) * column * (rows + 2) * row
+            area = (columns + 2) * column * (rows + 2 * (block.dummies == "ring")) * row
             key = (round(area, 3), rows * columns - total, rows)
             if best is None or key < best[0]:
                 best = (key, rows, columns)
@@ -113,8 +122,8 @@ def plan(block, devices):
     nets = {letter: dict(zip("DGS", device.nets[:3])) for letter, device in letters.items()}
     return Plan(nets=nets, left=list(block.left), right=list(block.right), body="VDD" if pmos else "VSS",
                 tap="ntap1" if pmos else "ptap1", well=pmos, grid=grid(block, devices),
-                end_fingers=1 if unit.fingers > WHOLE_END_FINGERS else 0,
-                names={letter: device.name for letter, device in letters.items()})
+                names={letter: device.name for letter, device in letters.items()},
+                dummies=block.dummies, external=block.external)
 
 
 def draw_block(layout, block, devices):

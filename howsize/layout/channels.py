@@ -2,13 +2,17 @@
 
 from dataclasses import dataclass, field
 
-from howsize.layout.draw import WIRE, nm, rect, via
+from howsize.layout.draw import STRAP, VIA, VIA_SPACE, WIRE, nm, rect, via
 
 PITCH = nm(0.6)
 # a channel's first and last tracks keep this far from the rings beside it
 MARGIN = nm(1.0)
 # Metal4 columns of two nets closer than this must not overlap in height
 SEPARATION = nm(0.6)
+# columns run on Metal4 and straps on Metal2, both across the Metal3 tracks
+COLUMN_LAYERS = ("Metal4", "Metal2")
+# a track reaches at least this far, for the least Metal3 area (M3.d)
+SHORTEST_TRACK = nm(0.5)
 
 
 class ChannelError(ValueError):
@@ -21,12 +25,13 @@ class Pin:
 
     `end` is the far end of the pin's Metal4 column above or below the channel, such as a trunk's end.
     A pin without an end only widens the track and, with `via`, lands a column from below that is
-    drawn elsewhere.
+    drawn elsewhere. A column on Metal2 is a strap, which lands through Via2.
     """
     net: str
     x: int
     end: int = None
     via: bool = True
+    layer: str = "Metal4"
 
 
 @dataclass
@@ -39,8 +44,10 @@ class Channel:
     bottom: int = None
     tracks: dict = field(default_factory=dict)
 
-    def add(self, net, x, end=None, via=True):
-        self.pins.append(Pin(net, x, end, via))
+    def add(self, net, x, end=None, via=True, layer="Metal4"):
+        if layer not in COLUMN_LAYERS:
+            raise ChannelError(f"channel {self.name}: a column of {net} runs on {layer}, not on {' or '.join(COLUMN_LAYERS)}")
+        self.pins.append(Pin(net, x, end, via, layer))
 
     def share(self, *nets):
         """Put `nets` on one slot; their spans must not overlap."""
@@ -123,15 +130,31 @@ class Channel:
 
         for net, y in self.tracks.items():
             pins = [pin for pin in self.pins if pin.net == net]
-            xs = [pin.x for pin in pins]
-            rect(cell, "Metal3", min(xs) - WIRE // 2, y - WIRE // 2, max(xs) + WIRE // 2, y + WIRE // 2)
+            left, right = self.span(net)
+            right = max(right, left + SHORTEST_TRACK)
+            rect(cell, "Metal3", left, y - WIRE // 2, right, y + WIRE // 2)
             for pin in pins:
+                strap = pin.layer == "Metal2"
                 if pin.end is not None:
                     low, high = sorted((pin.end, y + (WIRE // 2 if pin.end < y else -WIRE // 2)))
-                    rect(cell, "Metal4", pin.x - WIRE // 2, low, pin.x + WIRE // 2, high)
+                    width = STRAP if strap else WIRE
+                    rect(cell, pin.layer, pin.x - width // 2, low, pin.x + width // 2, high)
                 if pin.via:
-                    via(cell, 3, pin.x, y)
+                    via(cell, 2 if strap else 3, pin.x, y)
         return dict(self.tracks)
+
+    def fits(self, bottom):
+        """Whether the channel can be routed at `bottom`, with every via clear of its own net's others."""
+        try:
+            self.order(bottom)
+        except ChannelError:
+            return False
+        # two columns of one net either meet exactly or keep a column's space apart
+        for net in {pin.net for pin in self.pins}:
+            xs = sorted({pin.x for pin in self.pins if pin.net == net and pin.via})
+            if any(second - first < max(SEPARATION, VIA + VIA_SPACE) for first, second in zip(xs, xs[1:])):
+                return False
+        return True
 
     def _check_shared(self, group):
         spans = sorted((min(p.x for p in self.pins if p.net == net), max(p.x for p in self.pins if p.net == net), net)

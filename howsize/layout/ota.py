@@ -1,64 +1,29 @@
 """Whole OTA layout"""
 
-from dataclasses import dataclass
-
 import klayout.db as db
 
 from howsize.layout import shield
-from howsize.layout.array import Built
 from howsize.layout.blocks import BLOCKS, BlockError, draw_block, draw_central
 from howsize.layout.channels import PITCH, Channel
 from howsize.layout.draw import GRID, WIRE, label, new_layout, nm, rect, via
 from howsize.layout.rings import TAP_WIDTH
+from howsize.layout.site import Site
 
-# space between the rings of neighbouring arrays in a row
+# space between the rings of neighbouring arrays
 GAP = nm(2.0)
 # the port tracks run this far past the outermost ring
 PORT_REACH = nm(2.0)
 # the bias bus keeps this far left of the arrays
 BUS_CLEAR = nm(1.0)
-BUS = ("BIASP", "BIASPC", "BIASNC")
+# a column passing an array keeps this far from its ring
+PASSING = nm(0.6)
+BUS = ("BIASP", "BIASPC", "VDD")
+# an array may slide this many grid steps either way to route its channel
+SLIDE_STEPS = 600
 CENTRAL = {"pair": "ota_input_pair", "sources": "ota_source_array"}
-TOP_ROW = ("bias_p", "sources", "diode_p", "cascodes_p")
-
-
-@dataclass
-class Site:
-    """A placed array: what was built in its own cell, and its offset in the top cell."""
-    built: Built
-    dx: int = 0
-    dy: int = 0
-
-    @property
-    def outer(self):
-        return self.built.outer.moved(self.dx, self.dy)
-
-    @property
-    def centre(self):
-        return self.built.centre + self.dx
-
-    def x(self, net, side="left"):
-        xs = self.built.trunks[net]
-        return (min(xs) if side == "left" else max(xs)) + self.dx
-
-    def low(self, net):
-        return self.built.spans[net][0] + self.dy
-
-    def high(self, net):
-        return self.built.spans[net][1] + self.dy
-
-    def put(self, left=None, right=None, centre=None, bottom=None, top=None):
-        box = self.built.outer
-        if left is not None:
-            self.dx = left - box.left
-        if right is not None:
-            self.dx = right - box.right
-        if centre is not None:
-            self.dx = GRID * round((centre - self.built.centre) / GRID)
-        if bottom is not None:
-            self.dy = bottom - box.bottom
-        if top is not None:
-            self.dy = top - box.top
+# the PMOS row from the left; the PMOS cascodes are turned over so that their drains face the NMOS cascodes
+TOP_ROW = ("bias_p", "sources", "cascodes_p")
+FLIPPED = ("cascodes_p",)
 
 
 def draw(arrays, kit, devices):
@@ -70,26 +35,27 @@ def draw(arrays, kit, devices):
         sites[name] = Site(built)
     for name, block in BLOCKS.items():
         cells[name], built = draw_block(layout, block, devices)
-        sites[name] = Site(built)
+        sites[name] = Site(built, flipped=name in FLIPPED)
 
     _place_columns(sites)
     bus = _bus(sites)
-    # the port tracks reach past the bus and past any array that stands out further left
-    left = min(min(bus.values()) - BUS_CLEAR, min(site.outer.left for site in sites.values()) - PORT_REACH)
-    edges = (left, max(site.outer.right for site in sites.values()) + PORT_REACH)
 
-    # size the channels, then stack the rows around them
+    # size the channels, stack the rows around them, then slide the arrays over and under channels until they route
+    edges = _edges(sites, bus)
     _place_rows(sites, _main_channel(sites, bus, edges), *_lower_channels(sites, bus, edges, {}))
+    _fit_top_row(sites, bus)
+    _fit_mirror(sites, bus, _edges(sites, bus))
+    edges = _edges(sites, bus)
     _check_clear(sites)
     for name, site in sites.items():
-        top.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(site.dx, site.dy)))
+        top.insert(db.CellInstArray(cells[name].cell_index(), site.trans))
 
     # route the main channel first, so that the bus knows where to land
     main = _main_channel(sites, bus, edges)
     tracks = main.route(top, sites["pair"].outer.top)
     main.match(top, "FOLD1", "FOLD2", edges)
     lower_left, lower_right = _lower_channels(sites, bus, edges, tracks)
-    lower_left.route(top, max(sites[name].outer.top for name in ("bias_n", "diode_n")))
+    lower_left.route(top, max(sites[name].outer.top for name in ("bias_n", "diode_p")))
     lower_left.match(top, "INP", "INN", edges)
     lower_right.route(top, sites["mirror"].outer.top)
     lower_right.match(top, "X1", "X2", edges)
@@ -107,37 +73,83 @@ def draw(arrays, kit, devices):
 
 
 def _place_columns(sites):
-    """Horizontal places: the input side on the left, the cascode column on the right."""
+    """Horizontal places: the input side on the left, the output stack of cascodes and mirror on the right."""
     pair, cascodes_n = sites["pair"], sites["cascodes_n"]
     pair.put(left=0)
     cascodes_n.put(left=pair.outer.right + GAP)
     sites["mirror"].put(centre=cascodes_n.centre)
-    sites["bias_n"].put(left=pair.outer.left)
-    sites["diode_n"].put(left=sites["bias_n"].outer.right + GAP)
-
-    # line the PMOS row up leftwards from the cascodes, which sit over their NMOS partners
     sites["cascodes_p"].put(centre=cascodes_n.centre)
     for name, right in zip(reversed(TOP_ROW[:-1]), reversed(TOP_ROW[1:])):
         sites[name].put(right=sites[right].outer.left - GAP)
 
+    # the NMOS bias arrays and the PMOS diode under the pair
+    sites["bias_n"].put(left=pair.outer.left)
+    sites["diode_p"].put(left=sites["bias_n"].outer.right + GAP)
+    _under_mirror(sites)
+
+
+def _under_mirror(sites):
+    """The NMOS diode under the mirror, with its column passing the mirror on the right."""
+    diode, mirror = sites["diode_n"], sites["mirror"]
+    diode.dx = max(mirror.outer.right + PASSING + WIRE // 2 - diode.built.trunks["BIASNC"][0],
+                   sites["diode_p"].outer.right + GAP - diode.built.outer.left)
+
 
 def _bus(sites):
-    """Columns that carry the bias nets from the bottom row up past the input pair."""
+    """Columns that carry the bias nets and the PMOS diode's supply from the bottom row up past the input pair."""
     start = min(sites[name].outer.left for name in ("pair", "bias_n")) - BUS_CLEAR
     return {net: start - index * PITCH for index, net in enumerate(BUS)}
 
 
 def _place_rows(sites, main, lower_left, lower_right):
-    """Vertical places: the bottom row, each lower channel, the NMOS arrays, the main channel, the PMOS row."""
-    for name in ("bias_n", "diode_n", "mirror"):
+    """Vertical places: the bottom arrays, the lower channels, the NMOS arrays, the main channel, the PMOS row."""
+    for name in ("bias_n", "diode_p", "diode_n"):
         sites[name].put(bottom=0)
-    pair_bottom = max(sites[name].outer.top for name in ("bias_n", "diode_n")) + lower_left.height
+    pair_bottom = max(sites[name].outer.top for name in ("bias_n", "diode_p")) + lower_left.height
+    sites["mirror"].put(bottom=sites["diode_n"].outer.top + GAP)
     cascodes_bottom = sites["mirror"].outer.top + lower_right.height
     nmos_top = max(pair_bottom + sites["pair"].outer.height(), cascodes_bottom + sites["cascodes_n"].outer.height())
     for name in ("pair", "cascodes_n"):
         sites[name].put(top=nmos_top)
+
+    # raise the mirror to its channel under the NMOS cascodes
+    sites["mirror"].put(top=sites["cascodes_n"].outer.bottom - lower_right.height)
     for name in TOP_ROW:
         sites[name].put(bottom=nmos_top + main.height)
+
+
+def _edges(sites, bus):
+    """Left and right ends of the port tracks, past the bus and past any array that stands out further."""
+    left = min(min(bus.values()) - BUS_CLEAR, min(site.outer.left for site in sites.values()) - PORT_REACH)
+    return left, max(site.outer.right for site in sites.values()) + PORT_REACH
+
+
+def _slide(site, fits, what):
+    """Move `site` sideways from where it is, one grid step at a time, until `fits()` holds."""
+    start = site.dx
+    for step in range(SLIDE_STEPS):
+        for dx in (start + step * GRID, start - step * GRID):
+            site.dx = dx
+            if fits():
+                return
+    raise BlockError(f"the channel {what} can't be routed within {SLIDE_STEPS * GRID / 1000} um of the centre")
+
+
+def _fit_top_row(sites, bus):
+    """Slide the PMOS row until the main channel routes, with its straps clear of the NMOS cascodes' own."""
+    def fits():
+        for name, right in zip(reversed(TOP_ROW[:-1]), reversed(TOP_ROW[1:])):
+            sites[name].put(right=sites[right].outer.left - GAP)
+        return _main_channel(sites, bus, _edges(sites, bus)).fits(sites["pair"].outer.top)
+    _slide(sites["cascodes_p"], fits, "over the NMOS arrays")
+
+
+def _fit_mirror(sites, bus, edges):
+    """Slide the mirror until its channel under the NMOS cascodes routes."""
+    def fits():
+        _under_mirror(sites)
+        return _lower_channels(sites, bus, edges, {})[1].fits(sites["mirror"].outer.top)
+    _slide(sites["mirror"], fits, "over the mirror")
 
 
 def _check_clear(sites):
@@ -150,9 +162,9 @@ def _check_clear(sites):
 
 
 def _main_channel(sites, bus, edges):
-    """The channel between the PMOS row and the NMOS arrays, with OUT's shielded run at its right end."""
+    """The channel between the PMOS row and the NMOS arrays, with OUT's shielded run from the cascodes to the right edge."""
     pair, sources, cascodes_p, cascodes_n = (sites[name] for name in ("pair", "sources", "cascodes_p", "cascodes_n"))
-    bias_p, diode_p = sites["bias_p"], sites["diode_p"]
+    bias_p = sites["bias_p"]
     main = Channel("main")
     for net, side in (("FOLD1", "left"), ("FOLD2", "right")):
         main.add(net, pair.x(net, side), pair.high(net))
@@ -160,24 +172,28 @@ def _main_channel(sites, bus, edges):
         main.add(net, cascodes_p.x(net, side), cascodes_p.low(net))
     main.add("BIASP", sources.x("BIASP"), sources.low("BIASP"))
     main.add("BIASP", bias_p.x("BIASP"), bias_p.low("BIASP"))
-    main.add("BIASPC", diode_p.x("BIASPC"), diode_p.low("BIASPC"))
     main.add("BIASPC", cascodes_p.x("BIASPC"), cascodes_p.low("BIASPC"))
     main.add("BIASNC", bias_p.x("BIASNC"), bias_p.low("BIASNC"))
     main.add("BIASNC", cascodes_n.x("BIASNC"), cascodes_n.high("BIASNC"))
+    main.add("VDD", bias_p.x("VDD"), bias_p.low("VDD"))
     for net in BUS:
         main.add(net, bus[net])
-    for net, side in (("MIR", "left"), ("OUT", "right")):
-        main.add(net, cascodes_p.x(net, side), cascodes_p.low(net))
-        main.add(net, cascodes_n.x(net, side), cascodes_n.high(net))
+    main.add("MIR", cascodes_p.x("MIR"), cascodes_p.low("MIR"))
+    main.add("MIR", cascodes_n.x("MIR"), cascodes_n.high("MIR"))
+
+    # the cascodes' drains drop straight onto OUT's track on Metal2
+    for site in (cascodes_p, cascodes_n):
+        xs, end = site.straps("OUT")
+        for x in xs:
+            main.add("OUT", x, end, layer="Metal2")
     main.add("OUT", edges[1] - WIRE // 2, via=False)
-    main.share("MIR", "OUT")
     main.guard("OUT")
     return main
 
 
 def _lower_channels(sites, bus, edges, tracks):
     """The channels under the input pair and under the NMOS cascodes; `tracks` are the main channel's."""
-    pair, bias_n, diode_n = sites["pair"], sites["bias_n"], sites["diode_n"]
+    pair, bias_n, diode_p, diode_n = sites["pair"], sites["bias_n"], sites["diode_p"], sites["diode_n"]
     cascodes_n, mirror = sites["cascodes_n"], sites["mirror"]
 
     # gather the inputs, the tail and the bias nets for the bus under the pair
@@ -191,28 +207,36 @@ def _lower_channels(sites, bus, edges, tracks):
     for net in ("INP", "INN", "IBIAS"):
         left.add(net, edges[0] + WIRE // 2, via=False)
     left.add("IBIAS", bias_n.x("IBIAS"), bias_n.high("IBIAS"))
-    for net, site in (("BIASP", bias_n), ("BIASPC", bias_n), ("BIASNC", diode_n)):
-        left.add(net, site.x(net), site.high(net))
+    for net in ("BIASP", "BIASPC"):
+        left.add(net, bias_n.x(net), bias_n.high(net))
+    left.add("BIASPC", diode_p.x("BIASPC"), diode_p.high("BIASPC"))
+    left.add("VDD", diode_p.x("VDD"), diode_p.high("VDD"))
+    for net in BUS:
         left.add(net, bus[net], tracks.get(net, 0))
 
-    # join the NMOS cascodes to the mirror
+    # join the NMOS cascodes to the mirror and to the NMOS diode beyond it
     right = Channel("lower right")
+    right.add("BIASNC", cascodes_n.x("BIASNC"), cascodes_n.low("BIASNC"))
+    right.add("BIASNC", diode_n.x("BIASNC"), diode_n.high("BIASNC"))
     for net, side in (("X1", "left"), ("X2", "right")):
         right.add(net, cascodes_n.x(net, side), cascodes_n.low(net))
         right.add(net, mirror.x(net, side), mirror.high(net))
     right.add("MIR", cascodes_n.x("MIR"), cascodes_n.low("MIR"))
     right.add("MIR", mirror.x("MIR"), mirror.high("MIR"))
-    right.share("X1", "X2")
     return left, right
 
 
 def _shield_output(top, sites, main):
     """Grounded lines and plates along OUT's run, tied to the NMOS cascodes' ring."""
     start, end = main.span("OUT")
-    columns = [pin.x for pin in main.pins if pin.net == "OUT" and pin.end is not None]
-    plate = shield.draw(top, main.tracks["OUT"], start, end, columns, PITCH)
+    straps = [pin.x for pin in main.pins if pin.net == "OUT" and pin.layer == "Metal2"]
+    plates = shield.draw(top, main.tracks["OUT"], start, end, [], PITCH, straps)
     ring = sites["cascodes_n"].outer
     x = ring.right - TAP_WIDTH // 2 - nm(0.5)
+    under = [box for box in plates if box.left <= x - WIRE // 2 and x + WIRE // 2 <= box.right]
+    if not under:
+        raise BlockError("OUT's Metal2 plate does not reach over the NMOS cascodes' ring, where it is tied")
+    plate = under[0]
     ring_y = ring.top - TAP_WIDTH // 2
     rect(top, "Metal2", x - WIRE // 2, ring_y, x + WIRE // 2, plate.bottom + 1)
     via(top, 1, x, ring_y)
@@ -229,13 +253,11 @@ def _supplies(top, sites):
     label(top, "Metal1", "VDD", *points[0])
 
     nmos_top = sites["pair"].outer.top - TAP_WIDTH
-    bridge(sites["pair"], sites["cascodes_n"], nmos_top)
-    for first, second in (("bias_n", "diode_n"), ("diode_n", "mirror")):
-        point = bridge(sites[first], sites[second], 0)
+    point = bridge(sites["pair"], sites["cascodes_n"], nmos_top)
     label(top, "Metal1", "VSS", *point)
 
-    # strap the rows together across the lower channels
-    for low, high in (("bias_n", "pair"), ("mirror", "cascodes_n")):
+    # strap the arrays together across the lower channels and the gap under the mirror
+    for low, high in (("bias_n", "pair"), ("mirror", "cascodes_n"), ("diode_n", "mirror")):
         below, above = sites[low].outer, sites[high].outer
         x = GRID * round((max(below.left, above.left) + min(below.right, above.right)) / (2 * GRID))
         y0, y1 = below.top - TAP_WIDTH // 2, above.bottom + TAP_WIDTH // 2

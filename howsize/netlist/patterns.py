@@ -37,6 +37,11 @@ def with_dummy_ring(grid):
     return ["D" * width] + ["D" + row + "D" for row in grid] + ["D" * width]
 
 
+def with_end_dummies(grid):
+    """The grid with a dummy unit at both ends of every row, marked D."""
+    return ["D" + row + "D" for row in grid]
+
+
 def dummy_count(units, rows):
     columns = 2 * units // rows
     return (columns + 2) * (rows + 2) - 2 * units

@@ -1,16 +1,19 @@
 """OTA datasheet"""
 
-import json
 from pathlib import Path
 
 from howsize.ota import spec as specification
 from howsize.ota.circuit import PORTS
+from howsize.reports import layout_record
+from howsize.reports.layout_record import read_figures
 from howsize.reports.rows import DatasheetError, cell, read_rows
 from howsize.reports.values import read_extracted, read_schematic
 
 SCHEMATIC = "design/ota/schematic-values.csv"
 EXTRACTED = "build/signoff/ota/spec/values.csv"
 REPORT = "build/signoff/ota/report.json"
+NETLIST = "build/signoff/ota/netlists/ota.spice"
+BEFORE = "design/ota/layout_472e6ef.toml"
 LIMITS = "signoff/ota.limits.toml"
 SPEC = "specs/ota.toml"
 
@@ -31,16 +34,39 @@ def port_text(spec):
     }
 
 
-def read_figures(path, cell="ota"):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no sign-off report")
-    try:
-        report = json.loads(path.read_text())
-        figures = report["figures"]
-        return report["verdict"], figures[f"{cell}.area_um2"], figures[f"{cell}.wiring_fF"]
-    except (ValueError, KeyError, TypeError) as error:
-        raise DatasheetError(f"{path}: lacks {error}") from None
+def comparison(rows, corners, before, after, kept):
+    """The section that sets the layout of an earlier commit beside this run's"""
+    net = after.coupling.net
+    others = {**before.coupling.femtofarads, **after.coupling.femtofarads}
+    order = sorted(others, key=lambda other: (-max(before.coupling.femtofarads.get(other, 0.0),
+                                                  after.coupling.femtofarads.get(other, 0.0)), other))
+    lines = [
+        "## Layout before and after",
+        "",
+        f"The after column is this sign-off run. The before column is the layout of commit {before.commit}, "
+        f"signed off by its own `{layout_record.RUN}` with the verdict {before.verdict.split(':')[0]} and kept "
+        f"in `{kept}`. Each coupling is the capacitance between {net} and one other net in the extracted "
+        "netlist, summed over the nodes of both nets, and is 0 where a run's netlist has no capacitor "
+        "between them.",
+        "",
+        f"| Figure | Unit | Before ({before.commit}) | After |",
+        "|---|---|---|---|",
+        f"| area | um2 | {before.area:.0f} | {after.area:.0f} |",
+        f"| wiring capacitance | fF | {before.wiring:.0f} | {after.wiring:.0f} |",
+        f"| {net} to all other nets | fF | {before.coupling.total:.4g} | {after.coupling.total:.4g} |",
+    ]
+    for other in order:
+        figures = [record.coupling.femtofarads.get(other, 0.0) for record in (before, after)]
+        lines.append(f"| {net} to {other} | fF | " + " | ".join(f"{figure:.4g}" for figure in figures) + " |")
+    for row in rows:
+        for record in (before, after):
+            if record.units.get(row.name) != row.unit:
+                raise DatasheetError(f"the layout of {record.commit or 'this run'} gives {row.name} in "
+                                     f"{record.units.get(row.name)}, where the limits give {row.unit}")
+        for corner in corners:
+            figures = [cell(record.value(row.name, corner)) for record in (before, after)]
+            lines.append(f"| {row.name} at {corner} | {row.unit} | " + " | ".join(figures) + " |")
+    return lines + [""]
 
 
 def text(spec, rows, corners, schematic, extracted, verdict, area, wiring):
@@ -92,11 +118,14 @@ def text(spec, rows, corners, schematic, extracted, verdict, area, wiring):
     return "\n".join(lines)
 
 
-def write(out, schematic=SCHEMATIC, extracted=EXTRACTED, report=REPORT, limits=LIMITS, spec=SPEC):
+def write(out, schematic=SCHEMATIC, extracted=EXTRACTED, report=REPORT, limits=LIMITS, spec=SPEC, netlist=NETLIST,
+          before=BEFORE):
     design = specification.load(spec)
     rows, corners = read_rows(limits)
     verdict, area, wiring = read_figures(report)
     page = text(design, rows, corners, read_schematic(schematic), read_extracted(extracted), verdict, area, wiring)
+    after = layout_record.collect(report, extracted, netlist)
+    page += "\n" + "\n".join(comparison(rows, corners, layout_record.read(before), after, before))
     path = Path(out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(page)

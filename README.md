@@ -95,7 +95,9 @@ To open the schematics in xschem, start it in `xschem/` with the kit's xschemrc 
 
 ## Layout and sign-off
 
-`howsize layout ota` draws the whole OTA from the sizes with klayout.db and the kit's SG13_dev PCells. Every device group is an array of unit transistors with dummies, inside its own guard ring (ptap1 around NMOS, ntap1 and NWell around PMOS): the input pair and the folding sources as the two central cells, the PMOS and NMOS cascodes, the mirror, the tail with the NMOS bias devices, the PMOS bias devices, and the two long bias diodes. The PMOS arrays form the top row and the NMOS arrays the bottom, with the inputs on the left and OUT on the right. Odd metals run horizontal and even metals vertical, partner nets have equal metal and via counts, the two inputs run beside the tail for equal lengths (their tracks trade places from row to row, and the tail's track runs between theirs under the pair), and OUT runs on Metal3 between grounded Metal3 lines over grounded Metal2 and under grounded Metal4.
+`howsize layout ota` draws the whole OTA from the sizes with klayout.db and the kit's SG13_dev PCells. Every device group is an array of unit transistors inside its own guard ring (ptap1 around NMOS, ntap1 and NWell around PMOS): the input pair and the folding sources as the two central cells, the PMOS and NMOS cascodes, the mirror, the tail with the NMOS bias devices, the PMOS bias devices, and the two long bias diodes. The pair, the folding sources and the mirror sit in a full ring of dummy units, and the other arrays have a dummy at each end of every row. The PMOS row lies on top, the pair and the NMOS cascodes in the middle and the bias arrays and the mirror at the bottom, with the inputs on the left and OUT on the right. Odd metals run horizontal and even metals vertical, partner nets have equal metal and via counts, and the two inputs run beside the tail for equal lengths. OUT has one Metal3 run, between grounded Metal3 lines over a grounded Metal2 plate and under a grounded Metal4 plate, and the cascodes' drains reach it on short Metal2 straps. `python3 -m howsize.layout.shield_check GDS` measures that shield over the whole layout. `doc/ota_layout.md` describes the floorplan, the choice of dummies and rings, and the area against the project's footprint goal.
+
+`howsize layout-record` writes a short record of a sign-off run: the area, the wiring capacitance, OUT's coupling to every other net in the extracted netlist, and every row at each corner. `design/ota/layout_472e6ef.toml` is the record of the layout before the compact floorplan, and the datasheet sets it beside the last sign-off run.
 
 `signoff run signoff/ota.toml` checks DRC and LVS of the three cells, extracts the OTA with wire resistance and runs every bench on the extracted netlist at the three corners, with 40 mismatch samples per corner for the offset. It also plants the project's five faults in copies of the project and shows each caught. After the run, `howsize stretch ota` fails when a stretch row is missed or not yet measured after extraction and `signoff/pending` does not list it, and `howsize datasheet --ota` writes the datasheet with the schematic and extracted figures side by side (`make datasheet` writes the committed `doc/datasheets/ota.md`).
 
