@@ -108,7 +108,7 @@ The plan was changed after the OTA was built and measured. The tail current beca
      - The footprint goal asked for a 3x shrink, and cutting the long devices' gate area by 3 would cost about 9.5 dB of gain.
      - wrong as stated; the note on the order kept
      - The footprint comes from the floorplan, the dummies and the rings, never from shorter devices. The area is a project goal, not a row, so no size moves for it.
-     - The ``ota.area_um2`` goal of 6,478 um2 in ``signoff/ota.toml``. The compact floorplan covers 8,858 um2 in ``signoff run signoff/ota.toml`` as ``.ci/run`` runs it on a clean clone, with every binding row held after extraction at the three corners and the offset's 40 samples at each. Three recorded attempts and the analysis in ``doc/ota_layout.md`` show the goal out of reach for these arrays (5,388 um2 of arrays and about 1,450 um2 of channels), so it stands as the row ``ota:goals:ota.area_um2`` in ``signoff/pending``, and the goal stays at 6,478 um2.
+     - The ``ota.area_um2`` goal of 6,478 um2 in ``signoff/ota.toml``. The compact floorplan covers 8,858 um2 in ``signoff run signoff/ota.toml`` as ``.ci/run`` ran it on a clean clone of commit 85d1449, with every binding row held after extraction at the three corners and the offset's 40 samples at each. Three recorded attempts and the analysis in ``doc/ota_layout.md`` show the goal out of reach for these arrays (5,388 um2 of arrays and about 1,450 um2 of channels), so it stands as the row ``ota:goals:ota.area_um2`` in ``signoff/pending``, and the goal stays at 6,478 um2.
 
 Further cases
 -------------

@@ -28,7 +28,7 @@ Every array has its own guard ring, as the reference op-amp has one around each 
 
 Odd metals run horizontal and even metals vertical. Each array's tracks run on Metal3 inside its ring and reach Metal4 trunks at its sides, and the trunks meet Metal3 tracks in three channels. The main channel lies under the PMOS row. The lower-left channel lies under the pair and gathers the inputs, the tail and the bias nets. The lower-right channel joins the NMOS cascodes to the mirror and to the NMOS bias diode. The bias nets (BIASP, BIASPC and the PMOS diode's VDD) climb from the bottom band to the main channel in a bus of Metal4 columns left of the pair, so that no bias net runs over the input pair. Where a channel's columns from above and below would collide, the array over or under it slides sideways one grid step at a time, at most 3 um either way, until the channel routes.
 
-OUT has one Metal3 run, in the main channel from the cascodes to the right edge. VSS Metal3 lines run on both sides of it, with a VSS Metal2 plate below and a VSS Metal4 plate above. The cascodes' drains reach the run on Metal2 straps that drop straight out of their rings, and the Metal2 plate keeps 0.3 um clear of each strap. The straps cross the other tracks of the channel at right angles. Over the NMOS cascodes each drain strap lies 0.64 um from the source strap of the unit beside it (X1 or X2), since the units keep one orientation, and elsewhere no other net runs beside OUT. `python3 -m howsize.layout.shield_check build/gds/ota.gds` measures the run over the whole hierarchy and reports 24.85 um of OUT's Metal3, all of it shielded, with no other net within 0.5 um of OUT on Metal2 to Metal4. `tests/test_layout_output_shield.py` removes one shield line from a copy of the layout and shows the check fail. The layout's coupling from OUT to every other net, before and after this floorplan, is in `doc/datasheets/ota.md`.
+OUT has one Metal3 run, in the main channel from the cascodes to the right edge. VSS Metal3 lines run on both sides of it, with a VSS Metal2 plate below and a VSS Metal4 plate above. The cascodes' drains reach the run on Metal2 straps that drop straight out of their rings, and the Metal2 plate keeps 0.3 um clear of each strap. The straps cross the other tracks of the channel at right angles. Over the NMOS cascodes each drain strap lies 0.64 um from the source strap of the unit beside it (X1 or X2), since the units keep one orientation, and elsewhere no other net runs beside OUT. `python3 -m howsize.layout.shield_check build/gds/ota.gds` measures the run over the whole hierarchy and, on commit 85d1449, reports 24.85 um of OUT's Metal3, all of it shielded, with no other net within 0.5 um of OUT on Metal2 to Metal4. `tests/test_layout_output_shield.py` removes one shield line from a copy of the layout and shows the check fail. The layout's coupling from OUT to every other net, before and after this floorplan, is in `doc/datasheets/ota.md`.
 
 ## Area
 
@@ -41,6 +41,6 @@ The project's goal is the reference op-amp's footprint, 86.23 um by 75.12 um, or
 | 2 | attempt 1 with shared strips in the pair, the folding sources and the PMOS bias array | 8,966 |
 | 3 | attempt 2 with the tail and bias sinks in two rows and the NMOS bias diode moved under the mirror | 8,858 |
 
-Attempt 2 was also run through extraction and every bench (`signoff run signoff/ota.toml --only drc,lvs,pex,spec`), and every binding row held at the three corners. Attempt 3 is the committed layout.
+Attempt 2 was also run through extraction and every bench (`signoff run signoff/ota.toml --only drc,lvs,pex,spec`), and every binding row held at the three corners. Attempt 3 is the layout of commit 85d1449, whose sign-off run (`.ci/run` on a clean clone) held every binding row at the three corners after extraction and gave the same 8,858 um2.
 
 The goal is out of reach for these arrays. The nine arrays alone cover 5,388 um2, each with its dummies, trunks and ring. The main channel needs 7.4 um across the 115 um of the middle band, and the two lower channels need 5.6 um under the pair and 3.8 um under the mirror, which adds about 1,450 um2. Even with no gap between arrays and no empty corner, the OTA would cover about 6,830 um2. The input pair alone covers 1,681 um2, because its pattern of two rows of eight units in a full ring of dummies, with 4 um long fingers, spans 88 um. Only shorter devices or another pair pattern would bring the goal within reach, and the goal may change neither.

@@ -21,17 +21,71 @@ Each row gives the figure on the schematic netlist, from `howsize datasheet` (`s
 
 | Row | Limit | Unit | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted | Kind |
 |---|---|---|---|---|---|---|---|---|---|
-| dc_gain | at least 60 | dB | 68.9 | 68.87 | 64.52 | 64.49 | 71.24 | 71.21 | binding |
-| unity_gain_frequency | at least 0.8 | MHz | 1.543 | 1.508 | 1.122 | 1.096 | 2.005 | 1.96 | binding |
-| phase_margin | at least 55 | degrees | 83.65 | 81.09 | 83.44 | 80.79 | 83.14 | 80.58 | binding |
-| psrr_1k | at least 50 | dB | 89.17 | 89.18 | 76.27 | 76.26 | 98.01 | 98.07 | binding |
+| dc_gain | at least 60 | dB | 68.9 | 68.88 | 64.52 | 64.5 | 71.24 | 71.22 | binding |
+| unity_gain_frequency | at least 0.8 | MHz | 1.543 | 1.515 | 1.122 | 1.101 | 2.005 | 1.969 | binding |
+| phase_margin | at least 55 | degrees | 83.65 | 81.29 | 83.44 | 80.98 | 83.14 | 80.78 | binding |
+| psrr_1k | at least 50 | dB | 89.17 | 89.05 | 76.27 | 76.21 | 98.01 | 97.84 | binding |
 | supply_current | at most 30 | uA | 19.04 | 19.04 | 18.61 | 18.62 | 19.66 | 19.67 | binding |
-| offset | -5 to 5 | mV | -2.69 to 2.75 | -3.38 to 2.81 | -2.99 to 2.5 | -3.74 to 2.57 | -2.63 to 2.74 | -3.27 to 2.79 | binding |
-| cmrr | at least 65 | dB | 90.79 | 90.69 | 81.22 | 81.3 | 87.3 | 87.26 | stretch |
-| psrr_1m | at least 30 | dB | 52.69 | 55.95 | 49.47 | 52.11 | 55.15 | 59.18 | stretch |
+| offset | -5 to 5 | mV | -2.69 to 2.75 | -3.05 to 2.52 | -2.99 to 2.5 | -3.39 to 2.31 | -2.63 to 2.74 | -2.97 to 2.49 | binding |
+| cmrr | at least 65 | dB | 90.79 | 90.98 | 81.22 | 81.14 | 87.3 | 87.37 | stretch |
+| psrr_1m | at least 30 | dB | 52.69 | 55.19 | 49.47 | 51.37 | 55.15 | 58.26 | stretch |
 | noise_1k | printed | nV/sqrt(Hz) | 215.1 | 215.3 | 272.9 | 273.1 | 173.3 | 173.5 | stretch |
-| supply_ripple | printed | mV | 0.4766 | 0.8644 | 0.4668 | 0.8596 | 0.4747 | 0.8624 | stretch |
+| supply_ripple | printed | mV | 0.4766 | 0.7657 | 0.4668 | 0.7621 | 0.4747 | 0.7621 | stretch |
 
 ## Layout
 
-The layout covers 13828 um2 and carries 659 fF of wiring capacitance in its extracted netlist (`signoff run signoff/ota.toml`, whose verdict was PASS).
+The layout covers 8858 um2 and carries 609 fF of wiring capacitance in its extracted netlist (`signoff run signoff/ota.toml`, whose verdict was OPEN).
+
+## Layout before and after
+
+The after column is this sign-off run. The before column is the layout of commit 472e6ef, signed off by its own `signoff run signoff/ota.toml` with the verdict PASS and kept in `design/ota/layout_472e6ef.toml`. Each coupling is the capacitance between OUT and one other net in the extracted netlist, summed over the nodes of both nets, and is 0 where a run's netlist has no capacitor between them.
+
+| Figure | Unit | Before (472e6ef) | After |
+|---|---|---|---|
+| area | um2 | 13828 | 8858 |
+| wiring capacitance | fF | 659 | 609 |
+| OUT to all other nets | fF | 26.55 | 15.53 |
+| OUT to VSS | fF | 8.83 | 11.57 |
+| OUT to FOLD2 | fF | 6.209 | 0.7295 |
+| OUT to MIR | fF | 5.367 | 0.2323 |
+| OUT to X2 | fF | 1.953 | 0.6058 |
+| OUT to VDD | fF | 1.81 | 0.4144 |
+| OUT to BIASPC | fF | 1.404 | 1.209 |
+| OUT to BIASNC | fF | 0.578 | 0.3938 |
+| OUT to X1 | fF | 0.386 | 0.3794 |
+| OUT to FOLD1 | fF | 0.01254 | 0.0011 |
+| OUT to BIASP | fF | 0 | 0 |
+| OUT to IBIAS | fF | 0 | 0 |
+| OUT to INN | fF | 0 | 0 |
+| OUT to INP | fF | 0 | 0 |
+| OUT to TAIL | fF | 0 | 0 |
+| dc_gain at tt | dB | 68.87 | 68.88 |
+| dc_gain at ss_hot | dB | 64.49 | 64.5 |
+| dc_gain at ff_cold | dB | 71.21 | 71.22 |
+| unity_gain_frequency at tt | MHz | 1.508 | 1.515 |
+| unity_gain_frequency at ss_hot | MHz | 1.096 | 1.101 |
+| unity_gain_frequency at ff_cold | MHz | 1.96 | 1.969 |
+| phase_margin at tt | degrees | 81.09 | 81.29 |
+| phase_margin at ss_hot | degrees | 80.79 | 80.98 |
+| phase_margin at ff_cold | degrees | 80.58 | 80.78 |
+| psrr_1k at tt | dB | 89.18 | 89.05 |
+| psrr_1k at ss_hot | dB | 76.26 | 76.21 |
+| psrr_1k at ff_cold | dB | 98.07 | 97.84 |
+| supply_current at tt | uA | 19.04 | 19.04 |
+| supply_current at ss_hot | uA | 18.62 | 18.62 |
+| supply_current at ff_cold | uA | 19.67 | 19.67 |
+| offset at tt | mV | -3.38 to 2.81 | -3.05 to 2.52 |
+| offset at ss_hot | mV | -3.74 to 2.57 | -3.39 to 2.31 |
+| offset at ff_cold | mV | -3.27 to 2.79 | -2.97 to 2.49 |
+| cmrr at tt | dB | 90.69 | 90.98 |
+| cmrr at ss_hot | dB | 81.3 | 81.14 |
+| cmrr at ff_cold | dB | 87.26 | 87.37 |
+| psrr_1m at tt | dB | 55.95 | 55.19 |
+| psrr_1m at ss_hot | dB | 52.11 | 51.37 |
+| psrr_1m at ff_cold | dB | 59.18 | 58.26 |
+| noise_1k at tt | nV/sqrt(Hz) | 215.3 | 215.3 |
+| noise_1k at ss_hot | nV/sqrt(Hz) | 273.1 | 273.1 |
+| noise_1k at ff_cold | nV/sqrt(Hz) | 173.5 | 173.5 |
+| supply_ripple at tt | mV | 0.8644 | 0.7657 |
+| supply_ripple at ss_hot | mV | 0.8596 | 0.7621 |
+| supply_ripple at ff_cold | mV | 0.8624 | 0.7621 |
