@@ -14,7 +14,7 @@ JOBS ?= $(shell nproc)
 # the project's environment, unless PYTHON names another
 ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 
-.PHONY: all venv gds netlist tables design-tables size agree predicted-agreement filter-size filter-agree family family-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
+.PHONY: all venv gds check-layout lef netlist tables design-tables size agree predicted-agreement filter-size filter-agree family family-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
 
 all: gds netlist
 
@@ -37,6 +37,19 @@ gds: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: $(SIZES) $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m howsize layout $* --sizes $(SIZES) --out build/gds
+
+# check every drawn layout's guard rings, output shield, LU.b and wide-metal space
+check-layout: gds | $(ENVIRONMENT)
+	status=0; for cell in $(CELLS); do \
+		$(PYTHON) -m howsize check-layout build/gds/$$cell.gds --sizes $(SIZES) --report build/check-layout/$$cell.md || status=1; \
+	done; exit $$status
+
+# the committed LEF abstracts, and fresh ones for the sign-off run to hold them to
+lef: gds | $(ENVIRONMENT)
+	for cell in $(CELLS); do $(PYTHON) -m howsize lef build/gds/$$cell.gds --out lef/$$cell.lef || exit 1; done
+
+build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(ENVIRONMENT)
+	$(PYTHON) -m howsize lef $< --out $@
 
 netlist: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize netlist --sizes $(SIZES) --out netlist
@@ -123,21 +136,21 @@ cace-typical: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize cace cace/ota.yaml --corner tt --out build/cace-tt -j $(JOBS)
 
 # developer's target: write the OTA datasheet from the last sign-off run
-datasheet: | $(ENVIRONMENT)
+datasheet: check-layout | $(ENVIRONMENT)
 	$(PYTHON) -m howsize datasheet --ota doc/datasheets/ota.md
 
 # the same into build/, after CI's sign-off run, and the stretch rows held to the pending list
-build-datasheet: signoff | $(ENVIRONMENT)
+build-datasheet: signoff check-layout | $(ENVIRONMENT)
 	$(PYTHON) -m howsize stretch ota
 	$(PYTHON) -m howsize datasheet --ota build/datasheets/ota.md
 
 unit: tables | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q
 
-signoff: gds build/netlist tables build/ota/sizes.toml agree build/shelf_filter/sizes.toml filter-agree build/xschem build/ota/schematic-figures.md
+signoff: gds $(CELLS:%=build/lef/%.lef) build/netlist tables build/ota/sizes.toml agree build/shelf_filter/sizes.toml filter-agree build/xschem build/ota/schematic-figures.md
 	signoff run signoff/ota.toml
 
-test: tables unit agree family-check cace-typical signoff build-datasheet
+test: tables unit check-layout agree family-check cace-typical signoff build-datasheet
 
 # developer's target: refresh the copies of the locked specification
 lock:

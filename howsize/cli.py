@@ -249,6 +249,12 @@ def stretch(args):
     return rows.check(args.block, args.limits, args.values, args.pending)
 
 
+def check_layout(args):
+    from howsize.layout import check
+
+    return check.main(args.gds, args.sizes, args.net, args.ground, args.report)
+
+
 def family(args):
     from howsize.study import StudyError
     from howsize.study import family as study
@@ -263,6 +269,12 @@ def family(args):
         return 1
 
 
+def lef(args):
+    from howsize.layout import lef as abstract
+
+    return abstract.command(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -273,6 +285,12 @@ def main(argv=None):
     draw.add_argument("--out", default="build/gds")
     draw.add_argument("--kit", default=KIT)
     draw.set_defaults(run=layout)
+
+    abstract = commands.add_parser("lef", help="write the LEF abstract of a drawn cell")
+    abstract.add_argument("gds")
+    abstract.add_argument("--out", required=True)
+    abstract.add_argument("--ports", help="the ports that the labels must name, as one string (default: every label)")
+    abstract.set_defaults(run=lef)
 
     spice = commands.add_parser("netlist", help="write the cells' SPICE netlists")
     spice.add_argument("--sizes", default=DEFAULT_SIZES)
@@ -375,6 +393,14 @@ def main(argv=None):
     study.add_argument("--pending", default="signoff/pending")
     study.add_argument("-j", "--jobs", type=int, default=3, help="corners run in parallel, at most 3")
     study.set_defaults(run=family)
+
+    judged = commands.add_parser("check-layout", help="check the guard rings, output shield, LU.b and wide-metal space")
+    judged.add_argument("gds")
+    judged.add_argument("--sizes", default=DEFAULT_SIZES, help="the sizes whose units the layout must hold")
+    judged.add_argument("--net", default="OUT", help="the shielded net")
+    judged.add_argument("--ground", default="VSS", help="the net of the shield")
+    judged.add_argument("--report", help="write the report to this Markdown file too")
+    judged.set_defaults(run=check_layout)
 
     args = parser.parse_args(argv)
     try:

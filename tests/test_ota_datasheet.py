@@ -13,6 +13,13 @@ from howsize.reports.rows import DatasheetError, read_rows
 ROWS, CORNERS = read_rows("signoff/ota.limits.toml")
 
 
+@pytest.fixture(autouse=True)
+def layout_check(monkeypatch, cases):
+    """The layout check's report that every datasheet of these tests quotes"""
+    monkeypatch.setattr(ota_datasheet, "CHECK", cases / "check_layout" / "ota.md")
+    return cases / "check_layout" / "ota.md"
+
+
 def values(tmp_path, netlist="layout", skip=None, garble=None, base=1.0):
     lines = ["row,where,value,unit,netlist"]
     for row in ROWS:
@@ -223,3 +230,29 @@ def test_committed_before_record_covers_every_row():
         assert record.units[row.name] == row.unit
         for corner in CORNERS:
             assert len(record.value(row.name, corner)) == (2 if row.samples else 1)
+
+
+def test_measured_rules_quoted_with_their_run(tmp_path, cases, layout_check):
+    out = ota_datasheet.write(tmp_path / "ota.md", schematic(tmp_path), values(tmp_path), report(tmp_path),
+                              netlist=cases / "coupling" / "small.spice", before=before(tmp_path, cases))
+    section = out.read_text().split("## Layout rules measured")[1]
+    print(section)
+    assert "`howsize check-layout build/gds/ota.gds --sizes design/ota/sizes.toml`" in section
+    assert "### LU.b" in section and "margin 15.500 um" in section
+    assert "### Wide-metal space" in section and "M1.e" in section
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: None, "no layout check report"),
+    (lambda text: text.replace("## LU.b", "## Latch-up"), "no section LU.b"),
+    (lambda text: text.replace("## Wide-metal space", "## Spaces"), "no section Wide-metal space"),
+    (lambda text: text.replace("check-layout: PASS, 0 misses", "check-layout: FAIL, 1 misses"), "did not pass"),
+    (lambda text: text.split("## Verdict")[0], "did not pass"),
+])
+def test_missing_or_failed_layout_check_fails(tmp_path, layout_check, change, message):
+    path = tmp_path / "check.md"
+    changed = change(layout_check.read_text())
+    if changed is not None:
+        path.write_text(changed)
+    with pytest.raises(DatasheetError, match=message):
+        ota_datasheet.measured_rules(path)

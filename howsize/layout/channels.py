@@ -46,7 +46,8 @@ class Channel:
 
     def add(self, net, x, end=None, via=True, layer="Metal4"):
         if layer not in COLUMN_LAYERS:
-            raise ChannelError(f"channel {self.name}: a column of {net} runs on {layer}, not on {' or '.join(COLUMN_LAYERS)}")
+            allowed = " or ".join(COLUMN_LAYERS)
+            raise ChannelError(f"channel {self.name}: a column of {net} runs on {layer}, not on {allowed}")
         self.pins.append(Pin(net, x, end, via, layer))
 
     def share(self, *nets):

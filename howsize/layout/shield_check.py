@@ -94,7 +94,7 @@ class Report:
                 + [f"neighbour {item.describe()}" for item in self.neighbours] + [self.total()])
 
 
-def _merge(spans):
+def merge_spans(spans):
     """Sorted, non-overlapping union of (low, high) spans."""
     merged = []
     for low, high in sorted(spans):
@@ -108,7 +108,7 @@ def _merge(spans):
 def _spans(region, horizontal):
     """Spans along the run that the shapes of `region` reach over."""
     boxes = (polygon.bbox() for polygon in region.each())
-    return _merge((box.left, box.right) if horizontal else (box.bottom, box.top) for box in boxes)
+    return merge_spans((box.left, box.right) if horizontal else (box.bottom, box.top) for box in boxes)
 
 
 def _gaps(spans, low, high):
@@ -205,7 +205,7 @@ def measure(path, net="OUT", ground="VSS"):
     for polygon in run.each():
         box, bare = _cover(polygon, sides, planes)
         length = max(box.width(), box.height())
-        every = _merge(span for spans in bare.values() for span in spans)
+        every = merge_spans(span for spans in bare.values() for span in spans)
         pieces.append(Coverage(box, {side: _length(spans) for side, spans in bare.items()}, length - _length(every)))
     pieces.sort(key=lambda piece: (-piece.unshielded, piece.box.bottom, piece.box.left))
 

@@ -14,6 +14,9 @@ EXTRACTED = "build/signoff/ota/spec/values.csv"
 REPORT = "build/signoff/ota/report.json"
 NETLIST = "build/signoff/ota/netlists/ota.spice"
 BEFORE = "design/ota/layout_472e6ef.toml"
+CHECK = "build/check-layout/ota.md"
+# the parts of the layout check's report that the datasheet quotes
+MEASURED_RULES = ("LU.b", "Wide-metal space")
 LIMITS = "signoff/ota.limits.toml"
 SPEC = "specs/ota.toml"
 
@@ -118,14 +121,46 @@ def text(spec, rows, corners, schematic, extracted, verdict, area, wiring):
     return "\n".join(lines)
 
 
+def measured_rules(check):
+    """The LU.b and wide-metal sections of a layout check's report, under a heading that names the run"""
+    path = Path(check)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no layout check report; run make check-layout")
+    sections, name = {}, None
+    for line in path.read_text().splitlines():
+        if line.startswith("## "):
+            name = line[3:].strip()
+            sections[name] = []
+        elif name is not None:
+            sections[name].append(line)
+    missing = [title for title in MEASURED_RULES if title not in sections]
+    if missing:
+        raise DatasheetError(f"{path}: the layout check's report has no section {', '.join(missing)}")
+    if "check-layout: PASS" not in "\n".join(sections.get("Verdict", [])):
+        raise DatasheetError(f"{path}: the layout check did not pass")
+    lines = [
+        "## Layout rules measured",
+        "",
+        "The layout check (`howsize check-layout build/gds/ota.gds --sizes design/ota/sizes.toml`, run by "
+        "`make check-layout` on the layout that this sign-off run judged) measures two of the kit's rules: the "
+        "farthest point of N+ active outside an NWell from a substrate tie (LU.b, point by point), and the "
+        "least space beside wide metal on every layer.",
+        "",
+    ]
+    for title in MEASURED_RULES:
+        lines += [f"### {title}", *sections[title]]
+    return lines
+
+
 def write(out, schematic=SCHEMATIC, extracted=EXTRACTED, report=REPORT, limits=LIMITS, spec=SPEC, netlist=NETLIST,
-          before=BEFORE):
+          before=BEFORE, check=None):
     design = specification.load(spec)
     rows, corners = read_rows(limits)
     verdict, area, wiring = read_figures(report)
     page = text(design, rows, corners, read_schematic(schematic), read_extracted(extracted), verdict, area, wiring)
     after = layout_record.collect(report, extracted, netlist)
     page += "\n" + "\n".join(comparison(rows, corners, layout_record.read(before), after, before))
+    page += "\n".join(measured_rules(check or CHECK)).rstrip() + "\n"
     path = Path(out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(page)

@@ -17,7 +17,7 @@ make test
 
 `make test` first builds the gm/ID tables (`make tables`, below), because the unit tests and the sizer read them.
 
-It then runs the unit tests, the agreement check of the OTA sizer, the sizer family check, the CACE datasheet at tt and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
+It then runs the unit tests, the layout check of every drawn cell, the agreement check of the OTA sizer, the sizer family check, the CACE datasheet at tt and `signoff run signoff/ota.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the run still exits with status 0.
 
 ## Make targets
 
@@ -27,6 +27,8 @@ It then runs the unit tests, the agreement check of the OTA sizer, the sizer fam
 |---|---|
 | `make venv` | creates `.venv` and installs the pinned packages and the project into it, which every other target does first |
 | `make gds` | draws every layout into `build/gds` |
+| `make check-layout` | checks the guard rings, OUT's shield, LU.b and the wide-metal space of every layout, and writes a report of each into `build/check-layout` |
+| `make lef` | writes the committed LEF abstracts into `lef/` (a developer's target) |
 | `make netlist` | writes the cells' netlists into `netlist/` |
 | `make tables` | builds the gm/ID tables and the mismatch fit into `build/tables`, with their reports in `build/tables/report` |
 | `make design-tables` | copies those reports into `design/tables/` to be committed (a developer's target) |
@@ -95,11 +97,15 @@ To open the schematics in xschem, start it in `xschem/` with the kit's xschemrc 
 
 ## Layout and sign-off
 
-`howsize layout ota` draws the whole OTA from the sizes with klayout.db and the kit's SG13_dev PCells. Every device group is an array of unit transistors inside its own guard ring (ptap1 around NMOS, ntap1 and NWell around PMOS): the input pair and the folding sources as the two central cells, the PMOS and NMOS cascodes, the mirror, the tail with the NMOS bias devices, the PMOS bias devices, and the two long bias diodes. The pair, the folding sources and the mirror sit in a full ring of dummy units, and the other arrays have a dummy at each end of every row. The PMOS row lies on top, the pair and the NMOS cascodes in the middle and the bias arrays and the mirror at the bottom, with the inputs on the left and OUT on the right. Odd metals run horizontal and even metals vertical, partner nets have equal metal and via counts, and the two inputs run beside the tail for equal lengths. OUT has one Metal3 run, between grounded Metal3 lines over a grounded Metal2 plate and under a grounded Metal4 plate, and the cascodes' drains reach it on short Metal2 straps. `python3 -m howsize.layout.shield_check GDS` measures that shield over the whole layout. `doc/ota_layout.md` describes the floorplan, the choice of dummies and rings, and the area against the project's footprint goal.
+`howsize layout ota` draws the whole OTA from the sizes with klayout.db and the kit's SG13_dev PCells. Every device group is an array of unit transistors inside its own guard ring (ptap1 around NMOS, ntap1 and NWell around PMOS): the input pair and the folding sources as the two central cells, the PMOS and NMOS cascodes, the mirror, the tail with the NMOS bias devices, the PMOS bias devices, and the two long bias diodes. The pair, the folding sources and the mirror sit in a full ring of dummy units, and the other arrays have a dummy at each end of every row. The PMOS row lies on top, the pair and the NMOS cascodes in the middle and the bias arrays and the mirror at the bottom, with the inputs on the left and OUT on the right. Odd metals run horizontal and even metals vertical, partner nets have equal metal and via counts, and the two inputs run beside the tail for equal lengths. OUT has one Metal3 run, between grounded Metal3 lines over a grounded Metal2 plate and under a grounded Metal4 plate, and the cascodes' drains reach it on short Metal2 straps. `doc/ota_layout.md` describes the floorplan, the choice of dummies and rings, and the area against the project's footprint goal.
+
+`howsize check-layout GDS --sizes SIZES` is the project's own layout check, because extraction can't see a missing guard ring or shield. It finds every transistor and every tap ring, and fails when a transistor lies in no closed ring of its kind (ptap around NMOS, ntap in NWell around PMOS) or when the layout holds fewer transistors than the sizes need. Where OUT is labelled it measures OUT's shield over the whole layout. It also measures two of the kit's rules: the farthest point of N+ active outside an NWell from a substrate tie against the 20 um of LU.b (point by point, where the kit's deck only flags a shape with no part within reach), and the least space beside wide metal on Metal1 to Metal5 and TopMetal2. It prints a table of rings, shield pieces and both rules, exits with status 1 on any miss, and `make check-layout` runs it on every layout that `make gds` draws, writing `build/check-layout/CELL.md`.
+
+`howsize lef GDS --out FILE` writes the LEF abstract of a layout with klayout.db: its outline, one pin per port label on the label's metal, and every other metal as obstruction. `make lef` writes the committed abstracts in `lef/`, and `signoff run` checks them and holds them equal to fresh ones.
 
 `howsize layout-record` writes a short record of a sign-off run: the area, the wiring capacitance, OUT's coupling to every other net in the extracted netlist, and every row at each corner. `design/ota/layout_472e6ef.toml` is the record of the layout before the compact floorplan, and the datasheet sets it beside the last sign-off run.
 
-`signoff run signoff/ota.toml` checks DRC and LVS of the three cells, extracts the OTA with wire resistance and runs every bench on the extracted netlist at the three corners, with 40 mismatch samples per corner for the offset. It also plants the project's five faults in copies of the project and shows each caught. After the run, `howsize stretch ota` fails when a stretch row is missed or not yet measured after extraction and `signoff/pending` does not list it, and `howsize datasheet --ota` writes the datasheet with the schematic and extracted figures side by side (`make datasheet` writes the committed `doc/datasheets/ota.md`).
+`signoff run signoff/ota.toml` checks DRC and LVS of the three cells, extracts the OTA with wire resistance and runs every bench on the extracted netlist at the three corners, with 40 mismatch samples per corner for the offset. It also plants the project's six faults in copies of the project and shows each caught. After the run, `howsize stretch ota` fails when a stretch row is missed or not yet measured after extraction and `signoff/pending` does not list it, and `howsize datasheet --ota` writes the datasheet with the schematic and extracted figures side by side (`make datasheet` writes the committed `doc/datasheets/ota.md`).
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -108,6 +114,7 @@ To open the schematics in xschem, start it in `xschem/` with the kit's xschemrc 
 | `cascode_output_shorted` | OUT joined to FOLD2 in the layout | `lvs` |
 | `bias_net_opened` | the PMOS cascode gates cut from their bias | `lvs` |
 | `metal2_spacing_cut` | two Metal2 straps 0.1 um apart | `drc` |
+| `guard_ring_removed` | the mirror's guard ring drawn and deleted again | `make check-layout` |
 
 ## Requirements
 
@@ -140,6 +147,7 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 | `howsize/reports/` | the agreement check, the schematic figures, the datasheet, the stretch-row check and the CACE runs, with one reader each for `values.csv` and the pending list |
 | `specs/` | the design inputs of each block |
 | `tests/faults/` | the planted faults, each a patch that a test applies to a copy |
+| `lef/` | the LEF abstracts of the drawn cells |
 | `design/` | sizes, derivation logs and agreement reports of the OTA and the shelf filter |
 | `netlist/` | SPICE netlists of the cells, generated from the sizes |
 | `xschem/` | the generated xschem schematics and symbols, and the testbench schematics in `xschem/benches/` |

@@ -30,6 +30,10 @@ Odd metals run horizontal and even metals vertical. Each array's tracks run on M
 
 OUT has one Metal3 run, in the main channel from the cascodes to the right edge. VSS Metal3 lines run on both sides of it, with a VSS Metal2 plate below and a VSS Metal4 plate above. The cascodes' drains reach the run on Metal2 straps that drop straight out of their rings, and the Metal2 plate keeps 0.3 um clear of each strap. The straps cross the other tracks of the channel at right angles. Over the NMOS cascodes each drain strap lies 0.64 um from the source strap of the unit beside it (X1 or X2), since the units keep one orientation, and elsewhere no other net runs beside OUT. `python3 -m howsize.layout.shield_check build/gds/ota.gds` measures the run over the whole hierarchy and, on commit 85d1449, reports 24.85 um of OUT's Metal3, all of it shielded, with no other net within 0.5 um of OUT on Metal2 to Metal4. `tests/test_layout_output_shield.py` removes one shield line from a copy of the layout and shows the check fail. The layout's coupling from OUT to every other net, before and after this floorplan, is in `doc/datasheets/ota.md`.
 
+## Layout check
+
+`make check-layout` runs `howsize check-layout` on every drawn cell. On the OTA it finds nine closed rings (six ptap, three ntap) holding 146 transistors, real and dummy, against the 69 units that the sizes need, and every transistor lies in a ring of its kind. It measures OUT's shield as above and two of the kit's rules. The farthest point of N+ active outside an NWell lies 8.11 um from a substrate tie, against the 20 um of LU.b. On Metal1 the least space beside wide metal is 0.60 um against 0.22 um, and on Metal2 to Metal4 no wide metal has a neighbour within 2.24 um over a run above 1 um. These figures come from the layout of commit 85d1449, and the datasheet quotes the same report from each sign-off run. The planted fault `guard_ring_removed` deletes the mirror's ring, and the check then names the 24 mirror units that lie in no closed ptap ring.
+
 ## Area
 
 The project's goal is the reference op-amp's footprint, 86.23 um by 75.12 um, or 6,478 um2 (*Analog Integrated Circuit Layout Techniques Applied to an Active RC Filter*, section 4.2), set as `ota.area_um2` in `signoff/ota.toml`. No size moves for it. The layout covers 8,858 um2, so the goal stands as the row `ota:goals:ota.area_um2` in `signoff/pending`. Three attempts were drawn with `howsize layout ota` and each was checked DRC and LVS clean with `signoff run signoff/ota.toml --only drc,lvs`.
