@@ -32,7 +32,7 @@ OUT has one Metal3 run, in the main channel from the cascodes to the right edge.
 
 ## Layout check
 
-`make check-layout` runs `howsize check-layout` on every drawn cell. On the OTA it finds nine closed rings (six ptap, three ntap) holding 146 transistors, real and dummy, against the 69 units that the sizes need, and every transistor lies in a ring of its kind. It measures OUT's shield as above and two of the kit's rules. The farthest point of N+ active outside an NWell lies 8.11 um from a substrate tie, against the 20 um of LU.b. On Metal1 the least space beside wide metal is 0.60 um against 0.22 um, and on Metal2 to Metal4 no wide metal has a neighbour within 2.24 um over a run above 1 um. These figures come from the layout of commit 85d1449, and the datasheet quotes the same report from each sign-off run. The planted fault `guard_ring_removed` deletes the mirror's ring, and the check then names the 24 mirror units that lie in no closed ptap ring.
+`make check-layout` runs `howsize check-layout` on every drawn cell. On the OTA it finds nine closed rings (six ptap, three ntap) holding 146 transistors, real and dummy, against the 69 units that the sizes need, and every transistor lies in a ring of its kind. It measures OUT's shield as above and two of the kit's rules. The farthest point of N+ active outside an NWell lies 8.11 um from a substrate tie, against the 20 um of LU.b. On Metal1 the least space beside wide metal is 0.60 um against 0.22 um, and on Metal2 to Metal4 no wide metal has a neighbour within 2.24 um over a run above 1 um. These figures come from `make check-layout` in `.ci/run` on a clean clone of commit 258f974, whose sign-off run also checked the LEF abstracts and caught all six faults, and the datasheet quotes the same report from each sign-off run. The planted fault `guard_ring_removed` deletes the mirror's ring, and the check then names the 24 mirror units that lie in no closed ptap ring.
 
 ## Area
 

@@ -89,3 +89,32 @@ The after column is this sign-off run. The before column is the layout of commit
 | supply_ripple at tt | mV | 0.8644 | 0.7657 |
 | supply_ripple at ss_hot | mV | 0.8596 | 0.7621 |
 | supply_ripple at ff_cold | mV | 0.8624 | 0.7621 |
+## Layout rules measured
+
+The layout check (`howsize check-layout build/gds/ota.gds --sizes design/ota/sizes.toml`, run by `make check-layout` on the layout that this sign-off run judged) measures two of the kit's rules: the farthest point of N+ active outside an NWell from a substrate tie (LU.b, point by point), and the least space beside wide metal on every layer.
+
+### LU.b
+
+```
+LU.b build/gds/ota.gds: 63 N+ shapes outside NWell, 5 substrate ties
+farthest N+ point (103.170, 17.110) um, in the shape (98.490, 16.610)-(103.170, 17.110)
+nearest tie at (103.170, 9.000) um, 8.110 um away (within 1 nm)
+LU.b pass, limit 20.000 um, margin 11.890 um
+```
+
+### Wide-metal space
+
+```
+layer      rule    wider (um)  run (um)  needed (um)  least (um)     margin (um)  place (um)
+Metal1     M1.e    0.30        1.00      0.22         0.60           +0.380       (97.89,8.91;98.49,10.59)
+Metal1     M1.f    10.00       10.00     0.60         no wide metal  N/A
+Metal2     M2.e    0.39        1.00      0.24         > 2.24         > +2.000
+Metal2     M2.f    10.00       10.00     0.60         no wide metal  N/A
+Metal3     M3.e    0.39        1.00      0.24         > 2.24         > +2.000
+Metal3     M3.f    10.00       10.00     0.60         no wide metal  N/A
+Metal4     M4.e    0.39        1.00      0.24         > 2.24         > +2.000
+Metal4     M4.f    10.00       10.00     0.60         no wide metal  N/A
+Metal5     M5.e    0.39        1.00      0.24         no wide metal  N/A
+Metal5     M5.f    10.00       10.00     0.60         no wide metal  N/A
+TopMetal2  TM2.bR  5.00        50.00     5.00         no wide metal  N/A
+```
