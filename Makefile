@@ -8,6 +8,7 @@ OTA_SOURCES := $(wildcard howsize/ota/*.py)
 SCHEMATIC_SOURCES := $(wildcard howsize/schematic/*.py)
 SPEC := specs/ota.toml
 FILTER_SPEC := specs/shelf_filter.toml
+PICTURES := doc/datasheets/pictures
 FILTER_SOURCES := $(wildcard howsize/filter/*.py)
 JOBS ?= $(shell nproc)
 
@@ -112,9 +113,11 @@ family: tables | $(ENVIRONMENT)
 family-check: tables | $(ENVIRONMENT)
 	$(PYTHON) -m howsize family --ci --out build/family-check --page build/family-check/sizer_family.md
 
-# developer's target: write the committed schematics, symbol and testbenches
+# developer's target: write the committed schematics, symbol and testbenches, and the datasheet's two pictures
 schematic: | $(ENVIRONMENT)
-	$(PYTHON) -m howsize schematic --spec $(SPEC)
+	$(PYTHON) -m howsize schematic --spec $(SPEC) --svg build/xschem-svg
+	mkdir -p $(PICTURES)
+	cp build/xschem-svg/ota.svg build/xschem-svg/benches/loop.svg $(PICTURES)
 
 # developer's target: run every bench on the schematic and write the committed figures
 figures: | $(ENVIRONMENT)
@@ -122,7 +125,7 @@ figures: | $(ENVIRONMENT)
 
 # the same into build/, for the committed views to be compared with
 build/xschem: $(SIZES) $(SPEC) $(SCHEMATIC_SOURCES) | $(ENVIRONMENT)
-	$(PYTHON) -m howsize schematic --spec $(SPEC) --out build/xschem --benches build/benches --check-folder build/xschem-netlist
+	$(PYTHON) -m howsize schematic --spec $(SPEC) --out build/xschem --benches build/benches --check-folder build/xschem-netlist --svg build/xschem-svg
 	touch $@
 
 build/ota/schematic-figures.md: $(wildcard benches/*.spice) netlist/ota.spice signoff/ota.toml | $(ENVIRONMENT)

@@ -187,7 +187,7 @@ def agree_filter(args):
 
 def schematic(args):
     from howsize.ota import spec
-    from howsize.schematic import bench, benches, compare, ota, xschem
+    from howsize.schematic import bench, benches, compare, ota, pictures, xschem
 
     design = spec.load(args.spec, ROOT)
 
@@ -203,6 +203,10 @@ def schematic(args):
     for definition in benches.benches(design):
         for path in bench.write_bench(definition, out / "benches", args.benches, out):
             print(f"wrote {path}")
+
+    # draw every schematic into a picture
+    if args.svg:
+        pictures.export_all(out, args.svg)
     return 0
 
 
@@ -352,6 +356,7 @@ def main(argv=None):
     drawing.add_argument("--benches", default="benches", help="folder of the netlisted testbenches")
     drawing.add_argument("--netlist", default="netlist/ota.spice", help="the netlist that xschem's must equal")
     drawing.add_argument("--check-folder", default="build/xschem-netlist")
+    drawing.add_argument("--svg", metavar="FOLDER", help="also draw every schematic into an SVG picture there")
     drawing.set_defaults(run=schematic)
 
     sheet = commands.add_parser("datasheet", help="collect the schematic figures from signoff sim")

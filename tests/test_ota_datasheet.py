@@ -256,3 +256,20 @@ def test_missing_or_failed_layout_check_fails(tmp_path, layout_check, change, me
         path.write_text(changed)
     with pytest.raises(DatasheetError, match=message):
         ota_datasheet.measured_rules(path)
+
+
+def test_schematic_pictures_shown_relative_to_the_page(tmp_path, cases):
+    out = ota_datasheet.write(tmp_path / "sheets" / "ota.md", schematic(tmp_path), values(tmp_path), report(tmp_path),
+                              netlist=cases / "coupling" / "small.spice", before=before(tmp_path, cases))
+    lines = [line for line in out.read_text().splitlines() if line.startswith("![")]
+    print(lines)
+    assert len(lines) == 2 and all(line.endswith(".svg)") for line in lines)
+    for line in lines:
+        assert (out.parent / line[line.index("(") + 1:-1]).resolve().is_file()
+
+
+def test_missing_picture_fails(tmp_path, cases, monkeypatch):
+    monkeypatch.setattr(ota_datasheet, "PICTURES", {"The OTA": str(tmp_path / "absent.svg")})
+    with pytest.raises(DatasheetError, match="absent.svg: no picture"):
+        ota_datasheet.write(tmp_path / "ota.md", schematic(tmp_path), values(tmp_path), report(tmp_path),
+                            netlist=cases / "coupling" / "small.spice", before=before(tmp_path, cases))

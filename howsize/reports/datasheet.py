@@ -1,5 +1,6 @@
 """OTA datasheet"""
 
+import os
 from pathlib import Path
 
 from howsize.ota import spec as specification
@@ -15,6 +16,8 @@ REPORT = "build/signoff/ota/report.json"
 NETLIST = "build/signoff/ota/netlists/ota.spice"
 BEFORE = "design/ota/layout_472e6ef.toml"
 CHECK = "build/check-layout/ota.md"
+# the committed pictures that the page shows, by their caption
+PICTURES = {"The OTA": "doc/datasheets/pictures/ota.svg", "The loop-gain testbench": "doc/datasheets/pictures/loop.svg"}
 # the parts of the layout check's report that the datasheet quotes
 MEASURED_RULES = ("LU.b", "Wide-metal space")
 LIMITS = "signoff/ota.limits.toml"
@@ -90,6 +93,14 @@ def text(spec, rows, corners, schematic, extracted, verdict, area, wiring):
         "|---|---|",
         *[f"| {port} | {ports[port]} |" for port in PORTS],
         "",
+        "## Schematic",
+        "",
+        "The OTA as xschem draws it (`xschem/ota.sch`), with every device role as one symbol that stands for "
+        "its units, and the loop-gain testbench (`xschem/benches/loop.sch`) with the OTA's symbol wired to its "
+        "sources, load and probe. `make schematic` draws both pictures.",
+        "",
+        "PICTURES_HERE",
+        "",
         "## Figures",
         "",
         "Each row gives the figure on the schematic netlist, from `howsize datasheet` "
@@ -119,6 +130,16 @@ def text(spec, rows, corners, schematic, extracted, verdict, area, wiring):
         "",
     ]
     return "\n".join(lines)
+
+
+def pictures(out):
+    """Image lines for the committed pictures, relative to the page at `out`"""
+    lines = []
+    for caption, picture in PICTURES.items():
+        if not Path(picture).is_file():
+            raise DatasheetError(f"{picture}: no picture; run make schematic")
+        lines.append(f"![{caption}]({os.path.relpath(picture, Path(out).parent)})")
+    return lines
 
 
 def measured_rules(check):
@@ -158,6 +179,7 @@ def write(out, schematic=SCHEMATIC, extracted=EXTRACTED, report=REPORT, limits=L
     rows, corners = read_rows(limits)
     verdict, area, wiring = read_figures(report)
     page = text(design, rows, corners, read_schematic(schematic), read_extracted(extracted), verdict, area, wiring)
+    page = page.replace("PICTURES_HERE", "\n\n".join(pictures(out)))
     after = layout_record.collect(report, extracted, netlist)
     page += "\n" + "\n".join(comparison(rows, corners, layout_record.read(before), after, before))
     page += "\n".join(measured_rules(check or CHECK)).rstrip() + "\n"

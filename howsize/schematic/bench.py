@@ -5,13 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from howsize.schematic.drawing import Sheet
+from howsize.schematic.placement import BENCH_GRID, BENCH_PARTS, BENCH_ROUTES
 from howsize.schematic.xschem import SchematicError, device_symbol, netlist
 
 GENERATOR = "howsize schematic (howsize.schematic.bench)"
-
-PITCH_X = 400
-PITCH_Y = 300
-COLUMNS = 4
 
 
 @dataclass(frozen=True)
@@ -29,6 +26,7 @@ class Bench:
     parts: tuple         # of Part
     code: str            # the rest of the deck (.param lines, .control ... .endc) placed in a code_shown block
     source: str = ""     # the specification file the values come from, named in the generator lines
+    layout: str = "follower"  # the routes of placement.BENCH_ROUTES that wire it
 
 
 def _symbol(part, symbol_folder):
@@ -42,29 +40,34 @@ def _symbol(part, symbol_folder):
 
 
 def bench_sheet(bench, symbol_folder):
-    """The bench as a schematic: the title as a header block, the parts on a grid, the code below"""
+    """The bench as a schematic: the title as a header block, the parts wired as placed, the code below"""
     if not re.fullmatch(r"[A-Za-z0-9_]+", bench.name):
         raise SchematicError(f"bench name {bench.name!r} is not a plain file stem")
     if not bench.title.strip() or "\n" in bench.title.strip():
         raise SchematicError(f"bench {bench.name}: the title must be one line")
+    if bench.layout not in BENCH_ROUTES:
+        raise SchematicError(f"bench {bench.name}: no layout {bench.layout!r}")
     generator = f"{GENERATOR} from {bench.source}" if bench.source else GENERATOR
-    sheet = Sheet(f"{generator}, bench {bench.name}")
+    sheet = Sheet(f"{generator}, bench {bench.name}", BENCH_GRID)
 
     # The title goes into a header block, which xschem netlists right after its own path comment.
     # The deck names its generator on the second line, because the first belongs to the title.
     sheet.code("title", 0, -200, f"{bench.title.strip()}\n* netlisted by xschem from {bench.name}.sch, "
                f"written by {generator}, do not edit", header=True)
 
-    for index, part in enumerate(bench.parts):
+    for part in bench.parts:
         reference, path = _symbol(part, symbol_folder)
         if "name" in part.attributes:
             raise SchematicError(f"{part.name}: the instance name goes into Part.name, not its attributes")
+        if part.name not in BENCH_PARTS:
+            raise SchematicError(f"bench {bench.name}: {part.name} has no place in placement.BENCH_PARTS")
+        x, y, rotation, flip = BENCH_PARTS[part.name]
         values = {"name": part.name, **part.attributes}
-        row, column = divmod(index, COLUMNS)
-        sheet.place(reference, path, column * PITCH_X, row * PITCH_Y, values, part.pins)
+        sheet.place(part.name, reference, path, x, y, values, part.pins, rotation, flip)
 
-    rows = (len(bench.parts) + COLUMNS - 1) // COLUMNS
-    sheet.code("deck", 0, rows * PITCH_Y, bench.code.rstrip("\n"))
+    for text in BENCH_ROUTES[bench.layout]:
+        sheet.route(None, text)
+    sheet.code("deck", 0, BENCH_GRID["gnd"] + 80, bench.code.rstrip("\n"))
     return sheet
 
 

@@ -133,7 +133,7 @@ def benches(spec):
 
     return (
         Bench("loop", f"* ota loop gain by Tian's probe, unity-gain follower into {spec.load_pf:g} pF",
-              probe, LOOP, source),
+              probe, LOOP, source, "probe"),
         Bench("psrr", "* ota output-referred PSRR, unity-gain follower with AC on VDD",
               follower("dc {vdd} ac 1"), PSRR, source),
         Bench("op", "* ota supply current, unity-gain follower at its operating point",
@@ -141,7 +141,7 @@ def benches(spec):
         Bench("offset", "* ota input offset, unity-gain follower, one mismatch sample per run",
               follower(), OFFSET, source),
         Bench("cmrr", "* ota CMRR at 100 Hz, open loop held at its operating point by a large RC feedback",
-              open_loop, CMRR, source),
+              open_loop, CMRR, source, "open_loop"),
         Bench("noise", "* ota output noise density, unity-gain follower",
               follower(ac=True), NOISE, source),
         Bench("ripple", "* ota output ripple, unity-gain follower under a 50 mV, 1 MHz square wave on VDD",

@@ -8,6 +8,7 @@ PARAMETERS = ("w", "l", "ng", "m")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15, "a": 1e-18}
+UNIT = re.compile(r"\[(\d+)\]$")
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$")
 
 
@@ -52,6 +53,11 @@ def _value(text):
     if match is None:
         return text.lower()
     return float(f"{float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0):.12g}")
+
+
+def unit_name(name):
+    """xschem names the units of an instance array M1[3]; the Python writer names them M1_3"""
+    return UNIT.sub(r"_\1", name)
 
 
 def read_subcircuits(path):
@@ -146,7 +152,7 @@ def _expand(path, subcircuits, subcircuit, prefix, ports, devices, stack):
             if "=" in word:
                 key, _, value = word.partition("=")
                 parameters[key.lower()] = value
-        device = Device(f"{prefix}{name}", tuple(net(item) for item in nets), model,
+        device = Device(f"{prefix}{unit_name(name)}", tuple(net(item) for item in nets), model,
                         tuple(parameters.get(key) for key in PARAMETERS))
         if device.path.lower() in devices:
             raise NetlistError(f"{path}:{number}: {device.path} appears twice")

@@ -102,26 +102,8 @@ def netlist(schematic_path, out_folder, name, as_subcircuit=True, libraries=()):
     # remove the last run's netlist so that a stale file never passes
     output.unlink(missing_ok=True)
 
-    arguments = command(schematic, out_folder, name, as_subcircuit)
-
-    # The kit's xschemrc reads PWD, PDK_ROOT, PDK and the user library path from the environment.
-    folders = [str(schematic.parent)] + [str(Path(folder).resolve()) for folder in libraries]
-    if os.environ.get("XSCHEM_USER_LIBRARY_PATH"):
-        folders.append(os.environ["XSCHEM_USER_LIBRARY_PATH"])
-    home, temporary = prepare_home()
-    environment = dict(os.environ, HOME=home, PWD=str(out_folder), PDK=KIT,
-                       PDK_ROOT=str(kit_folder().parent.parent.parent),
-                       XSCHEM_USER_LIBRARY_PATH=":".join(folders))
-    try:
-        result = subprocess.run(arguments, cwd=out_folder, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise SchematicError(f"xschem did not finish netlisting {schematic} within 300 s") from None
-    except OSError as error:
-        raise SchematicError(f"xschem could not start: {error}") from None
-    finally:
-        if temporary:
-            shutil.rmtree(home, ignore_errors=True)
+    result = _run(command(schematic, out_folder, name, as_subcircuit), schematic, out_folder, libraries,
+                  "netlisting")
     messages = result.stdout + result.stderr
 
     # check the run and its netlist
@@ -135,6 +117,53 @@ def netlist(schematic_path, out_folder, name, as_subcircuit=True, libraries=()):
         raise SchematicError(f"xschem reported '{broken[0]}' on {schematic}: {_tail(messages)}")
     if not any(line.strip() and line.strip()[0] not in "*." for line in text.splitlines()):
         raise SchematicError(f"xschem wrote a netlist without a single instance for {schematic}")
+    return output
+
+
+def _run(arguments, schematic, out_folder, libraries, action):
+    """Run xschem in batch on one schematic, its symbols looked up beside it and in libraries"""
+    # The kit's xschemrc reads PWD, PDK_ROOT, PDK and the user library path from the environment.
+    folders = [str(schematic.parent)] + [str(Path(folder).resolve()) for folder in libraries]
+    if os.environ.get("XSCHEM_USER_LIBRARY_PATH"):
+        folders.append(os.environ["XSCHEM_USER_LIBRARY_PATH"])
+    home, temporary = prepare_home()
+    environment = dict(os.environ, HOME=home, PWD=str(out_folder), PDK=KIT,
+                       PDK_ROOT=str(kit_folder().parent.parent.parent),
+                       XSCHEM_USER_LIBRARY_PATH=":".join(folders))
+    try:
+        return subprocess.run(arguments, cwd=out_folder, env=environment, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise SchematicError(f"xschem did not finish {action} {schematic} within 300 s") from None
+    except OSError as error:
+        raise SchematicError(f"xschem could not start: {error}") from None
+    finally:
+        if temporary:
+            shutil.rmtree(home, ignore_errors=True)
+
+
+def export_svg(schematic_path, svg_path, libraries=()):
+    """Draw a schematic into an SVG file with xschem in batch and return the file's path"""
+    schematic = Path(schematic_path).resolve()
+    if not schematic.is_file():
+        raise SchematicError(f"{schematic_path}: no such schematic")
+    output = Path(svg_path).resolve()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.unlink(missing_ok=True)
+
+    # the light colour scheme, for a page with a white background
+    arguments = [str(binary()), "--rcfile", str(kit_folder() / "xschemrc"), "-q", "-x", "-r",
+                 "--tcl", "set undo_type memory; set dark_colorscheme 0",
+                 "--svg", "--plotfile", str(output), str(schematic)]
+    result = _run(arguments, schematic, output.parent, libraries, "drawing")
+    messages = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SchematicError(f"xschem exited with status {result.returncode} on {schematic}: {_tail(messages)}")
+    broken = [marker for marker in BROKEN_RUN if marker in messages]
+    if broken:
+        raise SchematicError(f"xschem reported '{broken[0]}' on {schematic}: {_tail(messages)}")
+    if not output.is_file() or "<svg" not in output.read_text()[:2000]:
+        raise SchematicError(f"xschem wrote no SVG picture {output} of {schematic}: {_tail(messages)}")
     return output
 
 

@@ -39,7 +39,7 @@ It then runs the unit tests, the layout check of every drawn cell, the agreement
 | `make filter-agree` | holds the filter's committed gain predictions to ngspice and writes `build/shelf_filter/agreement.md` |
 | `make family` | sizes every variant of the sizer family in `tests/cases/family/`, checks each one against ngspice and the locked limits, and writes `doc/sizer_family.md` (a developer's target) |
 | `make family-check` | does the same for the two variants that CI checks, one that sizes and one that is refused |
-| `make schematic` | writes the committed schematics, symbols and testbenches (a developer's target) |
+| `make schematic` | writes the committed schematics, symbols and testbenches, and the datasheet's pictures of the OTA and its loop bench drawn by xschem (a developer's target) |
 | `make figures` | runs every bench on the schematic at the three corners and writes `design/ota/schematic-figures.md` (a developer's target) |
 | `make cace` | runs the CACE datasheet at the three corners into `build/cace` |
 | `make cace-typical` | runs it at tt only, as CI does |
@@ -77,7 +77,7 @@ The tail current is a design variable. The input pair's gm/ID is held at or belo
 
 ## Schematics and testbenches
 
-`howsize schematic` draws the OTA as xschem schematics from the sizes, with the kit's `sg13g2_pr` symbols: `xschem/ota.sch` and its symbol `xschem/ota.sym`, and the two central cells as their own schematics. It netlists `xschem/ota.sch` with xschem and the kit's xschemrc and checks that the netlist holds exactly the devices and connections of `netlist/ota.spice`. It also draws the seven testbenches in `xschem/benches/` and netlists each into `benches/NAME.spice`, a plain ngspice deck that feeds the OTA from `{vdd}` and prints its figures as `name = number`.
+`howsize schematic` draws the OTA as xschem schematics from the sizes, with the kit's `sg13g2_pr` symbols: `xschem/ota.sch` and its symbol `xschem/ota.sym`, and the two central cells as their own schematics. Each device role is one kit symbol whose units form an instance array (`M1[1:8]`), with its W, L, fingers and unit count beside it, and the sheet is drawn as a textbook draws a folded cascode: VDD on top, VSS at the bottom, the bias network on the left, the PMOS folding sources and cascodes above the output node, the NMOS cascodes and the mirror below it, the inputs on the left and OUT on the right. Nets are wires, and labels stand only on ports and on the two cascode bias nets. The placement of every block is data in `howsize/schematic/placement.py`, and each sheet is read back after it is written and fails on a short, an open pin, a loose wire or two symbols that overlap. It netlists `xschem/ota.sch` with xschem and the kit's xschemrc and checks that the netlist holds exactly the devices and connections of `netlist/ota.spice`. It also draws the seven testbenches in `xschem/benches/` and netlists each into `benches/NAME.spice`, a plain ngspice deck that feeds the OTA from `{vdd}` and prints its figures as `name = number`.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -93,7 +93,7 @@ Each bench holds the ideal bias source, drawn from VDD, and the load capacitor, 
 
 `cace/ota.yaml` is the OTA's CACE datasheet, and `howsize cace` runs it through CACE over the same benches and corners (`cace/README.md`). CI runs it at tt only.
 
-To open the schematics in xschem, start it in `xschem/` with the kit's xschemrc and `XSCHEM_USER_LIBRARY_PATH=$PWD`, so that it finds the project's symbols.
+`howsize schematic --svg FOLDER` also draws every schematic into an SVG picture with xschem, and the sign-off run holds the datasheet's two pictures equal to fresh ones. To open the schematics in xschem, start it in `xschem/` with the kit's xschemrc and `XSCHEM_USER_LIBRARY_PATH=$PWD`, so that it finds the project's symbols.
 
 ## Layout and sign-off
 
