@@ -15,6 +15,14 @@ The OTA is a single-stage folded cascode with an NMOS input pair, PMOS folding s
 | OUT | output, drives 5 pF |
 | IBIAS | 4.5 uA bias current, sunk into an NMOS diode |
 
+## Schematic
+
+The OTA as xschem draws it (`xschem/ota.sch`), with every device role as one symbol that stands for its units, and the loop-gain testbench (`xschem/benches/loop.sch`) with the OTA's symbol wired to its sources, load and probe. `make schematic` draws both pictures.
+
+![The OTA](pictures/ota.svg)
+
+![The loop-gain testbench](pictures/loop.svg)
+
 ## Figures
 
 Each row gives the figure on the schematic netlist, from `howsize datasheet` (`signoff sim signoff/ota.toml BENCH --schematic --corner CORNER`), beside the figure on the extracted netlist with wire resistance and capacitance, from `signoff run signoff/ota.toml`. The offset is the band of 3 sigma about the mean of 40 mismatch samples with fixed seeds.
