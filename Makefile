@@ -15,7 +15,7 @@ JOBS ?= $(shell nproc)
 # the project's environment, unless PYTHON names another
 ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 
-.PHONY: all venv gds check-layout lef netlist tables design-tables size agree predicted-agreement filter-size filter-agree family family-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
+.PHONY: all venv gds check-layout lef crossings reference netlist tables design-tables size agree predicted-agreement filter-size filter-agree family family-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
 
 all: gds netlist
 
@@ -118,6 +118,15 @@ schematic: | $(ENVIRONMENT)
 	$(PYTHON) -m howsize schematic --spec $(SPEC) --svg build/xschem-svg
 	mkdir -p $(PICTURES)
 	cp build/xschem-svg/ota.svg build/xschem-svg/benches/loop.svg $(PICTURES)
+
+# developer's target: run the OTA's benches at the crossings of the specification's ranges and write doc/crossings.md
+crossings: gds | $(ENVIRONMENT)
+	$(PYTHON) -m howsize crossings
+
+# developer's target: write the reference op-amp's netlist and run the OTA's benches on it at the three corners
+reference: | $(ENVIRONMENT)
+	$(PYTHON) -m howsize.study.reference netlist
+	$(PYTHON) -m howsize.study.reference run
 
 # developer's target: run every bench on the schematic and write the committed figures
 figures: | $(ENVIRONMENT)

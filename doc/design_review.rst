@@ -58,7 +58,7 @@ First round
      - The switches were sized at ss_hot, but at ss and -40 C their on-resistance is 4.7 times higher, which would move the 12 dB mode about 0.8 dB low.
      - minor
      - The switches are sized at ss, -40 C and 1.08 V.
-     - The passive sizer measures the gate's on-resistance at ss, -40 C and 1.08 V and takes the fewest units that keep the zero above 500 kHz (655 kHz for both switches, ``design/shelf_filter/derivation.md``). ``test_switch_zero_from_its_on_resistance`` in ``tests/test_filter_hand.py`` holds the zero to its on-resistance. The crossing study is not run yet (``howsize:study:crossings``).
+     - The passive sizer measures the gate's on-resistance at ss, -40 C and 1.08 V and takes the fewest units that keep the zero above 500 kHz (655 kHz for both switches, ``design/shelf_filter/derivation.md``). ``test_switch_zero_from_its_on_resistance`` in ``tests/test_filter_hand.py`` holds the zero to its on-resistance. The crossing study (``doc/crossings.md``, ``howsize crossings``) has run the OTA at its seven crossings, and the filter's switches wait for the filter (``howsize:study:crossings``).
    * - 9
      - The CI time table left out the reference's sign-off run, and its 2-core total was already 56 minutes.
      - minor

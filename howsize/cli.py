@@ -259,6 +259,12 @@ def check_layout(args):
     return check.main(args.gds, args.sizes, args.net, args.ground, args.report)
 
 
+def crossings(args):
+    from howsize.study import crossings as study
+
+    return study.command(args)
+
+
 def family(args):
     from howsize.study import StudyError
     from howsize.study import family as study
@@ -398,6 +404,11 @@ def main(argv=None):
     study.add_argument("--pending", default="signoff/pending")
     study.add_argument("-j", "--jobs", type=int, default=3, help="corners run in parallel, at most 3")
     study.set_defaults(run=family)
+
+    from howsize.study import crossings as crossing_study
+    crossing_study.arguments(commands.add_parser(
+        "crossings", help="run a block's benches at the crossings of the specification's ranges")).set_defaults(
+        run=crossings)
 
     judged = commands.add_parser("check-layout", help="check the guard rings, output shield, LU.b and wide-metal space")
     judged.add_argument("gds")

@@ -1,4 +1,4 @@
-"""Sizer family study"""
+"""Sizer family and crossing studies"""
 
 
 class StudyError(Exception):

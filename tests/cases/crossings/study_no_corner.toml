@@ -1,0 +1,2 @@
+# a study that adds no corner of its own
+include = "signoff/ota.limits.toml"

@@ -40,6 +40,8 @@ It then runs the unit tests, the layout check of every drawn cell, the agreement
 | `make family` | sizes every variant of the sizer family in `tests/cases/family/`, checks each one against ngspice and the locked limits, and writes `doc/sizer_family.md` (a developer's target) |
 | `make family-check` | does the same for the two variants that CI checks, one that sizes and one that is refused |
 | `make schematic` | writes the committed schematics, symbols and testbenches, and the datasheet's pictures of the OTA and its loop bench drawn by xschem (a developer's target) |
+| `make crossings` | runs the OTA's bounded benches at the seven crossings of the specification's ranges, on the schematic and the extracted netlist, and writes `doc/crossings.md` (a developer's target, about 7 minutes) |
+| `make reference` | writes `netlist/reference_opamp.spice`, the reference op-amp read from the thesis's unit sizes, and runs the OTA's benches on it at the three corners into `build/reference` for `doc/reference_opamp.md` (a developer's target) |
 | `make figures` | runs every bench on the schematic at the three corners and writes `design/ota/schematic-figures.md` (a developer's target) |
 | `make cace` | runs the CACE datasheet at the three corners into `build/cace` |
 | `make cace-typical` | runs it at tt only, as CI does |
@@ -143,7 +145,7 @@ Set `PDK_ROOT` to the folder that holds the kit (CI uses `/opt/pdk`). The comman
 | `howsize/schematic/` | the xschem schematics and testbenches, and the SPICE netlist comparison |
 | `howsize/layout/` | the layout scripts that KLayout runs, with the guard rings, routes and shield |
 | `howsize/filter/` | the shelf filter's specification reader, unit measurements, switch sizing, candidate search, netlist, derivation log and agreement check |
-| `howsize/study/` | the sizer family study |
+| `howsize/study/` | the sizer family study, the crossing study and the reference op-amp study |
 | `howsize/reports/` | the agreement check, the schematic figures, the datasheet, the stretch-row check and the CACE runs, with one reader each for `values.csv` and the pending list |
 | `specs/` | the design inputs of each block |
 | `tests/faults/` | the planted faults, each a patch that a test applies to a copy |
