@@ -10,7 +10,7 @@ from howsize.netlist.write import write as write_netlists
 from howsize.ota.circuit import PORTS
 from howsize.schematic.bench import Bench, Part, write_bench
 from howsize.schematic.compare import NetlistDifference, NetlistError, compare, flatten, require_equal
-from howsize.schematic.drawing import read_pins
+from howsize.schematic.symbols import read_pins
 from howsize.schematic.ota import write_all
 from howsize.schematic.xschem import SchematicError, netlist
 from howsize.netlist.sizes import load, load_devices

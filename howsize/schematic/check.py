@@ -5,6 +5,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from howsize.schematic.symbols import NAMING_TYPES, read_symbol
 from howsize.schematic.wiring import Segment, transform
 from howsize.schematic.xschem import SchematicError
 
@@ -92,7 +93,6 @@ def read_sheet(path, resolve):
 
     resolve maps a symbol reference to its file, or to None when it is unknown.
     """
-    from howsize.schematic.drawing import NAMING_TYPES, read_symbol
 
     path = Path(path)
     if not path.is_file():
@@ -208,7 +208,6 @@ def _connect(instances, wires):
 
 def overlaps(drawing):
     """Pairs of symbols whose outlines overlap; labels and ports sit on pins by design"""
-    from howsize.schematic.drawing import NAMING_TYPES
 
     boxes = [instance for instance in drawing.instances if instance.type not in NAMING_TYPES]
     found = []

@@ -53,7 +53,7 @@ On the extracted netlist:
 |---|---|---|---|---|---|---|---|---|---|---|
 | limit |  |  |  | at least 60 | at least 0.8 | at least 55 | at least 50 | at most 30 | -5 to 5 |  |
 | ss_cold_low | ss | -40 C | 1.08 V | 69.92 | 1.826 | 80.63 | 88.2 | 18.24 | -2.89 to 2.45 | met |
-| ss_cold_high | ss | -40 C | 1.32 V | 70.83 | 1.865 | 81.1 | 98.03 | 18.96 | -2.97 to 2.54 | met |
+| ss_cold_high | ss | -40 C | 1.32 V | 70.83 | 1.866 | 81.09 | 98.03 | 18.96 | -2.97 to 2.54 | met |
 | ff_hot_low | ff | 125 C | 1.08 V | 64.75 | 1.144 | 79.89 | 76.56 | 19.18 | -4.08 to 1.56 | met |
 | sf_cold_high | sf | -40 C | 1.32 V | 70.74 | 1.89 | 81.11 | 97.4 | 19.29 | -3.01 to 2.56 | met |
 | sf_hot_low | sf | 125 C | 1.08 V | 64.44 | 1.112 | 80.82 | 76.25 | 18.89 | -3.56 to 2.21 | met |
@@ -77,7 +77,7 @@ The least margin of each row:
 | offset | -5 to 5 mV | schematic | ff_hot_low | -3.72 to 1.8 | 1.28 mV |
 | offset | -5 to 5 mV | extracted | ff_hot_low | -4.08 to 1.56 | 0.915 mV |
 
-Made by `python -m howsize.study.crossings` at commit 258f974, with uncommitted changes to signoff/study_crossings.toml.
+Made by `howsize crossings` at commit 59833ba.
 
 <!-- crossings:ota end -->
 
