@@ -118,7 +118,7 @@ def test_values_of_signoff_sim_are_read(tmp_path):
                     "supply_current,ss_hot,20.9,uA,schematic\n")
     rows, _ = read_rows(ROOT / "signoff" / "ota.limits.toml")
     offset = [row for row in rows if row.name == "offset"]
-    assert read_values(path, offset, "tt") == {"offset": [-3.7, 2.9]}
+    assert read_values(path, [row.name for row in offset], "tt") == {"offset": [-3.7, 2.9]}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -132,7 +132,7 @@ def test_garbled_or_missing_value_fails(tmp_path, text, message):
     rows, _ = read_rows(ROOT / "signoff" / "ota.limits.toml")
     current = [row for row in rows if row.name == "supply_current"]
     with pytest.raises(DatasheetError, match=message):
-        read_values(path, current, "tt")
+        read_values(path, [row.name for row in current], "tt")
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -8,10 +8,10 @@ import numpy as np
 import pytest
 
 from howsize.layout import latchup
-from howsize.layout.latchup import ACTIV, LIMIT, NWELL, PSD, LatchupError
+from howsize.layout.draw import LAYERS
+from howsize.layout.latchup import LIMIT, LatchupError
 from conftest import ROOT, run_howsize
 
-LAYERS = {"Activ": ACTIV, "pSD": PSD, "NWell": NWELL}
 CELLS = ("ota_input_pair", "ota_source_array", "ota")
 # the stated bound of the figure, in nm
 BOUND = 1.0

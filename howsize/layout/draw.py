@@ -13,6 +13,7 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal4": (50, 0),
     "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
     "TopMetal2": (134, 0),
     "Via1": (19, 0),
     "Via2": (29, 0),

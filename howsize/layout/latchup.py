@@ -8,12 +8,8 @@ import klayout.db as db
 import numpy as np
 
 from howsize.layout import routes
+from howsize.layout.draw import LAYERS
 from howsize.layout.routes import RouteError
-
-# kit layers, as (layer, datatype)
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
 
 # LU.b of the SG13G2 layout rules, in nm
 LIMIT = 20_000
@@ -89,12 +85,12 @@ def regions(path):
         raise LatchupError(str(error)) from None
 
     # copy every layer flat, so that shapes inside placed cells count
-    def flat(number):
-        return db.Region(top.begin_shapes_rec(layout.layer(*number))).merged()
+    def flat(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
-    activ, psd, nwell = flat(ACTIV), flat(PSD), flat(NWELL)
+    activ, psd, nwell = flat("Activ"), flat("pSD"), flat("NWell")
     if activ.is_empty():
-        raise LatchupError(f"{path}: no Activ on {ACTIV[0]}/{ACTIV[1]}")
+        raise LatchupError(f"{path}: no Activ on {'/'.join(map(str, LAYERS['Activ']))}")
     outside = activ - nwell
     return outside - psd, outside & psd
 

@@ -111,7 +111,7 @@ def _spans(region, horizontal):
     return merge_spans((box.left, box.right) if horizontal else (box.bottom, box.top) for box in boxes)
 
 
-def _gaps(spans, low, high):
+def gaps(spans, low, high):
     """Parts of low..high that `spans` leave out."""
     gaps, reach = [], low
     for start, end in spans:
@@ -144,7 +144,7 @@ def _cover(polygon, sides, planes):
 
     bare = {}
     for side, strip in zip(SIDES[:2], beside(box)):
-        bare[side] = _gaps(_spans(sides & db.Region(strip), horizontal), low, high)
+        bare[side] = gaps(_spans(sides & db.Region(strip), horizontal), low, high)
     for side, plane in zip(SIDES[2:], planes):
         bare[side] = _spans(db.Region(polygon) - plane, horizontal)
     return box, bare

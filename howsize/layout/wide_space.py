@@ -8,7 +8,7 @@ import klayout.db as db
 from howsize.layout import routes
 from howsize.layout.draw import LAYERS
 from howsize.layout.routes import RouteError
-from howsize.layout.shield_check import merge_spans, microns, place
+from howsize.layout.shield_check import gaps, merge_spans, microns, place
 
 # the metals that the rules cover, from the bottom
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2")
@@ -99,12 +99,7 @@ def _clear(pair, metal):
     for polygon in (metal & db.Region(box(low, high))).each():
         bounds = polygon.bbox()
         blocked.append((bounds.left, bounds.right) if horizontal else (bounds.bottom, bounds.top))
-    stretches, reach = [], low
-    for start, end in merge_spans(blocked) + [(high, high)]:
-        if start > reach:
-            stretches.append((far - near, box(reach, start)))
-        reach = max(reach, end)
-    return stretches
+    return [(far - near, box(start, end)) for start, end in gaps(merge_spans(blocked), low, high)]
 
 
 def _least(metal, rule):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from howsize.reports import coupling as coupled
 from howsize.reports.rows import DatasheetError
-from howsize.reports.values import value_lines
+from howsize.reports.values import by_row_and_corner, value_lines
 from howsize.study.inputs import toml_value
 
 RUN = "signoff run signoff/ota.toml"
@@ -48,11 +48,8 @@ def read_figures(path, cell="ota"):
 
 def layout_values(path):
     """Each row's values at each corner on the extracted netlist, and each row's unit"""
-    values, units = {}, {}
-    for line in value_lines(path, "no values of a sign-off run"):
-        if line.netlist == "layout":
-            values.setdefault((line.row, line.corner), []).append(line.value)
-            units[line.row] = line.unit
+    lines = [line for line in value_lines(path, "no values of a sign-off run") if line.netlist == "layout"]
+    values, units = by_row_and_corner(lines), {line.row: line.unit for line in lines}
     if not values:
         raise DatasheetError(f"{path}: no value on the layout netlist")
 

@@ -49,7 +49,7 @@ def simulate(config, limits):
             result = subprocess.run(words, capture_output=True, text=True)
             if result.returncode != 0:
                 raise DatasheetError(f"{' '.join(words)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-            for name, values in read_values(path, own, corner).items():
+            for name, values in read_values(path, [row.name for row in own], corner).items():
                 figures[(name, corner)] = values
             names = {row.name for row in own}
             lines += [line for line in value_lines(path, "signoff sim left no values")

@@ -50,19 +50,19 @@ def value_lines(path, absent):
     return values
 
 
-def read_values(path, rows, corner):
-    """Every value of the bench's rows at one corner, from the values file that signoff sim leaves"""
+def read_values(path, names, corner):
+    """Every value of the named rows at one corner, from the values file that signoff sim leaves"""
     found = {}
     for line in value_lines(path, "signoff sim left no values"):
-        if line.corner == corner:
+        if line.corner == corner and line.row in names:
             found.setdefault(line.row, []).append(line.value)
-    missing = [row.name for row in rows if row.name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise DatasheetError(f"{path}: no value of {', '.join(missing)} at {corner}")
     return found
 
 
-def _by_row_and_corner(lines):
+def by_row_and_corner(lines):
     values = {}
     for line in lines:
         values.setdefault((line.row, line.corner), []).append(line.value)
@@ -72,13 +72,13 @@ def _by_row_and_corner(lines):
 def read_extracted(path):
     """Values of each row at each corner on the extracted netlists; schematic values do not count"""
     lines = value_lines(path, "no values of a sign-off run")
-    return _by_row_and_corner(line for line in lines if line.netlist != "schematic")
+    return by_row_and_corner(line for line in lines if line.netlist != "schematic")
 
 
 def read_schematic(path):
     """Values of each row at each corner on the schematic"""
     lines = value_lines(path, "no schematic values; run 'make figures'")
-    return _by_row_and_corner(line for line in lines if line.netlist == "schematic")
+    return by_row_and_corner(line for line in lines if line.netlist == "schematic")
 
 
 def values_text(lines, generator):

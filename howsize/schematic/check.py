@@ -1,16 +1,14 @@
 """Schematic drawing checks"""
 
-import re
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from howsize.schematic.symbols import NAMING_TYPES, read_symbol
+from howsize.schematic.symbols import NAMING_TYPES, parse_properties, read_symbol
 from howsize.schematic.wiring import Segment, transform
 from howsize.schematic.xschem import SchematicError
 
 RECORDS = set("vGKVSEFTLBPAN") | {"C"}
-PROPERTY = re.compile(r'([A-Za-z_][A-Za-z0-9_]*)\s*=\s*("(?:[^"\\]|\\.)*"|[^\s"]+)')
 
 
 @dataclass(frozen=True)
@@ -70,15 +68,6 @@ def _records(text, path):
                 index = end
         records.append((line, fields))
     return records
-
-
-def parse_properties(text):
-    values = {}
-    for key, value in PROPERTY.findall(text):
-        if value.startswith('"'):
-            value = value[1:-1].replace('\\"', '"').replace("\\\\", "\\")
-        values[key] = value
-    return values
 
 
 def _numbers(fields, count, path, line):

@@ -8,6 +8,7 @@ from howsize.schematic.xschem import SchematicError
 
 # pin box of a symbol: B 5 x1 y1 x2 y2 {properties}
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}\s*$")
+PROPERTY = re.compile(r'([A-Za-z_][A-Za-z0-9_]*)\s*=\s*("(?:[^"\\]|\\.)*"|[^\s"]+)')
 
 # symbols that name a net rather than hold a device
 NAMING_TYPES = ("label", "ipin", "opin", "iopin")
@@ -74,10 +75,10 @@ def read_symbol(path, pins_required=True):
 
 
 def parse_properties(text):
-    """Simple key=value properties of a pin box (values without spaces or quotes)"""
-    properties = {}
-    for word in text.split():
-        key, equals, value = word.partition("=")
-        if equals:
-            properties[key] = value.strip('"')
-    return properties
+    """key=value properties of an instance or a pin box, with quoted values unescaped"""
+    values = {}
+    for key, value in PROPERTY.findall(text):
+        if value.startswith('"'):
+            value = value[1:-1].replace('\\"', '"').replace("\\\\", "\\")
+        values[key] = value
+    return values

@@ -10,10 +10,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from howsize.reports.rows import DatasheetError, cell, read_rows
+from howsize.reports.rows import DatasheetError, cell
 from howsize.reports.values import value_lines
 from howsize.study import StudyError, commands
-from howsize.study.judge import margin
+from howsize.study.judge import limit_rows, margin
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = "signoff/study_crossings.toml"
@@ -91,15 +91,7 @@ def included(path):
 
 def binding_rows(limits, benches=BENCHES):
     """The bounded rows of the benches that are not stretch rows"""
-    try:
-        rows, _ = read_rows(limits)
-    except (DatasheetError, tomllib.TOMLDecodeError, TypeError) as error:
-        raise StudyError(f"{limits}: {error}") from None
-    chosen = [row for row in rows if row.bench in benches and not row.stretch
-              and (row.low is not None or row.high is not None)]
-    if not chosen:
-        raise StudyError(f"{limits}: no bounded row of the {', '.join(benches)} benches")
-    return chosen
+    return limit_rows(limits, benches, stretch=False)[0]
 
 
 def read_figures(path, crossings, rows, netlist):

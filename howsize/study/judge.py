@@ -25,15 +25,16 @@ class Miss:
         return f"{PREFIX}{self.variant}:{self.row}"
 
 
-def limit_rows(limits):
-    """The locked rows that the loop, op and psrr benches measure and that have a bound, with the corners"""
+def limit_rows(limits, benches=BENCHES, stretch=True):
+    """The locked rows that the benches measure and that have a bound, with the corners; `stretch` keeps stretch rows"""
     try:
         rows, corners = read_rows(limits)
     except (DatasheetError, tomllib.TOMLDecodeError, TypeError) as error:
         raise StudyError(f"{limits}: {error}") from None
-    judged = [row for row in rows if row.bench in BENCHES and (row.low is not None or row.high is not None)]
+    judged = [row for row in rows if row.bench in benches and (stretch or not row.stretch)
+              and (row.low is not None or row.high is not None)]
     if not judged:
-        raise StudyError(f"{limits}: no bounded row of the {', '.join(BENCHES)} benches")
+        raise StudyError(f"{limits}: no bounded row of the {', '.join(benches)} benches")
     return judged, corners
 
 

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from howsize.reports.rows import DatasheetError
-from howsize.reports.values import value_lines
+from howsize.reports.values import read_values
 from howsize.study import StudyError
 
 NAME = "reference_opamp"
@@ -289,17 +289,9 @@ def sim_commands(config, folder, corner, benches=BENCHES, offset=True):
 def read_figures(path, corner, rows):
     """Figures of the named rows at one corner from a values file; a missing row fails"""
     try:
-        lines = value_lines(path, "signoff sim left no values")
+        return read_values(path, rows, corner)
     except DatasheetError as error:
         raise StudyError(str(error)) from None
-    found = {}
-    for line in lines:
-        if line.corner == corner and line.row in rows:
-            found.setdefault(line.row, []).append(line.value)
-    missing = [row for row in rows if row not in found]
-    if missing:
-        raise StudyError(f"{path}: no value of {', '.join(missing)} at {corner}")
-    return found
 
 
 def _run(words, root, log):
