@@ -15,7 +15,7 @@ JOBS ?= $(shell nproc)
 # the project's environment, unless PYTHON names another
 ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 
-.PHONY: all venv gds check-layout lef crossings reference netlist tables design-tables size agree predicted-agreement filter-size filter-agree family family-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
+.PHONY: all venv gds check-layout lef crossings reference netlist tables design-tables size agree predicted-agreement filter-size filter-agree family family-check cmrr-check schematic figures cace cace-typical datasheet build-datasheet unit test signoff lock clean
 
 all: gds netlist
 
@@ -112,6 +112,10 @@ family: tables | $(ENVIRONMENT)
 # the two variants that CI checks, one that sizes and one that is refused
 family-check: tables | $(ENVIRONMENT)
 	$(PYTHON) -m howsize family --ci --out build/family-check --page build/family-check/sizer_family.md
+
+# developer's target: hold the cmrr bench to the follower's CMRR at tt
+cmrr-check: | $(ENVIRONMENT)
+	$(PYTHON) -m howsize cmrr-check --corner tt --folder build/cmrr-check
 
 # developer's target: write the committed schematics, symbol and testbenches, and the datasheet's two pictures
 schematic: | $(ENVIRONMENT)

@@ -1,4 +1,4 @@
-* ota CMRR at 100 Hz, open loop held at its operating point by a large RC feedback
+* ota CMRR at 100 Hz, open loop held at its operating point by a large LC feedback
 * netlisted by xschem from cmrr.sch, written by howsize schematic (howsize.schematic.bench) from specs/ota.toml, do not edit
 
 **.subckt cmrr
@@ -7,13 +7,13 @@ IB vdd ibias 4.5u
 VINP inp 0 dc 0.6 ac 1
 x1 vdd 0 inp inn out ibias ota
 CL out 0 5p m=1
-RFB out inn 1g m=1
-CFB inn cm 1 m=1
-VCM cm 0 dc 0 ac 0
+LFB out hold 1g m=1
+CFB hold 0 1 m=1
+VCM inn hold dc 0 ac 0
 **** begin user architecture code
 
 .control
-* differential gain with INN held at AC ground, then common-mode gain with both inputs driven
+* differential gain with INN at AC ground, then common-mode gain with VCM in series with INN
 ac dec 10 10 1k
 meas ac differential_db find vdb(out) at=100
 alter vcm ac = 1

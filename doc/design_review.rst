@@ -113,7 +113,7 @@ The plan was changed after the OTA was built and measured. The tail current beca
 Further cases
 -------------
 
-Five more cases came up while the OTA was built. A case whose part is not built yet is carried by a row of ``signoff/pending``.
+Six more cases came up while the OTA was built. A case whose part is not built yet is carried by a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +149,11 @@ Five more cases came up while the OTA was built. A case whose part is not built 
      - The channel router places every other net's track on the side of the guarded run from which its column comes, so no column crosses the shield planes.
      - none
      - ``tests/test_layout_channels.py`` and ``lvs`` in the sign-off run
+   * - The cmrr bench's feedback resistor passed the common-mode drive to OUT, reading 90.8 dB at tt against a follower's 101.2 dB.
+     - fixed
+     - The source drives INN in series, and ``howsize cmrr-check`` holds both methods within 1 dB.
+     - none
+     - ``tests/test_cmrr_check.py``
 
 The spot check ``design/ota/checks/output_branch_gds.spice`` gives the split of the output conductance at ss_hot with the sized central cells and stand-ins for M11, M7 and M9 (M11 at 8 um by 8 um, both cascodes at 8 um by 2 um, each at 2.25 uA with the output at 0.6 V). The figures below come from ``python3 design/ota/checks/run.py`` with the sizes of commit 8942fa3.
 

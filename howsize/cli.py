@@ -234,7 +234,7 @@ def layout_record(args):
     from howsize.reports import coupling
     from howsize.reports import layout_record as record
 
-    path, found = record.write(args.report, args.values, args.netlist, args.commit, args.out)
+    path, found = record.write(args.report, args.values, args.netlist, args.commit, args.out, args.sign_off, args.benches)
     for line in coupling.table(found.coupling):
         print(f"layout-record: {line}")
     print(f"wrote {path}")
@@ -283,6 +283,12 @@ def lef(args):
     from howsize.layout import lef as abstract
 
     return abstract.command(args)
+
+
+def cmrr_check(args):
+    from howsize.reports import cmrr_check as check
+
+    return check.run(args.root, args.bench, args.folder, args.corner)
 
 
 def main(argv=None):
@@ -377,6 +383,9 @@ def main(argv=None):
     recorded.add_argument("--values", default="build/signoff/ota/spec/values.csv")
     recorded.add_argument("--netlist", default="build/signoff/ota/netlists/ota.spice")
     recorded.add_argument("--commit", required=True, help="the commit that the run signed off")
+    recorded.add_argument("--run", dest="sign_off", default="signoff run signoff/ota.toml",
+                          help="the sign-off command, as it was run")
+    recorded.add_argument("--benches", default="", help="the testbenches' commit, where it is not the layout's")
     recorded.add_argument("--out", required=True)
     recorded.set_defaults(run=layout_record)
 
@@ -417,6 +426,13 @@ def main(argv=None):
     judged.add_argument("--ground", default="VSS", help="the net of the shield")
     judged.add_argument("--report", help="write the report to this Markdown file too")
     judged.set_defaults(run=check_layout)
+
+    held = commands.add_parser("cmrr-check", help="hold the cmrr bench to the follower's CMRR at one corner")
+    held.add_argument("--corner", default="tt")
+    held.add_argument("--bench", default="benches/cmrr.spice", help="the bench deck, from the root")
+    held.add_argument("--folder", default="build/cmrr-check", help="the configuration, the follower and the run")
+    held.add_argument("--root", default=".", help="the project's root, where signoff runs")
+    held.set_defaults(run=cmrr_check)
 
     args = parser.parse_args(argv)
     try:

@@ -152,6 +152,17 @@ def test_record_cli_prints_the_coupling(small, tmp_path, howsize):
     assert not (tmp_path / "other.toml").exists()
 
 
+def test_record_cli_names_its_run_and_benches(small, tmp_path, howsize):
+    report, values = sign_off(tmp_path)
+    out = tmp_path / "layout.toml"
+    run = "signoff run signoff/ota.toml --only drc,lvs,pex,spec"
+    done = howsize("layout-record", "--report", report, "--values", values, "--netlist", small, "--commit", "472e6ef",
+                   "--run", run, "--benches", "abc1234", "--out", out)
+    assert done.returncode == 0, done.stderr
+    record = layout_record.read(out)
+    assert (record.run, record.benches) == (run, "abc1234")
+
+
 @pytest.mark.parametrize("commit", ["nokit", "472E6EF", "472e6e"])
 def test_record_needs_a_commit_hash(small, tmp_path, commit):
     report, values = sign_off(tmp_path)

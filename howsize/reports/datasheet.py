@@ -40,6 +40,20 @@ def port_text(spec):
     }
 
 
+def provenance(record, kept):
+    """Where the before column comes from"""
+    run = f"`{record.run}`"
+    if record.benches:
+        run += f" with the testbenches of commit {record.benches}"
+    verdict = record.verdict.split(":")[0]
+    if verdict == "PARTIAL":
+        judged = (f"run through {run}, in which every check passed (the verdict is PARTIAL, because `--only` "
+                  "leaves the other checks out)")
+    else:
+        judged = f"signed off by its own {run} with the verdict {verdict}"
+    return f"The before column is the layout of commit {record.commit}, {judged}, and is kept in `{kept}`."
+
+
 def comparison(rows, corners, before, after, kept):
     """The section that sets the layout of an earlier commit beside this run's"""
     net = after.coupling.net
@@ -49,11 +63,9 @@ def comparison(rows, corners, before, after, kept):
     lines = [
         "## Layout before and after",
         "",
-        f"The after column is this sign-off run. The before column is the layout of commit {before.commit}, "
-        f"signed off by its own `{layout_record.RUN}` with the verdict {before.verdict.split(':')[0]} and kept "
-        f"in `{kept}`. Each coupling is the capacitance between {net} and one other net in the extracted "
-        "netlist, summed over the nodes of both nets, and is 0 where a run's netlist has no capacitor "
-        "between them.",
+        f"The after column is this sign-off run. {provenance(before, kept)} Each coupling is the capacitance "
+        f"between {net} and one other net in the extracted netlist, summed over the nodes of both nets, and is 0 "
+        "where a run's netlist has no capacitor between them.",
         "",
         f"| Figure | Unit | Before ({before.commit}) | After |",
         "|---|---|---|---|",

@@ -57,7 +57,7 @@ echo "vos_mv = $&vos_mv"
 
 CMRR = """\
 .control
-* differential gain with INN held at AC ground, then common-mode gain with both inputs driven
+* differential gain with INN at AC ground, then common-mode gain with VCM in series with INN
 ac dec 10 10 1k
 meas ac differential_db find vdb(out) at=100
 alter vcm ac = 1
@@ -125,11 +125,13 @@ def benches(spec):
              Part("vsource", "VT", {"p": "inn", "m": "out"}, {"value": "dc 0 ac 1"}),
              Part("isource", "IT", {"p": "0", "m": "inn"}, {"value": "dc 0 ac 0"}))
 
-    # hold INN at the output's DC level through a large RC
+    # Close the loop at DC through an inductor, which carries the pair's gate current
+    # without a drop, and open it at 100 Hz. The common-mode source sits between the
+    # grounded end of the feedback and INN, so it never drives OUT.
     open_loop = (supply(), bias(spec), follower_input(spec, ac=True), ota("inn"), load(spec),
-                 Part("res", "RFB", {"P": "out", "M": "inn"}, {"value": "1g"}),
-                 Part("capa", "CFB", {"p": "inn", "m": "cm"}, {"value": "1"}),
-                 Part("vsource", "VCM", {"p": "cm", "m": "0"}, {"value": "dc 0 ac 0"}))
+                 Part("ind", "LFB", {"p": "out", "m": "hold"}, {"value": "1g"}),
+                 Part("capa", "CFB", {"p": "hold", "m": "0"}, {"value": "1"}),
+                 Part("vsource", "VCM", {"p": "inn", "m": "hold"}, {"value": "dc 0 ac 0"}))
 
     return (
         Bench("loop", f"* ota loop gain by Tian's probe, unity-gain follower into {spec.load_pf:g} pF",
@@ -140,7 +142,7 @@ def benches(spec):
               follower(), OP, source),
         Bench("offset", "* ota input offset, unity-gain follower, one mismatch sample per run",
               follower(), OFFSET, source),
-        Bench("cmrr", "* ota CMRR at 100 Hz, open loop held at its operating point by a large RC feedback",
+        Bench("cmrr", "* ota CMRR at 100 Hz, open loop held at its operating point by a large LC feedback",
               open_loop, CMRR, source, "open_loop"),
         Bench("noise", "* ota output noise density, unity-gain follower",
               follower(ac=True), NOISE, source),

@@ -112,9 +112,9 @@ BENCH_PARTS = {
     "CL": (820, 400, 0, False),
     "VT": (700, 460, 3, False),
     "IT": (520, 490, 2, False),
-    "RFB": (700, 460, 1, False),
-    "CFB": (520, 490, 0, False),
-    "VCM": (520, 580, 0, False),
+    "LFB": (700, 460, 1, False),
+    "CFB": (640, 490, 0, False),
+    "VCM": (540, 460, 3, False),
 }
 
 _COMMON = ("VDD.p y=vdd x=620 x1.VDD", "IB.p y=vdd", "IB.m x1.IBIAS", "VINP.p ^x1.INP", "x1.OUT x=load CL.p",
@@ -123,5 +123,5 @@ _COMMON = ("VDD.p y=vdd x=620 x1.VDD", "IB.p y=vdd", "IB.m x1.IBIAS", "VINP.p ^x
 BENCH_ROUTES = {
     "follower": _COMMON + ("x1.INN x=fbx y=fb x=join y=out",),
     "probe": _COMMON + ("x1.INN x=fbx y=fb VT.p", "VT.m x=join y=out", "IT.p y=gnd"),
-    "open_loop": _COMMON + ("x1.INN x=fbx y=fb RFB.M", "RFB.P x=join y=out", "CFB.m VCM.p", "VCM.m y=gnd"),
+    "open_loop": _COMMON + ("x1.INN x=fbx y=fb VCM.p", "VCM.m CFB.p LFB.m", "LFB.p x=join y=out", "CFB.m y=gnd"),
 }

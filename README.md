@@ -39,6 +39,7 @@ It then runs the unit tests, the layout check of every drawn cell, the agreement
 | `make filter-agree` | holds the filter's committed gain predictions to ngspice and writes `build/shelf_filter/agreement.md` |
 | `make family` | sizes every variant of the sizer family in `tests/cases/family/`, checks each one against ngspice and the locked limits, and writes `doc/sizer_family.md` (a developer's target) |
 | `make family-check` | does the same for the two variants that CI checks, one that sizes and one that is refused |
+| `make cmrr-check` | runs the cmrr bench and the follower's CMRR at tt on the schematic and holds them within 1 dB (a developer's target; `tests/test_cmrr_check.py` runs it in `make test`) |
 | `make schematic` | writes the committed schematics, symbols and testbenches, and the datasheet's pictures of the OTA and its loop bench drawn by xschem (a developer's target) |
 | `make crossings` | runs the OTA's bounded benches at the seven crossings of the specification's ranges, on the schematic and the extracted netlist, and writes `doc/crossings.md` (a developer's target, about 7 minutes) |
 | `make reference` | writes `netlist/reference_opamp.spice`, the reference op-amp read from the thesis's unit sizes, and runs the OTA's benches on it at the three corners into `build/reference` for `doc/reference_opamp.md` (a developer's target) |
@@ -87,11 +88,13 @@ The tail current is a design variable. The input pair's gm/ID is held at or belo
 | psrr | unity-gain follower with AC on VDD | `psrr_1k_db`, `psrr_1m_db` |
 | op | unity-gain follower at its operating point | `idd_ua`, with the bias source |
 | offset | unity-gain follower, one mismatch sample per run | `vos_mv` |
-| cmrr | open loop held at its operating point by a 1 GOhm, 1 F feedback | `cmrr_db` at 100 Hz |
+| cmrr | open loop, held at its operating point by a 1 GH inductor from OUT to 1 F at ground, with the common-mode source between that node and INN | `cmrr_db` at 100 Hz |
 | noise | unity-gain follower | `out_noise_1k_nv` |
 | ripple | unity-gain follower under a 50 mV, 1 MHz square wave with 1 ns edges on VDD | `out_ripple_mv` |
 
 Each bench holds the ideal bias source, drawn from VDD, and the load capacitor, with the values of `specs/ota.toml` (4.5 uA and 5 pF), and its deck names the specification file in its generator line. `signoff run signoff/ota.toml` runs the same benches on the OTA's extracted netlist (below). `howsize datasheet` runs each bench at each corner with `signoff sim signoff/ota.toml BENCH --schematic --corner CORNER`, and the offset with 40 samples, and writes the figures into `design/ota/schematic-figures.md` and `design/ota/schematic-values.csv`. It exits with status 1 when a binding row is missed on the schematic, or a stretch row is missed and `signoff/pending` does not list it.
+
+The cmrr bench keeps the OTA at the follower's operating point through the inductor, which carries the input pair's gate current without a drop, and opens the loop at 100 Hz. `howsize cmrr-check` holds the bench to a second method, the follower with one AC source in series with both inputs, whose output is the common-mode input divided by the CMRR. It runs both with `signoff sim` on the schematic at one corner (tt by default), writes them into `build/cmrr-check` and exits with status 1 when they differ by more than 1 dB. At tt the bench gives 101.09 dB and the follower 101.19 dB (`make cmrr-check`).
 
 `cace/ota.yaml` is the OTA's CACE datasheet, and `howsize cace` runs it through CACE over the same benches and corners (`cace/README.md`). CI runs it at tt only.
 

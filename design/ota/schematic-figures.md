@@ -12,7 +12,7 @@ These are the OTA's figures on its schematic netlist, before layout, from the pr
 | psrr_1k | `psrr.psrr_1k_db` | at least 50 | dB | 89.17 | 76.27 | 98.01 | binding | met |
 | supply_current | `op.idd_ua` | at most 30 | uA | 19.04 | 18.61 | 19.66 | binding | met |
 | offset | `offset.vos_mv` | -5 to 5 | mV | -2.69 to 2.75 | -2.99 to 2.5 | -2.63 to 2.74 | binding | met |
-| cmrr | `cmrr.cmrr_db` | at least 65 | dB | 90.79 | 81.22 | 87.3 | stretch | met |
+| cmrr | `cmrr.cmrr_db` | at least 65 | dB | 101.1 | 78.89 | 91.27 | stretch | met |
 | psrr_1m | `psrr.psrr_1m_db` | at least 30 | dB | 52.69 | 49.47 | 55.15 | stretch | met |
 | noise_1k | `noise.out_noise_1k_nv` | printed | nV/sqrt(Hz) | 215.1 | 272.9 | 173.3 | stretch | printed |
 | supply_ripple | `ripple.out_ripple_mv` | printed | mV | 0.4766 | 0.4668 | 0.4747 | stretch | printed |
