@@ -108,7 +108,7 @@ The cmrr bench keeps the OTA at the follower's operating point through the induc
 
 `howsize lef GDS --out FILE` writes the LEF abstract of a layout with klayout.db: its outline, one pin per port label on the label's metal, and every other metal as obstruction. `make lef` writes the committed abstracts in `lef/`, and `signoff run` checks them and holds them equal to fresh ones.
 
-`howsize layout-record` writes a short record of a sign-off run: the area, the wiring capacitance, OUT's coupling to every other net in the extracted netlist, and every row at each corner. `design/ota/layout_472e6ef.toml` is the record of the layout before the compact floorplan, and the datasheet sets it beside the last sign-off run.
+`howsize layout-record` writes a short record of a sign-off run: the area, the wiring capacitance, OUT's coupling to every other net in the extracted netlist, and every row at each corner. `--run` names a run narrowed by `--only`, which the record takes only when every check of it passed, and `--benches` names the commit of its testbenches where they are newer than the layout. `design/ota/layout_472e6ef.toml` is the record of the layout before the compact floorplan, run with `--only drc,lvs,pex,spec` and the testbenches of d0e6f8d, and the datasheet sets it beside the last sign-off run.
 
 `signoff run signoff/ota.toml` checks DRC and LVS of the three cells, extracts the OTA with wire resistance and runs every bench on the extracted netlist at the three corners, with 40 mismatch samples per corner for the offset. It also plants the project's six faults in copies of the project and shows each caught. After the run, `howsize stretch ota` fails when a stretch row is missed or not yet measured after extraction and `signoff/pending` does not list it, and `howsize datasheet --ota` writes the datasheet with the schematic and extracted figures side by side (`make datasheet` writes the committed `doc/datasheets/ota.md`).
 

@@ -36,7 +36,7 @@ The published figures are the schematic column of Table 6 (section 5.1), at 4.5 
 | unity-gain frequency | 1.046 MHz | 2.30 MHz | no, 2.2 times higher |
 | supply current | 22.54 uA | 22.44 uA | yes, within 0.5 % |
 | PSRR at low frequency | 63.1 dB | 79.7 dB at 10 Hz | no, 16.6 dB higher |
-| CMRR at low frequency | 71.2 dB | 72.2 dB at 100 Hz | yes, within 1 dB |
+| CMRR at low frequency | 71.2 dB | 72.6 dB at 100 Hz | nearly, 1.4 dB higher |
 
 The unity-gain frequency does not reproduce, because the pair runs in weak inversion. Each unit of M3 carries 0.36 uA at a gm/ID of 30 S/A at tt, so 8 units give 86 uS, while 1.046 MHz into 5 pF needs 33 uS. That is about 1.1 uA per side, a tail of about 2.2 uA. Any tail that copies the 4.5 uA bias with the units of Table 5 runs at least 4.5 uA. The thesis does not say how its bias reaches the tail. The operating points on this page come from `python -m howsize.study.reference oppoint --corner CORNER`, which prints the first unit of every device.
 
@@ -52,11 +52,11 @@ Three readings keep Table 5 as it is and differ in the pair's type and the mirro
 
 | Reading | Open-loop gain (dB) | Unity-gain frequency (MHz) | Phase margin (degrees) | PSRR at 10 Hz (dB) | Supply current (uA) | CMRR at 100 Hz (dB) |
 |---|---|---|---|---|---|---|
-| NMOS pair, cascode mirror (kept) | 62.61 | 2.30 | 70.4 | 79.7 | 22.44 | 72.2 |
-| NMOS pair, wide-swing mirror | 61.95 | 2.39 | 73.9 | 71.5 | 25.24 | 63.7 |
-| PMOS pair, cascode mirror | 55.99 | 1.61 | 70.4 | 54.1 | 20.74 | 102.5 |
+| NMOS pair, cascode mirror (kept) | 62.61 | 2.30 | 70.4 | 79.7 | 22.44 | 72.6 |
+| NMOS pair, wide-swing mirror | 61.95 | 2.39 | 73.9 | 71.5 | 25.24 | 63.8 |
+| PMOS pair, cascode mirror | 55.99 | 1.61 | 70.4 | 54.1 | 20.74 | 92.1 |
 
-The NMOS pair with the cascode mirror is kept. It comes nearest to the published gain and current, and it holds the published CMRR of 71.2 dB. The wide-swing mirror leaves M5 at 0.05 V and M7 at 0.10 V of drain voltage against a VDSAT of 0.11 V at tt, because the mirror's gate sits at 0.15 V (`python -m howsize.study.reference oppoint --reading nmos_pair_wide_swing`). The PMOS pair comes nearer in unity-gain frequency and PSRR, but it is 12.7 dB short in gain.
+The NMOS pair with the cascode mirror is kept. It comes nearest to the published gain and current, and its CMRR lies 1.4 dB above the published 71.2 dB. The wide-swing mirror leaves M5 at 0.05 V and M7 at 0.10 V of drain voltage against a VDSAT of 0.11 V at tt, because the mirror's gate sits at 0.15 V (`python -m howsize.study.reference oppoint --reading nmos_pair_wide_swing`). The PMOS pair comes nearer in unity-gain frequency and PSRR, but it is 12.7 dB short in gain.
 
 ## Beside howsize's OTA
 
@@ -69,7 +69,7 @@ The reference's figures come from `python -m howsize.study.reference run`. That 
 | phase margin | degrees | 70.43 | 83.65 | 70.55 | 83.44 | 70.11 | 83.14 |
 | PSRR at 1 kHz | dB | 79.69 | 89.17 | 68.79 | 76.27 | 83.99 | 98.01 |
 | PSRR at 1 MHz | dB | 41.70 | 52.69 | 37.97 | 49.47 | 45.30 | 55.15 |
-| CMRR at 100 Hz | dB | 72.22 | 90.79 | 67.75 | 81.22 | 75.97 | 87.3 |
+| CMRR at 100 Hz | dB | 72.63 | 101.1 | 68.09 | 78.89 | 76.17 | 91.27 |
 | output noise at 1 kHz | nV/sqrt(Hz) | 112.3 | 215.1 | 131.7 | 272.9 | 96.14 | 173.3 |
 | supply current | uA | 22.44 | 19.04 | 23.05 | 18.61 | 23.29 | 19.66 |
 | offset | mV | -1.95 to 1.35 | -2.69 to 2.75 | -2.82 to 0.23 | -2.99 to 2.5 | -1.98 to 1.54 | -2.63 to 2.74 |

@@ -35,7 +35,7 @@ Each row gives the figure on the schematic netlist, from `howsize datasheet` (`s
 | psrr_1k | at least 50 | dB | 89.17 | 89.05 | 76.27 | 76.21 | 98.01 | 97.84 | binding |
 | supply_current | at most 30 | uA | 19.04 | 19.04 | 18.61 | 18.62 | 19.66 | 19.67 | binding |
 | offset | -5 to 5 | mV | -2.69 to 2.75 | -3.05 to 2.52 | -2.99 to 2.5 | -3.39 to 2.31 | -2.63 to 2.74 | -2.97 to 2.49 | binding |
-| cmrr | at least 65 | dB | 90.79 | 90.98 | 81.22 | 81.14 | 87.3 | 87.37 | stretch |
+| cmrr | at least 65 | dB | 101.1 | 101.8 | 78.89 | 78.81 | 91.27 | 91.43 | stretch |
 | psrr_1m | at least 30 | dB | 52.69 | 55.19 | 49.47 | 51.37 | 55.15 | 58.26 | stretch |
 | noise_1k | printed | nV/sqrt(Hz) | 215.1 | 215.3 | 272.9 | 273.1 | 173.3 | 173.5 | stretch |
 | supply_ripple | printed | mV | 0.4766 | 0.7657 | 0.4668 | 0.7621 | 0.4747 | 0.7621 | stretch |
@@ -46,7 +46,7 @@ The layout covers 8858 um2 and carries 609 fF of wiring capacitance in its extra
 
 ## Layout before and after
 
-The after column is this sign-off run. The before column is the layout of commit 472e6ef, signed off by its own `signoff run signoff/ota.toml` with the verdict PASS and kept in `design/ota/layout_472e6ef.toml`. Each coupling is the capacitance between OUT and one other net in the extracted netlist, summed over the nodes of both nets, and is 0 where a run's netlist has no capacitor between them.
+The after column is this sign-off run. The before column is the layout of commit 472e6ef, run through `signoff run signoff/ota.toml --only drc,lvs,pex,spec` with the testbenches of commit d0e6f8d, in which every check passed (the verdict is PARTIAL, because `--only` leaves the other checks out), and is kept in `design/ota/layout_472e6ef.toml`. Each coupling is the capacitance between OUT and one other net in the extracted netlist, summed over the nodes of both nets, and is 0 where a run's netlist has no capacitor between them.
 
 | Figure | Unit | Before (472e6ef) | After |
 |---|---|---|---|
@@ -85,9 +85,9 @@ The after column is this sign-off run. The before column is the layout of commit
 | offset at tt | mV | -3.38 to 2.81 | -3.05 to 2.52 |
 | offset at ss_hot | mV | -3.74 to 2.57 | -3.39 to 2.31 |
 | offset at ff_cold | mV | -3.27 to 2.79 | -2.97 to 2.49 |
-| cmrr at tt | dB | 90.69 | 90.98 |
-| cmrr at ss_hot | dB | 81.3 | 81.14 |
-| cmrr at ff_cold | dB | 87.26 | 87.37 |
+| cmrr at tt | dB | 100.8 | 101.8 |
+| cmrr at ss_hot | dB | 78.93 | 78.81 |
+| cmrr at ff_cold | dB | 91.25 | 91.43 |
 | psrr_1m at tt | dB | 55.95 | 55.19 |
 | psrr_1m at ss_hot | dB | 52.11 | 51.37 |
 | psrr_1m at ff_cold | dB | 59.18 | 58.26 |
