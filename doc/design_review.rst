@@ -113,7 +113,7 @@ The plan was changed after the OTA was built and measured. The tail current beca
 Further cases
 -------------
 
-Six more cases came up while the OTA was built. A case whose part is not built yet is carried by a row of ``signoff/pending``.
+Seven more cases came up while the OTA was built. A case whose part is not built yet is carried by a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,11 @@ Six more cases came up while the OTA was built. A case whose part is not built y
      - The source drives INN in series, and ``howsize cmrr-check`` holds both methods within 1 dB.
      - none
      - ``tests/test_cmrr_check.py``
+   * - VCM takes the open capacitors' signal current through the clamps and feeds INP, so a resistive divider on VCM moves the flat and 6 dB shelves.
+     - documented
+     - The README's filter section asks for a low-impedance VCM, such as a buffer.
+     - none
+     - the filter
 
 The spot check ``design/ota/checks/output_branch_gds.spice`` gives the split of the output conductance at ss_hot with the sized central cells and stand-ins for M11, M7 and M9 (M11 at 8 um by 8 um, both cascodes at 8 um by 2 um, each at 2.25 uA with the output at 0.6 V). The figures below come from ``python3 design/ota/checks/run.py`` with the sizes of commit 8942fa3.
 

@@ -74,7 +74,7 @@ The tail current is a design variable. The input pair's gm/ID is held at or belo
 
 ## Shelf filter sizing
 
-`howsize size specs/shelf_filter.toml` sizes the passives of the switchable-shelf filter around the signed-off OTA. R1 and R2 are series strings of one `rppd` unit (0.4 um by 93.6 um), R2 with twice R1's units and two dummy units at each end, and C1a, C1b, C2 and C1c are built from one `cap_cmim` unit (22.1 um by 22.2 um), C1c with twice the units of the others, in an array with a ring of dummy units. The sizer first measures one resistor unit, its own capacitance and one capacitor unit at each corner with ngspice. Each candidate, a C2 unit count from 1.5 pF to 6 pF and an R1 unit count that puts f_p from 2 kHz to 10 kHz, is then run as an AC analysis of the real unit ladder, the switches and `netlist/ota.spice` at the three corners in the three switch modes. Candidates are ranked by their worst shelf or passband error and then by area. The transmission gates are sized at ss, -40 C and 1.08 V for a zero above 500 kHz. The sizer never writes the OTA's design inputs. Where no candidate meets the shelf rows, it prints one line with the loop gain and C2 that it would need, writes nothing and exits with status 1. It writes `design/shelf_filter/sizes.toml`, with f_p and the read-out frequencies, `design/shelf_filter/derivation.md` and `netlist/shelf_filter.spice`.
+`howsize size specs/shelf_filter.toml` sizes the passives of the switchable-shelf filter around the signed-off OTA. R1 and R2 are series strings of one `rppd` unit (0.4 um by 93.6 um), R2 with twice R1's units and two dummy units at each end, and C1a, C1b, C2 and C1c are built from one `cap_cmim` unit (22.1 um by 22.2 um), C1c with twice the units of the others, in an array with a ring of dummy units. The sizer first measures one resistor unit, its own capacitance and one capacitor unit at each corner with ngspice. Each candidate, a C2 unit count from 1.5 pF to 6 pF and an R1 unit count that puts f_p from 2 kHz to 10 kHz, is then run as an AC analysis of the real unit ladder, the switches and `netlist/ota.spice` at the three corners in the three switch modes. Candidates are ranked by their worst shelf or passband error and then by area. The transmission gates are sized at ss, -40 C and 1.08 V for a zero above 500 kHz. While S1 or S2 is low, a clamp ties its capacitor's open plate to VCM. VCM takes the open capacitors' signal current through the clamps and is also the OTA's INP, so it must come from a low-impedance source such as a buffer. Every figure here is for an ideal 0.6 V source. The sizer never writes the OTA's design inputs. Where no candidate meets the shelf rows, it prints one line with the loop gain and C2 that it would need, writes nothing and exits with status 1. It writes `design/shelf_filter/sizes.toml`, with f_p and the read-out frequencies, `design/shelf_filter/derivation.md` and `netlist/shelf_filter.spice`.
 
 `howsize agree-filter` runs the written netlist with the OTA in its own AC bench at every corner and mode and holds each predicted gain to it within 0.05 dB, with the same pending-row rules as the OTA's agreement check. The report is `design/shelf_filter/agreement.md`. The sign-off run checks that the filter's committed views equal the ones sized again from a clean clone.
 
