@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the OTA, the shelf filter and the constant-gm reference was reviewed in two rounds against the requirements and the locked limits. The first round came before any design work, and the second after the OTA was built and measured. Each failing case was worked with short ngspice probes on the kit's models or by arithmetic, and the plan was fixed for each one. No requirement or limit was eased.
+The plan of the OTA, the shelf filter and the constant-gm reference was reviewed in three rounds against the requirements and the locked limits. The first round came before any design work, the second after the OTA was built and measured, and the third after the filter's first sizing was measured. Each failing case was worked with short ngspice probes on the kit's models, by arithmetic or with a nodal model of the filter's ladder, and the plan was fixed for each one. No requirement or limit was eased.
 
-The tables below give every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer with its family study, its agreement check, the whole OTA layout and the filter's passive sizer are built, and the OTA is signed off after extraction. The filter's schematic, benches and layout and the reference are not built yet, so several tests still belong to a later part of the project. Each of those parts stands in ``signoff/pending`` until it is built.
+The tables below give every finding with its severity, the fix in the plan and the test or run that covers it. The tables, the OTA sizer with its family study, its agreement check, the whole OTA layout and the filter's first passive sizer, which runs every candidate in ngspice, are built, and the OTA is signed off after extraction. The filter's schematic, benches and layout and the reference are not built yet, so several tests still belong to a later part of the project. Each of those parts stands in ``signoff/pending`` until it is built.
 
 Every figure below names the run that made it. The sign-off run is ``signoff run signoff/ota.toml`` as ``.ci/run`` ran it on a clean clone of commit a02a0d2, which ended in SIGNOFF PASS.
 
@@ -109,6 +109,56 @@ The plan was changed after the OTA was built and measured. The tail current beca
      - wrong as stated; the note on the order kept
      - The footprint comes from the floorplan, the dummies and the rings, never from shorter devices. The area is a project goal, not a row, so no size moves for it.
      - The ``ota.area_um2`` goal of 6,478 um2 in ``signoff/ota.toml``. The compact floorplan covers 8,858 um2 in ``signoff run signoff/ota.toml`` as ``.ci/run`` ran it on a clean clone of commit 85d1449, with every binding row held after extraction at the three corners and the offset's 40 samples at each. Three recorded attempts and the analysis in ``doc/ota_layout.md`` show the goal out of reach for these arrays (5,388 um2 of arrays and about 1,450 um2 of channels), so it stands as the row ``ota:goals:ota.area_um2`` in ``signoff/pending``, and the goal stays at 6,478 um2.
+
+Third round
+-----------
+
+The plan was changed after the filter's first sizing was measured. The passive sizer predicts by equations with allowances for mismatch and layout coupling, the filter gets its benches and mismatch rows, and the OTA's array tracks run over the device rows. A fresh review worked these cases with a nodal model of the filter's real ladder, which came within 0.0025 dB of the ngspice runs with one fitted gm per corner. Findings 21 and 22, on the constant-gm reference, came from hand decks on the kit before its design work and are recorded with this round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 16
+     - The equations took gm1 from the OTA sizer's prediction, which the OTA's agreement lets stray by 15 %. In the 12 dB mode at ss_hot the shelf moves about 0.02 dB per uS of gm1, so such an error moves it by -0.13 dB to +0.08 dB. An agreement held at 0.05 dB is also wider than the margins being ranked (0.005 dB to 0.041 dB).
+     - serious for the filter
+     - The equations read the OTA's small-signal model (gm1, output conductance, output and input capacitance, non-dominant pole) from its operating point at each corner, so ngspice's device figures are in it. ``howsize agree-filter`` holds the equations to ngspice within 0.01 dB, and the largest model error over the confirmed candidates is a third allowance.
+     - Not built yet, and ``howsize:sizer:passives:equations`` in ``signoff/pending`` carries it. The sizer built now runs every candidate as an ngspice AC analysis of its netlist with ``netlist/ota.spice`` at the three corners (``evaluate`` in ``howsize/filter/search.py``), so the OTA's simulated gm1 is in every gain. Only the derivation log's loop-gain column and the refusal line read gm1 from the OTA's predictions. ``howsize agree-filter`` holds the gains at 0.05 dB, not 0.01 dB (``test_within_limit_passes`` and ``test_past_limit_misses`` in ``tests/test_filter_agreement.py``). Its predictions are themselves AC runs, so it checks the netlist rather than a model. Candidates are ranked by their worst error in steps of 0.01 dB, and there is no allowance table yet.
+   * - 17
+     - With an ideal amplifier the flat shelf at ff_cold reads 0.3765 dB, outside its window, and the real OTA's finite gain brings it to 0.2946 dB. About 6 % more gm1 at ff_cold puts it past 0.3 dB, while the 12 dB shelf at ss_hot needs at least 28.9 uS. A one-sided loop-gain floor in the OTA's design inputs, raised by hand after a miss, makes the flat shelf worse.
+     - serious for the filter
+     - The filter asks the OTA for a band of gm1 at each corner, which the passive sizer prints for the chosen filter and the OTA's design inputs hold by hand. The filter's agreement check fails when the OTA's simulated gm1 leaves the band. The error table gains the flat mode's loop-gain term, and f_p and the read-out frequencies stand only in the filter's sizes.
+     - Not built yet, and ``howsize:sizer:passives:equations`` carries the gm1 band. What is built now is a one-sided floor. ``[filter]`` in ``specs/ota.toml`` asks for a loop gain of 3.5 at 50 kHz with C2 = 3 pF, and ``test_gm1_from_load_and_filter`` in ``tests/test_ota_spec.py`` holds the OTA's gm1 to the larger of that need and the follower's. The passive sizer's refusal names the loop gain that a low shelf would need and says that a higher loop gain does not lower a high one (``test_a_low_shelf_names_the_loop_gain_and_c2_it_would_need`` and ``test_a_high_shelf_is_not_mended_by_loop_gain`` in ``tests/test_filter_rank.py``). The committed filter's flat shelf at ff_cold is 0.2946 dB, predicted and simulated, 0.005 dB inside its window (``design/shelf_filter/agreement.md``, from ``howsize agree-filter`` on commit b73d31a). f_p, f_low and f_high stand in ``design/shelf_filter/sizes.toml`` (``test_sizes_hold_the_frequencies_and_every_prediction`` in ``tests/test_filter_size.py``), while the OTA's floor keeps its own 50 kHz and 3 pF.
+   * - 18
+     - The CI time table did not match a measured run. Tables took 367 s, unit tests 609 s, filter sizing 267 s and the OTA's sign-off 168 s on a loaded 8-core machine, 1647 s in all, against a planned 22 minutes before the filter's and the reference's sign-offs exist. Scaled to 2 cores the sum passes 60 minutes, and the sizer also confirmed candidates at the crossings inside ``make``.
+     - serious, budget
+     - The time table is rebuilt from a measured 2-core run. Candidates are confirmed at the three corners inside ``make``, the filter's crossings move to the crossing study, and the largest steps are cut by count before the filter's sign-off is added.
+     - Only part of this is built. ``.ci/run`` prints every step's time and the total, also after a failure, so a run of it under ``taskset -c 0,1`` on a clean clone gives the 2-core figures, but no such run is recorded in the project. The passive sizer runs its candidates at the three corners of ``signoff/shelf_filter.limits.toml`` and at no crossing (``evaluate`` in ``howsize/filter/search.py``), and the filter's crossings wait in the crossing study (``howsize:study:crossings``). The unit tests and the filter sizing are not cut by count yet, and no row of ``signoff/pending`` carries that cut.
+   * - 19
+     - The mismatch rows only printed a band, and the locked shelf rows are stretch rows, so nothing was judged. The landed filter's flat shelf at ff_cold reaches 0.3046 dB at the mean plus 3 sigma and would pass, and so would a unit sigma off by a factor of 2. Only tt and ff_cold were chosen in advance, while the landed passband binds at ss_hot.
+     - serious for the filter
+     - The project's own rows run 40 fixed-seed samples at all three corners with the windows as limits, so every sample must hold, and a miss stands in ``signoff/pending`` with its figure. ``howsize agree-filter`` holds each gain's predicted 3 sigma to that of the samples within 35 %, where the standard error of sigma from 40 samples is about 11 %.
+     - Not built yet. The mismatch rows belong to ``signoff run signoff/shelf_filter.toml``, whose rows stand in ``signoff/pending`` as ``shelf_filter:spec:*``. The passive sizer predicts no 3 sigma yet and ``howsize agree-filter`` compares no samples, which ``howsize:sizer:passives:equations`` carries. The Pelgrom fit of ``howsize tables`` covers the MOS devices only, not ``rppd`` or ``cap_cmim``.
+   * - 20
+     - The plan said that 4 fF beside C1a moves the flat shelf by about 0.1 dB, where it moves it by 0.0063 dB (0.0065 dB by hand). With the wrong figure the best candidate's 0.031 dB left after mismatch allows 1.2 fF, which no route of INN through a common-centroid array keeps, and with the true one about 19 fF. Coupling from INN to VOUT acts on C2 with the opposite sign, so one fF figure per pair does not describe it, and the error table's rows for C2 of 1.5 pF to 3 pF and R2 of 21 MOhm were stale.
+     - serious for the layout
+     - The measured figure replaces the old one. The sizer turns the coupling allowance into dB per mode with its equations and prints how many fF from INN to VIN and from INN to VOUT the chosen filter's margin absorbs, and the filter's extraction is held to those sums. The error table gives the first sized filter's figures.
+     - Not built yet. The coupling line belongs to the passive sizer by equations (``howsize:sizer:passives:equations``), and the extracted INN couplings wait for the filter's layout and sign-off (``howsize:layout:shelf_filter``, ``shelf_filter:spec:*``). The derivation log already gives the first sized filter's own figures, with C2 = 5.92 pF, R1/R2 = 82/164 units, 1.34 pF and 0.67 pF of string capacitance and a first-order shift of +0.17 dB in the flat mode (``design/shelf_filter/derivation.md``, from ``howsize size specs/shelf_filter.toml`` on commit b73d31a).
+   * - 21
+     - The plan mixed ``rsil`` with ``rppd`` to flatten the reference's temperature slope, taking the coefficient of ``rppd`` as negative. On this kit it is positive (+128 ppm/K from -40 C to 27 C and +193 ppm/K from 27 C to 125 C on a 0.5 um by 20 um unit, with only the contact term at -950 ppm/K). Half ``rsil`` keeps the gated corners at 4.50 uA to 4.61 uA, but the crossing of mos_ss with res_bcs, hot, reaches 6.37 uA against 5.85 uA.
+     - serious, binding row
+     - The resistor is ``rsil`` alone. The current then spans 3.88 uA to 5.50 uA at the gated corners and 3.82 uA to 5.60 uA with the crossings, and the upper limit binds with 4.3 % to spare.
+     - Not built yet. The ``current`` row at the three corners in ``signoff run signoff/cgm_reference.toml`` stands as ``cgm_reference:spec:*``, the reference's sizer as ``howsize:sizer:cgm_reference`` and its crossings as ``howsize:study:crossings``.
+   * - 22
+     - The locked start-up bench ramps the supply from 0 V in 10 us, and the cascoded loop starts in it even with its start-up branch removed (in 7 us to 21 us), so the row passes on a reference that can stay off. Held at zero with the supply on, the ff_cold loop without the branch still carries 0.4 nA after 160 us.
+     - serious, binding row
+     - A project row holds the loop at zero with the supply on and then releases it, and the planted fault ``startup_branch_removed`` must fail that row. The benches set the held state with ``.ic`` and no ``uic``, because with ``uic`` the kit's PSP devices do not start from their ``.ic`` values, and read the current as an average or with Gear integration, because the trapezoidal method rings it by 15 %.
+     - Not built yet. The held-state row belongs to ``signoff run signoff/cgm_reference.toml`` and stands under ``cgm_reference:spec:*``. The fault ``startup_branch_removed`` stands as ``cgm_reference:faults:startup_branch_removed``, and ``tests/faults/`` holds no such patch yet.
 
 Further cases
 -------------
