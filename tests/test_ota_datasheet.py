@@ -264,6 +264,7 @@ def test_partial_run_with_a_check_not_passed_fails(tmp_path, cases, statuses, fa
 
 @pytest.mark.parametrize("run, benches, message", [
     ("signoff sim signoff/ota.toml cmrr", "", "is not a run of 'signoff run signoff/ota.toml'"),
+    ("signoff run signoff/ota.toml.orig", "", "is not a run of 'signoff run signoff/ota.toml'"),
     (PARTIAL_RUN, "main", "benches 'main' is not a commit hash"),
 ])
 def test_record_of_another_run_fails(tmp_path, cases, run, benches, message):

@@ -68,7 +68,7 @@ def is_commit(word):
 
 
 def check_provenance(run, benches, where="the record"):
-    if not run.startswith(RUN):
+    if run != RUN and not run.startswith(f"{RUN} "):
         raise DatasheetError(f"{where}: '{run}' is not a run of '{RUN}'")
     if benches and not is_commit(benches):
         raise DatasheetError(f"{where}: benches '{benches}' is not a commit hash")
@@ -91,8 +91,9 @@ def collect(report, values, netlist, commit="", run=RUN, benches=""):
     verdict, area, wiring = read_figures(report)
 
     # a run narrowed by --only stands only where each check it ran passed
-    if verdict == "PARTIAL" and failed_checks(report):
-        raise DatasheetError(f"{report}: a PARTIAL run whose {', '.join(failed_checks(report))} did not pass")
+    failed = failed_checks(report) if verdict == "PARTIAL" else []
+    if failed:
+        raise DatasheetError(f"{report}: a PARTIAL run whose {', '.join(failed)} did not pass")
     units, found = layout_values(values)
     return LayoutRecord(commit, verdict, area, wiring, coupled.coupling(netlist, NET), units, found, run, benches)
 
